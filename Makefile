@@ -6,9 +6,21 @@ SIGNOFF ?= signoff
 CELLS := dlc6t dlc6t_tile
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-.PHONY: all netlist layout cells test pytest signoff mc write clean
+.PHONY: all size sizes calibrate netlist layout cells test pytest signoff mc write clean
 
-all: netlist layout
+all: size netlist layout
+
+# sizes and the threshold-shift prediction from the committed calibration tables
+size:
+	$(WELLSIZER) size --out build/sizing
+
+# copy the new sizes over the committed ones after a change of the equations or the tables
+sizes: size
+	cp build/sizing/sizes.json data/sizes.json
+
+# ngspice sweeps of the kit's devices at every corner, committed under data/calibration
+calibrate:
+	$(WELLSIZER) calibrate --out data/calibration
 
 netlist:
 	$(WELLSIZER) netlist --out build/cells
@@ -40,4 +52,4 @@ write: all
 	$(SIGNOFF) sim signoff/dlc8x8.toml write --samples 30 --corner $(CORNERS) --at vdd=0.8
 
 clean:
-	rm -rf build/cells build/gds build/signoff
+	rm -rf build/cells build/gds build/signoff build/sizing build/calibrate

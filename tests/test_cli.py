@@ -24,3 +24,16 @@ def test_snm_fails_on_a_missing_folder(tmp_path, capsys):
 def test_write_fails_on_a_missing_folder(tmp_path, capsys):
     assert cli.main(["write", str(tmp_path / "nowhere"), "--vdd", "1.0"]) != 0
     assert capsys.readouterr().err
+
+
+def test_size_fails_in_one_line_without_tables(tmp_path, capsys):
+    assert cli.main(["size", "--calibration", str(tmp_path / "nowhere"), "--out", str(tmp_path / "out"),
+                     "--limits", str(ROOT / "signoff" / "dlc8x8.limits.toml")]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("error: ") and error.count("\n") == 1
+
+
+def test_calibrate_refuses_an_unknown_corner(tmp_path, capsys):
+    assert cli.main(["calibrate", "--corner", "nokit_cold", "--out", str(tmp_path),
+                     "--limits", str(ROOT / "signoff" / "dlc8x8.limits.toml")]) == 1
+    assert "nokit_cold" in capsys.readouterr().err

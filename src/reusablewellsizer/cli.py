@@ -19,6 +19,29 @@ def _layout(args):
     return 0
 
 
+def _calibrate(args):
+    from . import calibrate
+
+    corners = calibrate.calibration_corners(args.limits)
+    if args.corner:
+        wanted = set(args.corner.split(","))
+        if unknown := wanted - {corner.name for corner in corners}:
+            raise calibrate.CalibrationError(f"no corner named {', '.join(sorted(unknown))}")
+        corners = [corner for corner in corners if corner.name in wanted]
+    for path in calibrate.calibrate(args.out, args.work, corners, workers=args.workers,
+                                    cache=None if args.no_cache else args.cache):
+        print(path)
+    return 0
+
+
+def _size(args):
+    from . import sizer
+
+    for path in sizer.run(args.calibration, args.out, args.limits):
+        print(path)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wellsizer", description="DLC SRAM sizer, netlister and layout generator for SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -30,6 +53,22 @@ def main(argv=None):
     layout = commands.add_parser("layout", help="write the GDS of every cell")
     layout.add_argument("--out", default="build/gds")
     layout.set_defaults(run=_layout)
+
+    calibrate = commands.add_parser("calibrate", help="tables of the kit's devices at every corner and drawn length")
+    calibrate.add_argument("--out", default="data/calibration")
+    calibrate.add_argument("--work", default="build/calibrate", help="run folders")
+    calibrate.add_argument("--corner", help="comma-separated corner names (default: all)")
+    calibrate.add_argument("--workers", type=int, help="ngspice processes at once (default: one per core)")
+    calibrate.add_argument("--cache", default="build/spice-cache")
+    calibrate.add_argument("--no-cache", action="store_true")
+    calibrate.add_argument("--limits", default="signoff/dlc8x8.limits.toml")
+    calibrate.set_defaults(run=_calibrate)
+
+    size = commands.add_parser("size", help="size the bitcell from the equations and predict the threshold shift")
+    size.add_argument("--calibration", default="data/calibration")
+    size.add_argument("--out", default="build/sizing")
+    size.add_argument("--limits", default="signoff/dlc8x8.limits.toml")
+    size.set_defaults(run=_size)
 
     commands.add_parser("snm", help="read SNM from the two forced-node sweeps of a cell", add_help=False)
     commands.add_parser("write", help="write trip voltage from the two bitline sweeps of a cell", add_help=False)
@@ -45,6 +84,17 @@ def main(argv=None):
 
         return write.main(argv[1:])
     args = parser.parse_args(argv)
+    if args.command in ("calibrate", "size"):
+        from .calibrate import CalibrationError
+        from .kit import KitError
+        from .sizer import SizerError
+        from .spice import SpiceError
+
+        try:
+            return args.run(args)
+        except (CalibrationError, KitError, SizerError, SpiceError, ValueError, OSError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
     return args.run(args)
 
 

@@ -124,16 +124,21 @@ def read_side(inputs: Inputs, cell_ratio: float, shifts=(0.0, 0.0, 0.0, 0.0)) ->
     return low
 
 
-def read_sigma(inputs: Inputs, sizes: BitcellSizes) -> float:
-    cell_ratio = (sizes.pd_w / sizes.pd_l) / (sizes.ax_w / sizes.ax_l)
+def read_sigma(inputs: Inputs, sizes: BitcellSizes, cell_ratio: float | None = None,
+               base=(0.0, 0.0, 0.0, 0.0)) -> float:
+    """Root sum of the read square's sensitivity to each threshold times its Pelgrom sigma. base holds
+    threshold offsets of the four devices from inputs.vtn and inputs.vtp, as read_side takes them."""
+    if cell_ratio is None:
+        cell_ratio = (sizes.pd_w / sizes.pd_l) / (sizes.ax_w / sizes.ax_l)
     spreads = (sigma_vt_nfet(sizes.pd_w, sizes.pd_l), sigma_vt_nfet(sizes.ax_w, sizes.ax_l),
                sigma_vt_nfet(sizes.pd_w, sizes.pd_l), sigma_vt_pfet(sizes.pu_w, sizes.pu_l))
     step = 1e-3
     total = 0.0
     for index, spread in enumerate(spreads):
-        up = [0.0] * 4
-        down = [0.0] * 4
-        up[index], down[index] = step, -step
+        up = list(base)
+        down = list(base)
+        up[index] += step
+        down[index] -= step
         slope = (read_side(inputs, cell_ratio, up) - read_side(inputs, cell_ratio, down)) / (2 * step)
         total += (slope * spread) ** 2
     return math.sqrt(total)
@@ -151,6 +156,37 @@ def write_sigma(inputs: Inputs, sizes: BitcellSizes, pull_up_ratio: float) -> fl
     """The trip follows the access threshold one for one and the pull-up's over the root of the ratio."""
     slope = 1 / math.sqrt(inputs.strength_ratio * pull_up_ratio)
     return math.hypot(sigma_vt_nfet(sizes.ax_w, sizes.ax_l), slope * sigma_vt_pfet(sizes.pu_w, sizes.pu_l))
+
+
+def write_estimate(vdd: float, vt_ax: float, vt_pu: float, access_current: float, pull_up_current: float,
+                   slope_ax: float, slope_pu: float, sigma_ax: float, sigma_pu: float) -> tuple[float, float]:
+    """Write trip and its sigma from the two devices' on-currents.
+
+    With both devices saturated, VB = (VDD - VTn)(1 - sqrt(Ipu/Iax)), which is write_trip() with the
+    gain ratio taken from the currents, so no overdrive near zero divides. A threshold moves a current
+    by -min(2/(VDD - VT), ln 10/S) per volt, the square law bounded by the weak-inversion slope.
+    """
+    for name, value in (("vdd", vdd), ("vt_ax", vt_ax), ("vt_pu", vt_pu), ("access_current", access_current),
+                        ("pull_up_current", pull_up_current), ("slope_ax", slope_ax), ("slope_pu", slope_pu),
+                        ("sigma_ax", sigma_ax), ("sigma_pu", sigma_pu)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{name} {value!r} is not a finite number")
+    if min(access_current, pull_up_current, slope_ax, slope_pu) <= 0 or min(sigma_ax, sigma_pu) < 0:
+        raise ValueError("currents and slopes must be positive and sigmas not negative")
+    overdrive = vdd - vt_ax
+    if overdrive <= 0:
+        raise ValueError(f"the access threshold {vt_ax} V is not below vdd {vdd} V")
+    root = math.sqrt(pull_up_current / access_current)
+    trip = overdrive * (1 - root)
+
+    def efficiency(vt, slope):
+        room = vdd - vt
+        square = 2 / room if room > 0 else math.inf
+        return min(square, math.log(10) / slope)
+
+    by_access = -(1 - root) - overdrive / 2 * root * efficiency(vt_ax, slope_ax)
+    by_pull_up = overdrive / 2 * root * efficiency(vt_pu, slope_pu)
+    return trip, math.hypot(by_access * sigma_ax, by_pull_up * sigma_pu)
 
 
 @dataclass(frozen=True)
