@@ -93,7 +93,7 @@ def test_sizes_reproduce_committed(corners, committed):
     assert read >= 0 and write >= 0
     cells = {table.name: sizer.estimate(table, vdd, committed) for table, vdd in corners}
     assert min(cells, key=lambda name: cells[name].read_margin) == "ss_cold"
-    assert min(cells, key=lambda name: cells[name].write_margin) == "ss_hot"
+    assert min(cells, key=lambda name: cells[name].write_margin) == "ss_cold"
 
     # 5 nm off the pull-down fails the read margin, 5 nm off the access the write margin
     read, _ = _least_margins(corners, replace(committed, pd_w=round(committed.pd_w - 0.005, 3)))

@@ -9,13 +9,17 @@ from reusablewellsizer.vth import Shift, Size, VthError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "vth"
+# the sizes that the prediction files of tests/cases/vth are written for
 COMMITTED = {"pd": Size("nfet", 0.975, 0.15), "ax": Size("nfet", 0.71, 0.15), "pu": Size("pfet", 0.42, 0.15)}
 
 
 # cell sizes
 
 def test_sizes_of_committed_cell():
-    assert vth.cell_sizes((ROOT / "cells" / "dlc6t.spice").read_text()) == COMMITTED
+    sizes = sizer.read_sizes(ROOT / "data" / "sizes.json")
+    expected = {role: Size(kind, getattr(sizes, f"{role}_w"), getattr(sizes, f"{role}_l"))
+                for role, kind in (("pd", "nfet"), ("ax", "nfet"), ("pu", "pfet"))}
+    assert vth.cell_sizes((ROOT / "cells" / "dlc6t.spice").read_text()) == expected
 
 
 def test_sizes_of_extracted_cell():
