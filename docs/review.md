@@ -4,7 +4,7 @@ Each finding of the plan's design review (Design review of the DLC row segment p
 
 | ID | Finding | Test or run in this project | Run |
 |---|---|---|---|
-| R1 | gmin sets the leakage at tt and at the cold corners | the locked specification sets gmin to 1e-15 for every simulation, including the snm bench. The leak bench with its gmin-share figure and the test at default gmin are not built | gmin setting: in every `signoff run`. Leak bench: no |
+| R1 | gmin sets the leakage at tt and at the cold corners | the locked specification sets gmin to 1e-15 for every simulation, and the calibration sets it too. The study Standby leakage of the bitcell (`benches/studies/leakage/run.py`) ran one cell tied and reverse-biased at the five corners with gmin at 1e-15 and at tt with the default gmin, which moved the predicted 8-row ratio from 6.0 to 0.41, and gives the share that gmin carries. The leak bench with its gmin-share figure and the test at default gmin are not built | gmin setting: in every `signoff run`. Study: yes, by hand. Leak bench: no |
 | R2 | the signed-off well load is a third of the physical one | `tests/test_layout.py` checks that the tub's junction areas and perimeters equal the drawn shapes. The well load with the kit's diodes and its hand calculation come with the wells bench, which is not built | areas: in `make test`. Load: no |
 | R3 | well coupling and driver skew push the oxide past 1.05 V | the stress bench and the sizer's skew case, not built | no |
 | R4 | the disturb test is vacuous at 0.5 V and overstresses at 2.0 V | the disturb bench's swing check and its short-pulse test, not built | no |
@@ -14,8 +14,8 @@ Each finding of the plan's design review (Design review of the DLC row segment p
 | R8 | power-up order forward-biases the driver tubs and the cell n-wells | the power-up bench, not built | no |
 | R9 | CI cannot end within 60 minutes on two cores | the two-CPU time of `.ci/run`, recorded in the README | yes, see the README |
 | R10 | the BYPASS reference counts driver leakage that a tied array does not have | the leak bench's reference state and its 10 mV test, not built | no |
-| R11 | no 0.15 um p-well pull-up meets both settling and leakage | the calibration tables at every drawn length and the equation test at two lengths, not built | no |
-| R12 | the run cache can serve a stale result | the batch runner's test of a changed include, not built | no |
+| R11 | no 0.15 um p-well pull-up meets both settling and leakage | the calibration tables at the drawn lengths 0.15, 0.25 and 0.5 um (data/calibration, `wellsizer calibrate`), and `tests/test_tables.py::test_leakage_equation_against_ngspice`, which compares the subthreshold equation with ngspice for a pfet at L = 0.15 and 0.25 um at ff and 100 C. The p-well pull-up itself comes with the drivers | tables and test: in `make test`. Pull-up: no |
+| R12 | the run cache can serve a stale result | `tests/test_spice.py`: a changed included file, a changed ngspice version and another .lib section each give a new cache key and a new run | in `make test` |
 | R13 | mismatch samples run only at the typical corner unless a row lists its corners | read_snm lists all five corners in the locked specification, so `signoff run` simulates 30 samples at each of them and its spec table gives one entry per corner | yes, in every `signoff run` |
 
 ## Second review cases

@@ -1,14 +1,14 @@
 # Bitcell sizing
 
-The cell is a 6T cell of `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`. Its sizes come from `estimate_bitcell()` in `reusablewellsizer.sizing`. The pull-up stays at the minimum, the access widens until a closed-form write trip with its mismatch spread clears a margin, and the pull-down starts at a cell ratio of 1.5 and widens further only if a closed-form read margin with its spread needs it. The netlist and layout generators read the sizes from there.
+The cell is a 6T cell of `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`. Its sizes come from `wellsizer size` (`reusablewellsizer.sizer`), which chooses the three widths with scipy.optimize on closed-form read and write estimates whose device figures are read from the calibration tables at each of the specification's five corners. The sizes are written to build/sizing/sizes.json and committed as data/sizes.json, which the netlist and layout generators read. signoff's rebuilt check holds the two files equal, so a change of the equations or the tables shows until `make sizes` copies the new sizes.
 
 | Device | W (um) | L (um) |
 |---|---|---|
-| pull-down | 1.02 | 0.15 |
-| access | 0.68 | 0.15 |
+| pull-down | 0.955 | 0.15 |
+| access | 0.735 | 0.15 |
 | pull-up | 0.42 | 0.15 |
 
-The cell ratio (pull-down W/L over access W/L) is 1.5 and the pull-up ratio (access W/L over pull-up W/L) is 1.62. The first sizes (pull-down 0.65 um, access and pull-up at the minimum) met read_snm but did not write at every corner, as recorded under Attempts.
+The cell ratio (pull-down W/L over access W/L) is 1.30 and the pull-up ratio (access W/L over pull-up W/L) is 1.75. Earlier sizes and the reasons for leaving them are recorded under Attempts.
 
 ## Read SNM testbench
 
@@ -46,49 +46,57 @@ The specification has no write row, so `signoff run` lists the bench as not run 
 
 ## Estimate
 
-Devices follow the square law at tt and 25 C with zero body bias.
+`wellsizer size` evaluates the estimate below at each corner of the specification, with each device's threshold, on-current and weak-inversion slope taken from that corner's table in data/calibration at the device's own width (Sizer core, Calibration). The optimiser (SLSQP) minimises the total gate width of the six devices, with all lengths at 0.15 um and widths from 0.42 to 3.0 um, from four fixed start points. At every corner it must hold
 
-| Input | Value | Source |
-|---|---|---|
-| VTn | 0.70 V | nfet 0.42/0.15, VDS 50 mV, gate voltage at 100 nA x W/L |
-| VTp | 0.745 V | pfet 0.42/0.15, same definition |
-| strength ratio | 2.5 | nfet beta over pfet beta, beta = 2 IDsat/(VDD - VT)^2 at 1.0 V |
-| AVT nfet | 3.356 mV um | `sw_mm_vth0_sky130_fd_pr__nfet_01v8`, combined/continuous/models_global.spice |
-| AVT pfet | 5.856 mV um | `sw_mm_vth0_sky130_fd_pr__pfet_01v8`, same file |
-| read limit and margin | 80 mV + 70 mV | specification and the allowance below |
-| write margin | 75 mV | the aim of 100 mV at the worst corner, less the allowance below |
-| least cell ratio | 1.5 | the range in which the read estimate was compared with simulation |
+    read square - 3 sigma >= 80 mV + 70 mV
+    write trip - 3 sigma >= 75 mV
 
-The device figures came from a dc sweep of one nfet and one pfet of 0.42/0.15 um in the kit's `tt` section at 25 C (listed at the end), IDsat being 26.35 uA and 7.59 uA. The sweep is not part of the package, so these three inputs are constants of `Inputs`.
+The best feasible result is rounded up to the 5 nm grid and checked again. While a constraint fails on the grid, the device that serves it is widened by one grid step (the pull-down for a read constraint, the access for a write constraint). At the present sizes the read constraint binds at ss and -40 C and the write constraint binds there too. The pull-down 5 nm narrower fails the first and the access 5 nm narrower the second (tests/test_sizer.py).
+
+The 70 mV read allowance covers the lower supply of the disturb range, where the same cell is read at 0.8 V (about 30 mV lower at every corner in the runs below), and layout. The 75 mV write allowance aims at 100 mV at the worst corner. The estimate's own errors, which differ from corner to corner, are listed under Estimate against simulation. Correcting them per corner is the refinement step, which is not built.
 
 ### Mismatch
 
-The pfet has sigma VT = AVT/sqrt(WL). The nfet's `sky130_fd_pr__nfet_01v8` subcircuit in combined/continuous/models_fet.spice multiplies the same term by `(0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(w*l)+0.999)`, which is 4.15 at 0.42/0.15 um. A minimum access therefore has a sigma of 55 mV, the 0.68 um access 30.6 mV and the 1.02 um pull-down 20.0 mV, and the access is the largest contributor to both margins.
+The pfet has sigma VT = AVT/sqrt(WL), with AVT = 5.856 mV um (`sw_mm_vth0_sky130_fd_pr__pfet_01v8` in combined/continuous/models_global.spice). The nfet (AVT = 3.356 mV um, `sw_mm_vth0_sky130_fd_pr__nfet_01v8`) has the same term multiplied in its `sky130_fd_pr__nfet_01v8` subcircuit in combined/continuous/models_fet.spice by `(0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(w*l)+0.999)`, which is 4.15 at 0.42/0.15 um. A minimum access therefore has a sigma of 55 mV, the 0.735 um access 28.1 mV and the 0.955 um pull-down 21.4 mV, and the access is the largest contributor to both margins.
 
 ### Write
 
-With BL lowered to VB and WL at VDD, the access pulls the high node down against the pull-up. The cell still writes while the access, saturated with its source on the bitline, can carry the saturated pull-up's current, which gives the highest bitline that writes:
+With BL lowered to VB and WL at VDD, the access pulls the high node down against the pull-up. The cell still writes while the access, saturated with its source on the bitline, can carry the saturated pull-up's current. With both on-currents of the square law this gives the highest bitline that writes,
 
-    VB = VDD - VTn - (VDD - VTp) / sqrt(strength ratio x pull-up ratio)
+    VB = (VDD - VTax) (1 - sqrt(Ipu / Iax))
 
-The high node then sits near VDD - VTn = 0.3 V, below the trip point VM = (VDD + VTn - VTp)/2 = 0.4775 V, so the access and not VM sets the write. VB follows the access threshold one for one and the pull-up's over the root of the ratio, so its sigma is the root sum of the access sigma and the pull-up sigma over sqrt(2.5 x pull-up ratio). The requirement is VB - 3 sigma >= 75 mV. The estimate runs low: with the first sizes it gave 139 mV where a run without mismatch at tt gave 213.3 mV, and the simulated worst corner, ss and 100 C, lies about 50 mV below tt. A hand figure of 75 mV therefore aims at about 100 mV at the worst corner. The first access width on the 5 nm grid that meets it is 0.68 um (VB = 173.3 mV, sigma 32.7 mV, VB - 3 sigma = 75.1 mV, against 73.9 mV at 0.675 um).
+where Iax and Ipu are the on-currents of the two devices at their own widths, from the table. Written with the currents, the form needs no gain factor 2 Ion / (VDD - VT)^2, which grows without bound where the pull-up's overdrive is small (0.045 V at ss and -40 C). A threshold shift moves a device's current by -min(2 / (VDD - VT), ln 10 / S) per volt, the square law bounded by the weak-inversion slope S of the table, and the sigma of VB is the root sum of the access and pull-up sensitivities times their Pelgrom sigmas.
 
 ### Read
 
-At VDD = 1.0 V the two thresholds add up to more than VDD, so the inverters switch in weak inversion and the trip point is taken where both currents match with equal slopes, VM = 0.4775 V.
+The trip point of each inverter is taken where both currents match with equal slopes, VM = (VDD + VTn - VTp)/2, with the pull-down's and the pull-up's thresholds.
 
 With Q low and WL high, the access (saturated, gate at VDD) pulls against the pull-down, whose gate sits at Vg. With a = VDD - VTax, p = Vg - VTpd and cell ratio r, the low node settles at
 
     V0 = ((a + r p) - sqrt((a + r p)^2 - (1 + r) a^2)) / (1 + r)     pull-down linear (V0 <= p)
     V0 = a - sqrt(r) p                                                pull-down saturated
 
-The read square sits with its top at VDD and its left side on the other curve, which is at V0 for a gate of VDD - S, so its side S solves
+Here r is the ratio of the two devices' currents per square times their W/L ratio, the gain per square being 2 Ion L / (W (VDD - VT)^2) of each nfet. The read square sits with its top at VDD and its left side on the other curve, which is at V0 for a gate of VDD - S, so its side S solves
 
     S + V0(VDD - S) = VM
 
-The spread of S is the root sum of the sensitivities of S to the thresholds of the low side's pull-down and access and of the other side's pull-down and pull-up, each times its sigma. The requirement is S - 3 sigma >= 80 mV + 70 mV. The 70 mV allowance covers the drop from tt to the worst corner (about 18 mV in the first runs), the lower supply of the disturb range, where the same cell is read at 0.8 V (about 30 mV), and layout and the error of the estimate (20 mV).
+The spread of S is the root sum of the sensitivities of S to the thresholds of the low side's pull-down and access and of the other side's pull-down and pull-up, each times its sigma.
 
-The estimate was compared with simulation at cell ratios of 1.07, 1.5 and 2 with a minimum access (165.5 mV against 160.5 mV simulated at tt at ratio 2, 148.1 against 147.6 at 1.5, 120.1 against 124.6 at 1.07). Once the write requirement widens the access, its smaller sigma lets the read estimate hold at a cell ratio under 1 (0.53 um against 0.68 um), where it was never compared with simulation and where the access outweighs the pull-down. The pull-down therefore starts at a cell ratio of 1.5, 1.02 um, where S = 244.9 mV and sigma 18.9 mV, and the read requirement holds there without widening. The estimate does not hold at 0.8 V, where the access has only 0.1 V of overdrive.
+The closed-form estimate of the earlier sizes kept a least cell ratio of 1.5, the range in which the read estimate had been compared with simulation. The optimiser has no such bound, and its result, a cell ratio of 1.30, was simulated as attempt 14.
+
+## Estimate against simulation
+
+The estimate at the present sizes (build/sizing/estimates.json, written by `make size` at commit cd5fd27) against the schematic with 30 mismatch samples (`signoff sim -j 6 signoff/dlc8x8.toml snm --schematic --samples 30 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, and the same for `write`, at commit cd5fd27). Figures are mean / sigma / mean - 3 sigma in mV.
+
+| Corner | Read, estimate | Read, simulated | Write, estimate | Write, simulated |
+|---|---|---|---|---|
+| tt, 25 C | 241.7 / 18.8 / 185.2 | 210.4 / 14.5 / 166.7 | 185.5 / 30.2 / 94.9 | 250.6 / 26.9 / 169.9 |
+| ss, -40 C | 206.6 / 18.8 / 150.1 | 210.1 / 14.8 / 165.7 | 174.5 / 33.0 / 75.4 | 259.1 / 27.7 / 175.9 |
+| ss, 100 C | 255.3 / 18.8 / 198.8 | 220.4 / 14.6 / 176.6 | 172.4 / 30.1 / 82.0 | 234.3 / 26.6 / 154.5 |
+| ff, -40 C | 231.1 / 18.9 / 174.4 | 198.9 / 14.5 / 155.3 | 195.3 / 30.2 / 104.6 | 269.5 / 27.3 / 187.7 |
+| ff, 100 C | 284.5 / 18.9 / 227.9 | 209.8 / 14.6 / 165.9 | 177.9 / 29.7 / 88.9 | 251.5 / 26.5 / 171.9 |
+
+The read estimate lies 31 to 35 mV above the simulated mean at tt, ss and 100 C and ff and -40 C, 75 mV above at ff and 100 C, and 3.5 mV below at ss and -40 C, and its sigma is 4 mV high. The corner that binds the optimiser, ss and -40 C, is the one where the read estimate errs low, so the estimate does not order the corners as simulation does (the simulated worst is ff and -40 C). The write estimate lies 62 to 85 mV below the simulated mean at every corner and its sigma 2 to 5 mV above, so the write constraint errs to the safe side. The threshold shift that the same tables predict is compared with ngspice by the row sizer_vth_shift_error (Sizer core).
 
 ## Attempts
 
@@ -107,9 +115,13 @@ Attempts 1 to 4 and 6 to 12 used a copy of the project with a netlist of the lis
 | 9 | 0.84 | 0.55 | 0.42/0.15 | wider access, cell ratio 1.53 | 146.5 | 95 | |
 | 10 | 1.0 | 0.65 | 0.42/0.15 | wider access, cell ratio 1.54 | 156.4 | 137 | 39.8 |
 | 11 | 1.3 | 0.84 | 0.42/0.15 | wider access, cell ratio 1.55 | 171.0 | 177 | |
-| 12 | 1.02 | 0.68 | 0.42/0.15 | the write estimate with a least cell ratio, the present sizes | 158.0 | 146.3 | 48.8 |
+| 12 | 1.02 | 0.68 | 0.42/0.15 | the write estimate with a least cell ratio at tt | 158.0 | 146.3 | 48.8 |
+| 13 | 0.975 | 0.71 | 0.42/0.15 | `wellsizer size` on the first calibration tables | 169.3, extracted | 167.3, extracted | 70.8, extracted |
+| 14 | 0.955 | 0.735 | 0.42/0.15 | `wellsizer size` after the slope fit moved next to the off state, the present sizes | 155.3 (151.6 extracted) | 163.8 (159.3 extracted) | 53.3, extracted |
 
-Attempt 2 met the aim of 100 mV at 1.0 V but left only 82 mV at 0.8 V, so the read margin was raised to include the supply allowance. Attempt 5 showed that the first write estimate, the level of the high node with BL at 0, said nothing of the trip point, whose spread follows the access threshold. A longer pull-up (attempts 6 to 8) eased the write but collapsed the read margin at ff and -40 C, where the weak pfet lowers the trip point of the inverter. In the write bench some of their samples at ff and -40 C (2, 5 and 1 of 30) and one of attempt 7 at tt flipped and flipped back, which the post script refuses, so their write column counts only the samples that gave a figure. The pull-up therefore stays at the minimum and the access is widened instead. Attempts 9 to 11 bracket the access width, and attempt 12 is the estimate as now written.
+Attempt 2 met the aim of 100 mV at 1.0 V but left only 82 mV at 0.8 V, so the read margin was raised to include the supply allowance. Attempt 5 showed that the first write estimate, the level of the high node with BL at 0, said nothing of the trip point, whose spread follows the access threshold. A longer pull-up (attempts 6 to 8) eased the write but collapsed the read margin at ff and -40 C, where the weak pfet lowers the trip point of the inverter. In the write bench some of their samples at ff and -40 C (2, 5 and 1 of 30) and one of attempt 7 at tt flipped and flipped back, which the post script refuses, so their write column counts only the samples that gave a figure. The pull-up therefore stays at the minimum and the access is widened instead. Attempts 9 to 11 bracket the access width, and attempt 12 is the closed-form choice at tt constants that the optimiser replaced.
+
+Attempts 13 and 14 are the optimiser's results on the calibration tables. Between them the fit of the weak-inversion slope in the tables moved from the whole range below the threshold to 150 mV next to the off state (so that the leakage equation holds at VGS = 0, design review R11), and the write estimate's pull-up sensitivity follows that slope. Attempt 13 ran on the extracted tile with `signoff run` (read_snm) and `signoff sim -j 4 signoff/dlc8x8.toml write --samples 30 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` with and without `--at vdd=0.8`. Its read sigma of 30 samples at ff and -40 C was 9.9 mV, against 16.5 mV at attempt 12 and 16.7 mV at attempt 14 on the same seeds. The cause was not traced. Attempt 14 is described under Present sizes.
 
 The first sizes are recorded in full below, because they were signed off on read_snm before the write bench existed.
 
