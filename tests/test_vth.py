@@ -141,3 +141,19 @@ def test_bench_at_tt(tmp_path, capsys):
     # ngspice 45 at tt gives 136 to 137 mV for each device, 3 to 5 % from the prediction
     assert 100 < float(figures["shift_n_mv"]) < 200
     assert float(figures["shift_error_pct"]) < 25
+
+
+def test_bench_against_a_second_deck(tmp_path, capsys):
+    # a separate deck (nfet 1.02/0.15 and pfet 0.42/0.15 at tt, 100 nA x W/L at 50 mV, 1 mV steps) gave
+    # VTH 0.6933236 and 0.8288031 V for the nfet, a shift of 135.48 mV, and 0.7445704 and 0.8807661 V for
+    # the pfet, 136.20 mV
+    corner = kit.corner("tt", ROOT / kit.LIMITS)
+    (tmp_path / "header.spice").write_text(kit.model_section(corner) + ".option gmin=1e-15\n.temp 25\n")
+    sizes = sizer.BitcellSizes(1.02, 0.15, 0.68, 0.15, 0.42, 0.15)
+    prediction = sizer.shift_prediction(tables.load("tt", ROOT / "data" / "calibration"), sizes)
+    (tmp_path / "prediction.json").write_text(json.dumps({"vsb": sizer.REVERSE_BIAS, "corners": {"tt": prediction}}))
+
+    assert vth.main(_arguments(tmp_path, netlist=CASES / "extracted.spice", prediction=tmp_path / "prediction.json")) == 0
+    figures = dict(re.fullmatch(r"(\w+) = (\S+)", line).groups() for line in capsys.readouterr().out.splitlines())
+    assert float(figures["shift_n_mv"]) == pytest.approx(135.48, abs=0.5)
+    assert float(figures["shift_p_mv"]) == pytest.approx(136.20, abs=0.5)
