@@ -281,3 +281,13 @@ def test_ngspice_matches_parsed_junction(tmp_path):
     assert float(printed["capacitance_one"]) == pytest.approx(expected[1], rel=0.02, abs=0)
     # vone feeds the reverse current into the cathode, which ngspice reports as a negative source current
     assert float(printed["i(vone)"]) == pytest.approx(-(junction.js * 100 + junction.jsw * 40), rel=0.02, abs=0)
+
+
+def test_card_as_a_load_element():
+    # the pw2dn card at tt drawn 32 um2 and 36 um: at 0 V the load is 32 x 0.3824 + 36 x 0.3743 = 25.71 fF,
+    # and Magic's term adds 32 x 0.12 = 3.84 fF
+    card = kit.junction("pwell_dnwell", "tt")
+    element = card.load(32.0, 36.0, magic=True)
+    assert element.capacitance(0.0) == pytest.approx(25.71e-15, rel=1e-3, abs=0)
+    assert element.magic_capacitance == pytest.approx(3.84e-15, rel=1e-9, abs=0)
+    assert element.capacitance(1.0) == pytest.approx(card.capacitance(32.0, 36.0, 1.0), rel=1e-12, abs=0)

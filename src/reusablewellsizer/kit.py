@@ -8,6 +8,8 @@ from collections.abc import Mapping
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import physics
+
 KIT = "sky130A"
 LIMITS = "signoff/dlc8x8.limits.toml"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -82,8 +84,13 @@ class Junction:
         """Depletion capacitance in F of a junction of area um2 and perimeter um at a reverse bias in V."""
         if reverse < 0:
             raise KitError(f"{self.subckt}: forward bias of {-reverse:g} V is outside the depletion formula")
-        return (self.cj * area / (1 + reverse / self.pb) ** self.mj
-                + self.cjsw * perimeter / (1 + reverse / self.php) ** self.mjsw)
+        return physics.junction_capacitance(self.cj, self.mj, self.pb, self.cjsw, self.mjsw, self.php,
+                                            area, perimeter, reverse)
+
+    def load(self, area: float, perimeter: float, magic: bool = False, opposed: bool = False) -> physics.Junction:
+        """This junction drawn with an area in um2 and a perimeter in um, as one element of a well's load."""
+        return physics.Junction(self.cj, self.mj, self.pb, self.cjsw, self.mjsw, self.php, area, perimeter,
+                                magic, opposed)
 
 
 def _number(value, what):
