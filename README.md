@@ -2,10 +2,12 @@
 
 reusablewellsizer sizes, netlists and lays out a dynamic leakage cut-off (DLC) SRAM on SKY130 with deep n-well. In a DLC array every row of 6T cells sits in its own triple-well tub, and its n-well and p-well are reverse-biased while the row is dormant and pulsed to VDD and VSS while it is accessed. The first block is `dlc8x8`, an 8 x 8 row segment with its well drivers, level shifters and periphery, which is to be signed off over corners and mismatch after extraction.
 
-The package has one command, `wellsizer`. Its first cell is `dlc6t_tile`, the DLC bitcell in a one-row tub with its taps, drawn from the package's own klayout.db primitives.
+The package has one command, `wellsizer`. Its first cell is `dlc6t_tile`, the DLC bitcell in a one-row tub with its taps, drawn from the package's own klayout.db primitives. The bitcell's widths are chosen by scipy.optimize on written equations whose device figures come from ngspice tables of the kit's devices at every corner.
 
 | Command | Output |
 |---|---|
+| `wellsizer calibrate` | device tables per corner and drawn length, from batched ngspice runs, into data/calibration |
+| `wellsizer size` | the bitcell's sizes, the estimates per corner and the threshold-shift prediction, into build/sizing |
 | `wellsizer netlist --out DIR` | SPICE subcircuit of every cell, from the same circuit description as the layout |
 | `wellsizer layout --out DIR` | GDS of every cell |
 | `wellsizer snm [FOLDER] [--vdd V]` | read SNM from the two forced-node sweeps of the snm testbench |
@@ -24,7 +26,7 @@ make          # netlists into build/cells and layouts into build/gds
 make test     # pytest, the build and signoff run signoff/dlc8x8.toml whole
 ```
 
-`make cells` copies the rebuilt netlists over the committed ones in cells/ after a change of the generator or the sizes, and signoff's rebuilt check fails until that is done. `make mc` runs the snm bench with 300 mismatch samples at every corner. `make write` runs the write bench on the extracted tile at every corner at 1.0 V and 0.8 V. No row of the specification reads the write trip, so `signoff run` lists that bench as not run. `.ci/run` installs the package into a virtual environment under build/ and runs `make test`.
+`make` runs `wellsizer size` before the netlists and layouts, which are built from the committed sizes in data/sizes.json. `make sizes` copies newly optimised sizes over data/sizes.json, and `make cells` copies the rebuilt netlists over the committed ones in cells/ after a change of the generator or the sizes. signoff's rebuilt check fails until both are done. `make calibrate` runs the device sweeps again (about 30 s on eight cores) and rewrites data/calibration. `make mc` runs the snm bench with 300 mismatch samples at every corner. `make write` runs the write bench on the extracted tile at every corner at 1.0 V and 0.8 V. No row of the specification reads the write trip, so `signoff run` lists that bench as not run. `.ci/run` installs the package into a virtual environment under build/ and runs `make test`.
 
 ## Where the block stands
 
@@ -64,8 +66,9 @@ The budget is 45 minutes on two CPUs, with 60 minutes allowed.
 
 | Path | Contents |
 |---|---|
-| src/reusablewellsizer/ | the package: rule table, circuit descriptions, sizing estimate, layout, SNM search, command line |
+| src/reusablewellsizer/ | the package: kit corners and junctions, batch ngspice runner, calibration, equations, sizer, rule table, circuit descriptions, layout, measurements, command line |
 | cells/ | generated SPICE of every cell, committed |
+| data/ | calibration tables and the bitcell's sizes, generated and committed |
 | benches/ | ngspice decks and their post-processing scripts, and the stand-in studies in benches/studies/ |
 | signoff/ | dlc8x8.toml, the copy of the locked limits, and pending |
 | tests/ | pytest, own inputs in tests/cases/, deliberate test bugs in tests/faults/ |

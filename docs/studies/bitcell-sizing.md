@@ -121,6 +121,8 @@ Attempts 1 to 4 and 6 to 12 used a copy of the project with a netlist of the lis
 
 Attempt 2 met the aim of 100 mV at 1.0 V but left only 82 mV at 0.8 V, so the read margin was raised to include the supply allowance. Attempt 5 showed that the first write estimate, the level of the high node with BL at 0, said nothing of the trip point, whose spread follows the access threshold. A longer pull-up (attempts 6 to 8) eased the write but collapsed the read margin at ff and -40 C, where the weak pfet lowers the trip point of the inverter. In the write bench some of their samples at ff and -40 C (2, 5 and 1 of 30) and one of attempt 7 at tt flipped and flipped back, which the post script refuses, so their write column counts only the samples that gave a figure. The pull-up therefore stays at the minimum and the access is widened instead. Attempts 9 to 11 bracket the access width, and attempt 12 is the closed-form choice at tt constants that the optimiser replaced.
 
+Attempts 2 to 12 used closed forms with device constants from one dc sweep of 0.42/0.15 um devices at tt and 25 C (VTn 0.70 V, VTp 0.745 V, nfet over pfet gain ratio 2.5), which the calibration tables have replaced.
+
 Attempts 13 and 14 are the optimiser's results on the calibration tables. Between them the fit of the weak-inversion slope in the tables moved from the whole range below the threshold to 150 mV next to the off state (so that the leakage equation holds at VGS = 0, design review R11), and the write estimate's pull-up sensitivity follows that slope. Attempt 13 ran on the extracted tile with `signoff run` (read_snm) and `signoff sim -j 4 signoff/dlc8x8.toml write --samples 30 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` with and without `--at vdd=0.8`. Its read sigma of 30 samples at ff and -40 C was 9.9 mV, against 16.5 mV at attempt 12 and 16.7 mV at attempt 14 on the same seeds. The cause was not traced. Attempt 14 is described under Present sizes.
 
 The first sizes are recorded in full below, because they were signed off on read_snm before the write bench existed.
@@ -186,9 +188,47 @@ The unwritten samples keep their high node between 0.72 V and 0.80 V with the bi
 
 ## Present sizes
 
-The runs below were made in copies of the project at commit 4c66400 with the present sizes, the extracted tile's layout built by `make all`, using `signoff sim -j 3 signoff/dlc8x8.toml snm --samples 30 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` and the same for `write`, with `--schematic` for the schematic columns and `--at vdd=0.8` for the low supply. Every sample wrote and every read had two lobes. Figures are mean / sigma / mean - 3 sigma / lowest sample, in mV.
+The runs below were made on the sizes and layout of commit 12ff026 (pull-down 0.955 um, access 0.735 um, pull-up 0.42 um), the extracted tile's layout built by `make`, using `signoff sim -j 4 signoff/dlc8x8.toml snm --samples 30 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` and the same for `write`, with `--schematic` for the schematic columns and `--at vdd=0.8` for the low supply. Every sample wrote and every read had two lobes. Figures are mean / sigma / mean - 3 sigma / lowest sample, in mV.
 
 ### Read SNM
+
+| Corner | Schematic, 1.0 V | Extracted, 1.0 V | Extracted, 0.8 V |
+|---|---|---|---|
+| tt, 25 C | 210.4 / 14.5 / 166.7 / 174.7 | 213.1 / 16.5 / 163.5 / 166.2 | 182.1 / 16.8 / 131.8 / 133.4 |
+| ss, -40 C | 210.1 / 14.8 / 165.7 / 173.4 | 212.8 / 16.7 / 162.8 / 165.0 | 181.6 / 17.0 / 130.5 / 132.7 |
+| ss, 100 C | 220.4 / 14.6 / 176.6 / 184.4 | 223.1 / 16.4 / 173.8 / 176.4 | 190.0 / 16.5 / 140.6 / 142.5 |
+| ff, -40 C | 198.9 / 14.5 / 155.3 / 163.1 | 201.6 / 16.7 / 151.6 / 154.0 | 171.7 / 17.0 / 120.6 / 122.0 |
+| ff, 100 C | 209.8 / 14.6 / 165.9 / 173.4 | 212.4 / 16.1 / 164.2 / 166.6 | 182.5 / 16.2 / 133.9 / 135.3 |
+
+### Write trip
+
+| Corner | Schematic, 1.0 V | Extracted, 1.0 V | Extracted, 0.8 V |
+|---|---|---|---|
+| tt, 25 C | 250.6 / 26.9 / 169.9 / 179.3 | 243.9 / 29.2 / 156.3 / 172.3 | 148.7 / 30.2 / 58.3 / 71.3 |
+| ss, -40 C | 259.1 / 27.7 / 175.9 / 188.8 | 251.0 / 30.6 / 159.1 / 169.8 | 172.1 / 29.8 / 82.7 / 95.3 |
+| ss, 100 C | 234.3 / 26.6 / 154.5 / 163.8 | 228.2 / 28.7 / 141.9 / 159.3 | 126.9 / 29.3 / 39.0 / 53.3 |
+| ff, -40 C | 269.5 / 27.3 / 187.7 / 197.8 | 262.4 / 29.7 / 173.2 / 188.3 | 173.1 / 30.9 / 80.3 / 91.8 |
+| ff, 100 C | 251.5 / 26.5 / 171.9 / 181.3 | 245.8 / 28.3 / 160.8 / 179.3 | 131.8 / 28.8 / 45.4 / 61.3 |
+
+The cell writes at every corner with mean - 3 sigma of at least 141.9 mV at 1.0 V and 39.0 mV at 0.8 V, and reads with mean - 3 sigma of at least 151.6 mV at 1.0 V and 120.6 mV at 0.8 V. Against attempt 12 the worst extracted read at 1.0 V fell by 1.0 mV and the lowest written sample at 0.8 V rose from 44.8 to 53.3 mV, while mean - 3 sigma of the write at 0.8 V fell from 40.7 to 39.0 mV because the sigma grew from 27.8 to 29.3 mV.
+
+### 300 samples
+
+The extracted tile on the sizes of commit 12ff026, with `signoff sim -j 5 signoff/dlc8x8.toml snm --samples 300 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` and the same for `write`, at 1.0 V. Every sample wrote and every read had two lobes. Figures are mean / sigma / mean - 3 sigma / lowest sample, in mV.
+
+| Corner | Read SNM | Write trip |
+|---|---|---|
+| tt, 25 C | 213.8 / 14.2 / 171.1 / 166.2 | 249.0 / 26.1 / 170.6 / 172.3 |
+| ss, -40 C | 213.5 / 14.3 / 170.5 / 165.0 | 256.4 / 28.2 / 171.9 / 169.8 |
+| ss, 100 C | 223.8 / 14.2 / 181.1 / 176.4 | 233.1 / 25.5 / 156.5 / 159.3 |
+| ff, -40 C | 202.3 / 14.2 / 159.6 / 154.0 | 267.6 / 26.9 / 187.0 / 188.3 |
+| ff, 100 C | 213.1 / 14.0 / 171.0 / 166.6 | 250.7 / 25.0 / 175.7 / 179.3 |
+
+## Sizes of attempt 12
+
+The runs below were made in copies of the project at commit 4c66400 with the sizes of attempt 12 (pull-down 1.02 um, access 0.68 um, pull-up 0.42 um), the extracted tile's layout built by `make all`, using `signoff sim -j 3 signoff/dlc8x8.toml snm --samples 30 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` and the same for `write`, with `--schematic` for the schematic columns and `--at vdd=0.8` for the low supply. Every sample wrote and every read had two lobes. Figures are mean / sigma / mean - 3 sigma / lowest sample, in mV.
+
+#### Read SNM
 
 | Corner | Schematic, 1.0 V | Extracted, 1.0 V | Extracted, 0.8 V |
 |---|---|---|---|
@@ -198,7 +238,7 @@ The runs below were made in copies of the project at commit 4c66400 with the pre
 | ff, -40 C | 202.6 / 14.9 / 158.0 / 166.9 | 202.1 / 16.5 / 152.6 / 170.6 | 170.4 / 17.0 / 119.5 / 137.7 |
 | ff, 100 C | 212.7 / 14.9 / 167.8 / 176.4 | 212.6 / 16.5 / 162.9 / 182.3 | 181.2 / 16.3 / 132.3 / 149.9 |
 
-### Write trip
+#### Write trip
 
 | Corner | Schematic, 1.0 V | Extracted, 1.0 V | Extracted, 0.8 V |
 |---|---|---|---|
@@ -210,7 +250,7 @@ The runs below were made in copies of the project at commit 4c66400 with the pre
 
 The cell writes at every corner with mean - 3 sigma of at least 138 mV at 1.0 V and 40 mV at 0.8 V, and reads with mean - 3 sigma of at least 152 mV at 1.0 V and 119 mV at 0.8 V. Without mismatch at tt (`signoff sim signoff/dlc8x8.toml write --schematic --corner tt`) both trip points are 250.8 mV against 173.3 mV from the estimate, which is 77 mV (31 %) low, as it was for the first sizes. The estimate's write sigma of 32.7 mV compares with 27.6 to 29.8 mV simulated, and its read S - 3 sigma of 188.0 mV with 169.5 mV simulated at tt.
 
-### 300 samples
+#### 300 samples
 
 The extracted tile at commit 52f6d14, with `signoff sim -j 6 signoff/dlc8x8.toml snm --samples 300` and `signoff sim -j 6 signoff/dlc8x8.toml write --samples 300 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, at 1.0 V. Every sample wrote and every read had two lobes. Figures are mean / sigma / mean - 3 sigma / lowest sample, in mV.
 
@@ -223,46 +263,3 @@ The extracted tile at commit 52f6d14, with `signoff sim -j 6 signoff/dlc8x8.toml
 | ff, 100 C | 215.5 / 13.6 / 174.8 / 176.7 | 245.3 / 25.2 / 169.7 / 164.3 |
 
 The figures of read_snm that the specification judges are those of `signoff run` in CI, which the README gives with the run that made them.
-
-## Device sweep
-
-The deck below was run as `ngspice -b devices.sp` with a copy of the .spiceinit that signoff writes (num_threads=1, ngbehavior=hsa), and the script after it (`python3 devices.py`) printed nfet vt 0.701 V, idsat 26.35 uA, pfet vt 0.745 V, idsat 7.59 uA and strength ratio 2.53.
-
-```
-nfet and pfet of 0.42/0.15 um at tt and 25 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 25
-xn dn gn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xp dp gp 0 0 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-vdn dn 0 0.05
-vgn gn 0 0
-vdp dp 0 -0.05
-vgp gp 0 0
-.control
-dc vgn 0 1 5m
-wrdata nlin.txt -i(vdn)
-dc vgp 0 -1 -5m
-wrdata plin.txt i(vdp)
-alter vdn dc = 1.0
-alter vdp dc = -1.0
-dc vgn 0 1 5m
-wrdata nsat.txt -i(vdn)
-dc vgp 0 -1 -5m
-wrdata psat.txt i(vdp)
-.endc
-.end
-```
-
-```python
-import numpy as np
-
-beta = {}
-for device in "np":
-    linear, saturated = np.loadtxt(f"{device}lin.txt"), np.loadtxt(f"{device}sat.txt")
-    gate, current = np.abs(linear[:, 0]), np.abs(linear[:, 1])
-    threshold = np.interp(100e-9 * 0.42 / 0.15, current, gate)
-    on = abs(saturated[-1, 1])
-    beta[device] = 2 * on / (1.0 - threshold) ** 2
-    print(f"{device}fet vt {threshold:.3f} V, idsat {on * 1e6:.2f} uA")
-print(f"strength ratio {beta['n'] / beta['p']:.2f}")
-```
