@@ -30,35 +30,37 @@ make test     # pytest, the build and signoff run signoff/dlc8x8.toml whole
 
 ## Where the block stands
 
-The figures below come from `.ci/run` on a clean clone of commit a59fc59, run on 2026-12-24 with an empty HOME on two CPUs (`taskset -c 0,1`). That run ended SIGNOFF OPEN, with every open item on signoff/pending.
+The figures below come from `.ci/run` on a clean clone of commit 5558ef8, run on 2026-12-24 with an empty HOME on two CPUs (`taskset -c 0,1`). That run ended SIGNOFF OPEN, with every open item on signoff/pending.
 
 | Row or check | Status | Figure |
 |---|---|---|
-| drc, lvs, pex of dlc6t_tile | pass | 34.00 um2, 8.13 fF of wiring |
-| read_snm, mean - 3 sigma of 30 samples | met at all five corners | worst 152.6 mV at ff and -40 C (limit 80 mV) |
+| drc, lvs, pex of dlc6t_tile | pass | 33.59 um2, 8.00 fF of wiring |
+| read_snm, mean - 3 sigma of 30 samples | met at all five corners | worst 151.6 mV at ff and -40 C (limit 80 mV) |
+| sizer_vth_shift_error | met at all five corners | worst 8.9 % at ff and -40 C (limit 25 %) |
 | faults dnw_enclosure_missing, pwell_strap_open | caught by drc and lvs | |
-| oxide_stress, well_settling, split_speedup, leakage_ratio, disturb_flips, pattern_errors, sizer_settling_error, sizer_vth_shift_error | open, not built | |
+| oxide_stress, well_settling, split_speedup, leakage_ratio, disturb_flips, pattern_errors, sizer_settling_error | open, not built | |
 | stretch rows | not measured | |
 
-read_snm of the extracted tile per corner, from the same run:
+Per corner, from the same run:
 
-| Corner | Mean - 3 sigma (mV) |
-|---|---|
-| tt, 25 C | 164.1 |
-| ss, -40 C | 162.7 |
-| ss, 100 C | 174.8 |
-| ff, -40 C | 152.6 |
-| ff, 100 C | 162.9 |
+| Corner | read_snm, mean - 3 sigma (mV) | sizer_vth_shift_error (%) | Worst device |
+|---|---|---|---|
+| tt, 25 C | 163.5 | 4.35 | pull-up |
+| ss, -40 C | 162.8 | 4.48 | pull-up |
+| ss, 100 C | 173.8 | 2.86 | pull-down |
+| ff, -40 C | 151.6 | 8.89 | pull-up |
+| ff, 100 C | 164.2 | 3.70 | access |
 
-signoff/pending lists what is not met or not built, and CI prints it after every run. The bitcell's sizing, its write trip at every corner and its figures on the schematic and at 0.8 V are in the study Bitcell sizing, the review findings and what covers them in the Review table, and the rules for the parts still to be built in the Design notes, all under docs/.
+signoff/pending lists what is not met or not built, and CI prints it after every run. The sizer's tables, equations and threshold-shift bench are described in Sizer core. The bitcell's sizing, the estimate's error per corner, its write trip at every corner and its figures on the schematic and at 0.8 V are in the study Bitcell sizing, the one-cell leakage at every corner in Standby leakage of the bitcell, the review findings and what covers them in the Review table, and the rules for the parts still to be built in the Design notes, all under docs/.
 
 ## CI time
 
-| Date | Commit | Machine | `.ci/run` wall time | of which read_snm |
+| Date | Commit | Machine | `.ci/run` wall time | of which the spec check |
 |---|---|---|---|---|
 | 2026-12-24 | 1115eaa | two CPUs (`taskset -c 0,1`) | 1 min 28 s | 63 s (150 runs) |
 | 2026-12-24 | a59fc59 | two CPUs (`taskset -c 0,1`) | 1 min 59 s | 86 s (150 runs) |
 | 2026-12-24 | 1be6557 | two CPUs (`taskset -c 0,1`) | 2 min 2 s | 89 s (150 runs) |
+| 2026-12-24 | 5558ef8 | two CPUs (`taskset -c 0,1`) | 1 min 21 s | spec check 51 s (150 snm runs and 5 vth runs) |
 
 The budget is 45 minutes on two CPUs, with 60 minutes allowed.
 

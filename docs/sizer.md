@@ -62,3 +62,15 @@ The vth testbench (benches/vth.sp, run by signoff as the command `python3 benche
 | predicted_n_mv, predicted_ax_mv, predicted_p_mv | the sizer's shift, uncorrected |
 | error_n_pct, error_ax_pct, error_p_pct | \|predicted - simulated\| / simulated |
 | shift_error_pct | the largest of the three errors, the figure of sizer_vth_shift_error |
+
+At the present sizes `.ci/run` on a clean clone of commit 5558ef8 gave the figures below, in mV and %.
+
+| Corner | Pull-down, simulated / predicted | Access, simulated / predicted | Pull-up, simulated / predicted | shift_error_pct |
+|---|---|---|---|---|
+| tt, 25 C | 135.7 / 140.0 | 137.0 / 141.7 | 136.2 / 142.1 | 4.35 |
+| ss, -40 C | 145.7 / 150.5 | 146.7 / 151.5 | 125.2 / 130.8 | 4.48 |
+| ss, 100 C | 150.4 / 154.7 | 151.1 / 155.1 | 173.1 / 175.8 | 2.86 |
+| ff, -40 C | 119.8 / 123.9 | 121.5 / 126.9 | 100.1 / 109.0 | 8.89 |
+| ff, 100 C | 122.3 / 125.7 | 124.0 / 128.6 | 149.9 / 155.1 | 3.70 |
+
+The prediction lies 2 to 9 mV above the simulation for every device at every corner, so the three-point fit bends too little between 0.5 V and 1.0 V. The error is largest for the pfet at ff and -40 C.
