@@ -121,6 +121,5 @@ def test_read_sizes_refuses(name):
 
 
 def test_read_sizes_off_grid():
-    # sizing.check_device raises ValueError, not SizerError
-    with pytest.raises(ValueError):
+    with pytest.raises(SizerError, match="grid"):
         sizer.read_sizes(CASES / "off_grid.json")

@@ -147,7 +147,10 @@ def read_sizes(path=SIZES) -> BitcellSizes:
     except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
         raise SizerError(f"{path}: no bitcell sizes ({error})") from None
     for role in ("pd", "ax", "pu"):
-        sizing.check_device(role, getattr(sizes, f"{role}_w"), getattr(sizes, f"{role}_l"))
+        try:
+            sizing.check_device(role, getattr(sizes, f"{role}_w"), getattr(sizes, f"{role}_l"))
+        except ValueError as error:
+            raise SizerError(f"{path}: {error}") from None
     return sizes
 
 
