@@ -1,4 +1,8 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+SETUP := $(VENV)/installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 # the tree's own sources, so that a copy with a planted fault builds from its patched code
 WELLSIZER ?= PYTHONPATH=src $(PYTHON) -m reusablewellsizer.cli
 SIGNOFF ?= signoff
@@ -6,12 +10,23 @@ SIGNOFF ?= signoff
 CELLS := dlc6t dlc6t_tile
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-.PHONY: all size sizes calibrate netlist layout cells test pytest signoff mc write clean
+.PHONY: all setup size sizes calibrate netlist layout cells test pytest signoff mc write clean
 
 all: size netlist layout
 
+# the stamp has no prerequisites, so a copy of the tree with its build folder never installs again
+$(SETUP):
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -e ".[test]"
+	touch $@
+
+# again after a change of the dependencies in pyproject.toml
+setup:
+	rm -f $(SETUP)
+	$(MAKE) $(SETUP)
+
 # sizes and the threshold-shift prediction from the committed calibration tables
-size:
+size: | $(SETUP)
 	$(WELLSIZER) size --out build/sizing
 
 # copy the new sizes over the committed ones after a change of the equations or the tables
@@ -19,20 +34,20 @@ sizes: size
 	cp build/sizing/sizes.json data/sizes.json
 
 # ngspice sweeps of the kit's devices at every corner, committed under data/calibration
-calibrate:
+calibrate: | $(SETUP)
 	$(WELLSIZER) calibrate --out data/calibration
 
-netlist:
+netlist: | $(SETUP)
 	$(WELLSIZER) netlist --out build/cells
 
-layout:
+layout: | $(SETUP)
 	$(WELLSIZER) layout --out build/gds
 
 # copy the rebuilt netlists over the committed ones after a change of the generator
 cells: netlist
 	cp $(addprefix build/cells/,$(addsuffix .spice,$(CELLS))) cells/
 
-pytest:
+pytest: | $(SETUP)
 	$(PYTHON) -m pytest -q
 
 signoff: all

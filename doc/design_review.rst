@@ -1,0 +1,193 @@
+Design review
+=============
+
+Every finding of the plan's design review (Design review of the DLC row segment plan, R1 to R20) and every case of the second review (S1 to S4, in the study Second review cases) has a row below. A row gives the failing case, its severity, the fix or the reason for none, and the test or run of this project that covers it, with whether that test or run has been run. Where the part that a finding concerns is not built, the row says so, and the finding stays open on signoff/pending under the row of the figure that it concerns.
+
+Severity is one of three grades.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Grade
+     - Meaning
+   * - critical
+     - a row could be signed off on a circuit that does not work as specified, or a device could be overstressed or forward-biased in use
+   * - major
+     - a figure, a prediction or a check could be wrong or could not fail, so a row would fail or pass for the wrong reason
+   * - minor
+     - cost, time or convenience, with no effect on a signed-off figure
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 22 28 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+     - Run
+   * - R1
+     - One cell in standby at the default gmin of 1e-12 S gives an eight-row leakage ratio of 0.41 at tt, 0.19 at both cold corners and 2.5 at ss and 100 C, because every reverse-biased junction carries 1 pA per volt through gmin.
+     - major
+     - The locked specification sets gmin to 1e-15 for every simulation, and `wellsizer calibrate` sets it too. The leak bench is to print the share of its total that gmin could carry.
+     - The gmin option of the specification. The study Standby leakage of the bitcell (``benches/studies/leakage/run.py``), which ran one cell tied and reverse-biased at the five corners at gmin 1e-15 and at tt at the default gmin, where the predicted eight-row ratio fell from 6.0 to 0.41. The leak bench with its gmin share and a test at the default gmin are not built (pending row leakage_ratio).
+     - Option: in every ``signoff run``. Study: yes. Leak bench: no.
+   * - R2
+     - Magic extracts the p-well to deep n-well junction as 0.12 fF/um2 of area with no sidewall. The kit's diode model gives 4 to 5 times more over the swing, so an n-well load of about 70 fF would be signed off as 21 fF, and the settling prediction would lie 2.5 to 3 times above simulation.
+     - critical
+     - NW and PW are block ports, and every bench that moves or measures a well loads them with the kit's junction diodes at the areas and perimeters that the layout generator writes. The sizer uses the same load (``reusablewellsizer.kit`` reads the diode cards, ``reusablewellsizer.physics`` sums the load).
+     - ``tests/test_layout.py::test_junctions_equal_the_drawn_shapes``, ``tests/test_physics.py::test_well_load_by_hand`` and ``tests/test_kit.py::test_ngspice_matches_parsed_junction``. The benches that load a well (stress, wells, disturb) are not built.
+     - Tests: in ``make test``. Benches: no.
+   * - R3
+     - The two wells of a row move in opposite directions and share a junction of tens of femtofarads. With 100 ps of skew at tt the late driver's output device sees 1.08 V, and 1.13 V with 0.2 to 0.5 ns of skew and kit-level loads.
+     - critical
+     - Both drivers are launched from one select edge through delay-matched paths, the sizer holds each kick under 30 mV, and the stress bench prints each well's overshoot.
+     - The stress bench at every corner and a sizer test with deliberate skew. Neither is built, nor are the drivers (pending rows oxide_stress and well_drivers).
+     - No.
+   * - R4
+     - At a 0.5 V pulse at ss and -40 C a well needs microseconds, so the disturb test counts zero flips without a pulse reaching the cells. At 2.0 V on VDD = 0.8 V an unstacked output device sees 2.0 V across its oxide.
+     - critical
+     - A disturb run fails when a pulsed well does not reach its band before the word line falls, and pulse widths follow the settling at each point. The drivers' study compares an unstacked and a stacked output stage, and the datasheet states the peak oxide voltage at every disturb point.
+     - The disturb bench's swing check and a test in which a too-short pulse fails the run. Not built (pending row disturb_flips).
+     - No.
+   * - R5
+     - Every node of the n-well driver lies between 1.0 and 2.0 V, so a gate of that domain moved to VNWELL sees at most 1.0 V and oxide_stress still passes. Under a layout fault only nets labelled in the top cell can be probed.
+     - major
+     - The fault is planted on a device of the p-well driver domain, whose gate then sees up to 3 V. The stress bench reads every driver and shifter device and its terminal nets from the extracted netlist, and every driver and shifter net is labelled in the top cell.
+     - The fault entry driver_gate_on_nwell_rail in the project's configuration, run on every landing. Its patch comes with the drivers, so the entry fails and stands on pending.
+     - Entry: in every ``signoff run``, failing for want of its patch. Catch: no.
+   * - R6
+     - If RS leads WLEN, both wells are in band at the word-line edge and count as 0 for the nominal and the shrunk driver alike. A fast driver shrunk four times still settles well under 3 ns, and a device that drives toward the dormant level never shows in the settling.
+     - major
+     - The wells bench raises RS and WLEN together, the fault shrinks every finger of a device that drives toward the selected level, and the sizer predicts the faulted settling at ss and -40 C. If that stays under 3 ns the fault remains a listed miss, and the drivers are never slowed to catch it.
+     - The fault entry driver_shrunk_4x in the project's configuration and the sizer's prediction of the faulted case. The patch and the prediction come with the drivers.
+     - Entry: in every ``signoff run``, failing for want of its patch. Prediction: no.
+   * - R7
+     - At ss and -40 C a PMOS cascode with its gate at VDD pulls a node of the n-well domain no lower than VDD + 0.86 V, which leaves 0.14 V of swing at a 1.0 V pulse and none at 0.5 V.
+     - critical
+     - A shifter regenerates its output with a latch inside its own domain, and at least two topologies are studied at every corner and over the disturb range before one is chosen.
+     - The shifter bench with the project's row shifter_switching at 30 points, not built. The study Second review cases ran cascoded stand-ins of kit devices at ss and -40 C and at tt (``benches/studies/run.sh shifter-switching``), which flipped at no pulse at ss and -40 C.
+     - Study: yes. Bench: no.
+   * - R8
+     - If VDD rises before VNWELL, a driver tub tied to VDD is forward-biased by 1.0 V into its ring, and the cells' PMOS sources forward-bias into undriven row n-wells. In the other order VNWELL at 2.0 V with VDD at 0 V puts 2.0 V across n-well driver gates.
+     - critical
+     - The datasheet states the supply order, with the well rails tracking VDD (see R16). A power-up bench ramps the allowed order and the two wrong orders and prints the peak forward bias and oxide voltage.
+     - The power-up bench with the project's rows powerup_oxide, powerup_forward and powerup_state. Not built.
+     - No.
+   * - R9
+     - A stand-in block of about 820 devices needs 24 s of set-up and 1.7 s per 10 ns cycle. The pattern test as planned costs 38 CPU-minutes over five corners and the disturb test 51 more, which fill two cores for 45 minutes.
+     - major
+     - The pattern test keeps RS high across a row's accesses, the disturb test runs six points per corner in CI with the full grid behind ``make disturb``, decks cap their step, and every issue that adds a bench times ``.ci/run`` on two CPUs.
+     - The two-CPU time of ``.ci/run`` on a clean clone, recorded with its commit in the README's CI time table. The pattern and disturb benches, which the finding is about, are not built.
+     - Yes, for each recorded commit.
+   * - R10
+     - In a BYPASS mode at nominal rails each n-well pull-up to VNWELL is off with 1 V across it and leaks. That leakage counts in the reference only, so widening the pull-up raises the ratio without cutting any leakage.
+     - major
+     - BYPASS is removed. The reference is the same array with VNWELL at VDD and VPWELL at VSS, where the drivers' off devices see no voltage, and the optimiser minimises absolute power in DLC mode, never the ratio.
+     - The leak bench's reference state and a test that no driver device has more than 10 mV across it there. Not built (pending rows leakage_ratio and standby_ratio).
+     - No.
+   * - R11
+     - The PMOS that lifts PW[i] gives 5.2 uA/um at ss and -40 C but leaks 14.7 nA/um at ff and 100 C in seven dormant rows. At L = 0.25 um it leaks 3000 times less and drives 7 times less, where a leakage equation in W/L with one threshold predicts only 1.7 times.
+     - major
+     - Channel length is a sizing variable, and the leakage and drive equations are calibrated for each drawn length in use.
+     - The calibration tables at the drawn lengths 0.15, 0.25 and 0.5 um (``wellsizer calibrate``, data/calibration) and ``tests/test_tables.py::test_leakage_equation_against_ngspice``, which compares the subthreshold equation with ngspice for a pfet at L = 0.15 and 0.25 um at ff and 100 C. The p-well pull-up itself comes with the drivers.
+     - Tables and test: in ``make test``. Pull-up: no.
+   * - R12
+     - A cache keyed on the deck text alone serves the old result when an included netlist changes.
+     - major
+     - The cache key hashes the deck, every included file with its .lib section, the .spiceinit and the ngspice version.
+     - ``tests/test_spice.py``: a changed included file, another ngspice version and another .lib section each give a new key and a new run.
+     - In ``make test``.
+   * - R13
+     - A row with 30 samples and no corners was judged at tt alone, so read_snm would be signed off at one corner of five.
+     - critical
+     - read_snm in the locked specification lists all five corners, so 150 samples run in CI and the time budget counts them.
+     - The locked specification and the per-corner entries of the spec table that ``signoff run`` writes.
+     - Yes, in every ``signoff run``.
+   * - R14
+     - The extracted tile of commit b9dd472 at the kit's sf section has a read SNM of 3.3 mV without mismatch at 25 C and 9.5 mV at -40 C, with a third stable state. At the fs section and 0.8 V, 9 of 30 samples at 25 C and 5 of 30 at -40 C do not write.
+     - critical
+     - The project holds the tile at the skewed sections in a configuration of its own (read SNM at 1.0 V, read stability and writes at 0.8 V), and the sizer's constraints include those corners.
+     - The skew configuration signoff/dlc6t_skew.toml, run whole in CI. Not built (pending row dlc6t_skew).
+     - No.
+   * - R15
+     - A latch-free current-mode n-well driver switched at every corner and disturb point but drew 1.4 uA from VNWELL in every dormant row, tens of thousands of times the leakage of the row's eight cells.
+     - critical
+     - In the dormant state a row's drivers and shifters draw at most a third of the row's tied cell leakage at every corner but ss and -40 C, where the figure is printed without a bar. Both states are set by levels, and the project's row standby_ratio holds the whole block to 1.5.
+     - The shifter bench with the project's row shifter_dormant_power, and the standby bench with standby_ratio. Not built.
+     - No.
+   * - R16
+     - With VNWELL bounded only from below, VNWELL at 2.0 V with VDD at 0 V was allowed, so a dormant output pull-up sees 2.0 V across its oxide and no DC path can set the dormant state.
+     - critical
+     - VNWELL stays within VDD - 0.3 V and VDD + 1.05 V at every instant, and VPWELL likewise. The dormant state is required once VDD reaches 0.8 V.
+     - The power-up bench with the project's rows powerup_oxide, powerup_forward and powerup_state. Not built.
+     - No.
+   * - R17
+     - VDD, VSS, NW[i], PW[i] and the bitlines are each one net shared by the array and the periphery in the extracted block, so sources at the block's ports measure the bench's own diodes or the whole block, never the array.
+     - major
+     - leakage_ratio runs on the extracted array dlc_array8x8 with every pin driven at its state's levels, the block bench checks that the drivers hold the wells at those levels, and standby_ratio holds the whole block.
+     - The leak bench on dlc_array8x8 and the block bench's well-level check. Not built (pending rows leakage_ratio and dlc8x8).
+     - No.
+   * - R18
+     - With the drivers at a third of the row's tied cell leakage C and an array reduction r, standby_ratio is 1/(1/r + 1/3), which reaches 1.5 only for r of 3 or more.
+     - major
+     - The dormant budget per row is the smaller of C/3 and C(2/3 - 1/r), less the periphery's share, at each corner.
+     - The shifter bench's static power against that budget (shifter_dormant_power) and standby_ratio. Not built.
+     - No.
+   * - R19
+     - Both split times were timed from WL, so a 1 ns lead of RS settles the wells before WL rises and the ratio passes at ff and 100 C on a read that takes about 1.07 ns from RS.
+     - major
+     - The DLC read is timed from the earlier of RS and WL, the reference from WL.
+     - The read bench's definition, with a test in which a lead lowers the ratio. Not built (pending row split_speedup).
+     - No.
+   * - R20
+     - A driver that draws 1.4 uA only while RS is high passes every gating row, because leakage_ratio reads the array, standby_ratio has every RS low and pulse energy is a stretch row.
+     - major
+     - The project's row selected_bias holds the energy that the selected row's drivers draw over a 10 ns access, beyond moving the wells, to at most one well pulse of the row.
+     - The shifter bench with selected_bias. Not built.
+     - No.
+
+Cases of the second review
+--------------------------
+
+Cases S1 to S3 were run on stand-in circuits of kit devices with ideal sources and capacitors, as the study Second review cases describes, so none of their figures is a figure of the block. Case S4 was settled by reasoning.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 22 28 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+     - Run
+   * - S1
+     - A 100 fF well returned through a 0.42/1 um PMOS took 4.78 us to reach its dormant band at ss and -40 C, and under a 10 ns pulse train it stayed at 0.992 V, so only the first pulse of a train reached the cells and the planned swing check would still pass.
+     - critical
+     - The wells bench also times the return of both wells to their dormant bands, and a disturb run fails unless both wells are back in their dormant bands before each new pulse.
+     - ``benches/studies/run.sh well-return`` (stand-in). The wells and disturb benches are not built (pending rows well_settling and disturb_flips).
+     - Study: yes. Benches: no.
+   * - S2
+     - The cascoded stand-in flipped at no pulse from 0.5 to 2.0 V at ss and -40 C. The capacitor stand-in did not flip at a 2.0 V pulse on 0.8 V or 1.0 V, and a combined candidate failed from 1.0 V at ss and -40 C.
+     - critical
+     - The chosen shifter switches both ways, to within 10% of the span, at every corner and disturb point before it is chosen.
+     - ``benches/studies/run.sh shifter-switching`` and ``combined-shifter`` (stand-ins). The shifter bench with shifter_switching is not built.
+     - Study: yes. Bench: no.
+   * - S3
+     - With RS low and 100 us ramps, all four capacitor stand-ins with matched drive landed selected, in both allowed supply orders, whatever the keeper's offset.
+     - critical
+     - Every shifter reaches the state that the levels of RS and RBBALL set after any allowed power-up, from both states of its latch, through a DC path.
+     - ``benches/studies/run.sh shifter-powerup`` (stand-in, tt and 25 C, RBBALL not simulated). The power-up bench with powerup_state is not built.
+     - Study: yes. Bench: no.
+   * - S4
+     - A pattern test on a trimmed array can pass while a column or row of the full block that it leaves out is faulty.
+     - major
+     - pattern_errors is judged on the full extracted dlc8x8 only, and a trimmed array may serve as an extra quick test, never in its place.
+     - The pattern bench on dlc8x8. Not built (pending row pattern_errors). The case was not simulated.
+     - No.

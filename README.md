@@ -17,16 +17,16 @@ The package has one command, `wellsizer`. Its first cell is `dlc6t_tile`, the DL
 
 - `signoff`, the project's sign-off tool. Only a run of `signoff run signoff/dlc8x8.toml` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending.
 - The sky130A kit under `$PDK_ROOT`, ngspice 45, Magic, Netgen and KLayout, which signoff runs.
-- Python 3.11 or later. `pip install -e ".[test]"` installs the package with numpy, scipy, klayout and pytest.
+- Python 3.11 or later with its venv module (Debian's python3-venv). The first `make` creates a virtual environment in build/venv and installs the package into it with numpy, scipy, klayout and pytest. `make setup` installs again after a change of the dependencies in pyproject.toml.
 
 ## Use
 
 ```
-make          # netlists into build/cells and layouts into build/gds
+make          # build/venv if missing, sizes into build/sizing, netlists into build/cells, layouts into build/gds
 make test     # pytest, the build and signoff run signoff/dlc8x8.toml whole
 ```
 
-`make` runs `wellsizer size` before the netlists and layouts, which are built from the committed sizes in data/sizes.json. `make sizes` copies newly optimised sizes over data/sizes.json, and `make cells` copies the rebuilt netlists over the committed ones in cells/ after a change of the generator or the sizes. signoff's rebuilt check fails until both are done. `make calibrate` runs the device sweeps again (about 30 s on eight cores) and rewrites data/calibration. `make mc` runs the snm bench with 300 mismatch samples at every corner. `make write` runs the write bench on the extracted tile at every corner at 1.0 V and 0.8 V. No row of the specification reads the write trip, so `signoff run` lists that bench as not run. `.ci/run` installs the package into a virtual environment under build/ and runs `make test`.
+`make` runs `wellsizer size` before the netlists and layouts, which are built from the committed sizes in data/sizes.json. `make sizes` copies newly optimised sizes over data/sizes.json, and `make cells` copies the rebuilt netlists over the committed ones in cells/ after a change of the generator or the sizes. signoff's rebuilt check fails until both are done. `make calibrate` runs the device sweeps again (about 30 s on eight cores) and rewrites data/calibration. `make mc` runs the snm bench with 300 mismatch samples at every corner. `make write` runs the write bench on the extracted tile at every corner at 1.0 V and 0.8 V. No row of the specification reads the write trip, so `signoff run` lists that bench as not run. The package's command is build/venv/bin/wellsizer, or `wellsizer` with build/venv/bin on PATH. `.ci/run` installs python3-venv where it is missing and runs the two commands above.
 
 ## Where the block stands
 
@@ -51,7 +51,7 @@ Per corner, from the same run:
 | ff, -40 C | 151.6 | 8.89 | pull-up |
 | ff, 100 C | 164.2 | 3.70 | access |
 
-signoff/pending lists what is not met or not built, and CI prints it after every run. The sizer's tables, equations and threshold-shift bench are described in Sizer core. The bitcell's sizing, the estimate's error per corner, its write trip at every corner and its figures on the schematic and at 0.8 V are in the study Bitcell sizing, the one-cell leakage at every corner in Standby leakage of the bitcell, the review findings and what covers them in the Review table, and the rules for the parts still to be built in the Design notes, all under docs/.
+signoff/pending lists what is not met or not built, and CI prints it after every run. The sizer's tables, equations and threshold-shift bench are described in Sizer core. The bitcell's sizing, the estimate's error per corner, its write trip at every corner and its figures on the schematic and at 0.8 V are in the study Bitcell sizing, the one-cell leakage at every corner in Standby leakage of the bitcell, the review findings and what covers them in Design review, and the rules for the parts still to be built in the Design notes, all under doc/.
 
 ## CI time
 
@@ -74,4 +74,4 @@ The budget is 45 minutes on two CPUs, with 60 minutes allowed.
 | benches/ | ngspice decks and their post-processing scripts, and the stand-in studies in benches/studies/ |
 | signoff/ | dlc8x8.toml, the copy of the locked limits, and pending |
 | tests/ | pytest, own inputs in tests/cases/, deliberate test bugs in tests/faults/ |
-| docs/ | design notes, studies and the review table |
+| doc/ | design notes, studies and the review table (design_review.rst) |

@@ -46,3 +46,19 @@ The drivers and shifters are not built yet. Besides the plan's requirements (Cir
 | disturb | a run fails when either well of a row is outside its dormant band as the row's next pulse starts, and the pulse spacing at each point follows the return time |
 | power-up | ramps each allowed order at the shortest and longest ramp, drives RS and RBBALL through the block's own gates, and checks every well with RS low and RBBALL at both levels |
 | pattern | always runs on the full extracted dlc8x8. A trimmed array may be an extra quick test, never the judged one |
+
+## The project's own rows
+
+Besides the specification's rows, signoff/dlc8x8.toml holds the rows below, which the specification does not name and the plan requires. Their benches are not built, so each fails and stands on signoff/pending until its part lands.
+
+| Row | Figure | Bound | Bench | Corners and points |
+|---|---|---|---|---|
+| shifter_switching | well edges of a row's drivers, both directions, that end outside 10% of the span around their target | 0 | shifter | five corners, VDD 0.8 and 1.0 V, pulses 0.5, 1.0 and 2.0 V |
+| shifter_dormant_power | a dormant row's driver and shifter power from every rail, over the smaller of C/3 and C(2/3 - 1/r) | at most 1 | shifter | every corner but ss and -40 C, where it is printed without a bar |
+| selected_bias | energy of the selected row's drivers and shifters while RS is high for 10 ns, beyond moving the wells, over one well pulse of the row | at most 1 | shifter | five corners |
+| powerup_oxide | peak \|VGS\| and \|VGD\| of every driver and shifter device in the allowed supply order | 1.05 V | powerup | five corners |
+| powerup_forward | peak forward bias of every tub and well junction in the allowed supply order | 0.3 V | powerup | five corners |
+| powerup_state | wells not at the level that RS and RBBALL set once VDD has reached 0.8 V, from both states of every latch | 0 | powerup | five corners |
+| standby_ratio | static power of the whole block with every RS low, tied (VNWELL at VDD, VPWELL at VSS) over DLC | at least 1.5 | standby | five corners |
+
+C is the static power of the row's eight cells with their wells tied to the rails, and r the array's reduction under reverse bias, both at the corner in question. The faults driver_shrunk_4x and driver_gate_on_nwell_rail are entries of the same configuration, whose patches come with the drivers.
