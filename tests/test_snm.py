@@ -122,3 +122,53 @@ def test_post_fails_without_figure(name):
 def test_main_without_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert snm.main([]) != 0
+
+
+def test_short_sweep_without_supply_is_named(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert snm.main([str(CASES / "truncated")]) != 0
+    error = capsys.readouterr().err
+    assert error.startswith("error: ") and error.count("\n") == 1, error
+    assert str(CASES / "truncated" / snm.Q_SWEEP) in error
+    assert "short" in error and "bistable" not in error
+
+
+def test_full_sweep_without_supply_is_read():
+    assert snm.measure(CASES / "hand").read == pytest.approx(0.300, abs=1e-9)
+
+
+def _stopped_at(folder, end):
+    """hand with the sweep of Q ending at end instead of 1 V."""
+    (folder / snm.QB_SWEEP).write_text((CASES / "hand" / snm.QB_SWEEP).read_text())
+    rows = (CASES / "hand" / snm.Q_SWEEP).read_text().splitlines()
+    assert rows[-1].split() == ["1", "1", "0.1"]
+    (folder / snm.Q_SWEEP).write_text("\n".join(rows[:-1] + [f"{end} {end} 0.1"]) + "\n")
+    return folder
+
+
+# the free node QB holds 1 V at the first row, so the sweep of Q must reach 1 V - 0.1 mV = 0.9999 V
+def test_sweep_just_short_of_supply_fails(tmp_path):
+    with pytest.raises(snm.SnmError, match="short of the supply"):
+        snm.measure(_stopped_at(tmp_path, 0.99988))
+
+
+def test_sweep_just_inside_supply_is_read(tmp_path):
+    assert snm.measure(_stopped_at(tmp_path, 0.99992)).read == pytest.approx(0.300, abs=1e-3)
+
+
+def test_sweep_starting_above_zero_fails_without_supply(tmp_path):
+    (tmp_path / snm.QB_SWEEP).write_text((CASES / "hand" / snm.QB_SWEEP).read_text())
+    (tmp_path / snm.Q_SWEEP).write_text("v-sweep v(q) v(qb)\n0.1 0.1 1\n0.4 0.4 1\n0.5 0.5 0.1\n1 1 0.1\n")
+    with pytest.raises(snm.SnmError, match="not from 0 V"):
+        snm.measure(tmp_path)
+
+
+def test_unreadable_sweep_fails_in_one_line(monkeypatch, capsys):
+    def refuse(path):
+        raise PermissionError(13, "Permission denied", str(path))
+
+    monkeypatch.setattr(snm, "read_sweep", refuse)
+    assert snm.main([str(CASES / "hand"), "--vdd", "1.0"]) != 0
+    captured = capsys.readouterr()
+    assert captured.err == f"error: {CASES / 'hand' / snm.Q_SWEEP}: Permission denied\n"
+    assert captured.out == ""

@@ -125,3 +125,47 @@ def test_post_fails_without_figure(name):
 def test_main_without_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert write.main([]) != 0
+
+
+def test_short_sweep_without_supply_is_named(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert write.main([str(CASES / "truncated")]) != 0
+    captured = capsys.readouterr()
+    assert captured.err.startswith("error: ") and captured.err.count("\n") == 1, captured.err
+    assert str(CASES / "truncated" / write.Q_SWEEP) in captured.err
+    assert "short" in captured.err
+    assert captured.out == ""
+
+
+def test_full_sweep_without_supply_is_read():
+    assert write.measure(CASES / "hand").trip == pytest.approx(0.180, abs=1e-9)
+
+
+def _ending_at(folder, end):
+    """hand with its sweeps ending at end instead of 0 V."""
+    for name in (write.Q_SWEEP, write.QB_SWEEP):
+        rows = (CASES / "hand" / name).read_text().splitlines()
+        assert rows[-1].split()[0] == "0"
+        (folder / name).write_text("\n".join(rows[:-1] + [f"{end} {' '.join(rows[-1].split()[1:])}"]) + "\n")
+    return folder
+
+
+# a bitline sweep from 1 V must end within 1 uV + 1 ppm of 1 V = 2 uV of 0 V
+def test_sweep_just_short_of_zero_fails(tmp_path):
+    with pytest.raises(write.WriteError, match="short of 0 V"):
+        write.measure(_ending_at(tmp_path, 3e-6))
+
+
+def test_sweep_just_inside_zero_is_read(tmp_path):
+    assert write.measure(_ending_at(tmp_path, 1e-6)).trip == pytest.approx(0.180, abs=1e-9)
+
+
+def test_unreadable_sweep_fails_in_one_line(monkeypatch, capsys):
+    def refuse(path):
+        raise PermissionError(13, "Permission denied", str(path))
+
+    monkeypatch.setattr(write, "read_sweep", refuse)
+    assert write.main([str(CASES / "hand"), "--vdd", "1.0"]) != 0
+    captured = capsys.readouterr()
+    assert captured.err == f"error: {CASES / 'hand' / write.Q_SWEEP}: Permission denied\n"
+    assert captured.out == ""

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, spice
+from .output import staged
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 LENGTHS = (0.15, 0.25, 0.5)
@@ -283,10 +284,10 @@ def calibrate(directory="data/calibration", work="build/calibrate", corners=None
     runs = [spice.Run(name=corner.name, deck=deck(corner),
                       files=tuple(SWEEP_FILE.format(index=index) for index in range(len(BIASES))))
             for corner in corners]
-    results = spice.run_batch(runs, Path(work), executor=executor, workers=workers,
-                              cache=None if cache is None else Path(cache))
-    written = []
-    for corner in corners:
-        rows = rows_from_sweeps(results[corner.name].folder, corner)
-        written.append(write_table(table_path(directory, corner.name), rows))
-    return written
+    # the output folder is staged before simulating, so that a folder that cannot be written fails at once
+    with staged(directory, [table_path("", corner.name).name for corner in corners]) as stage:
+        results = spice.run_batch(runs, Path(work), executor=executor, workers=workers,
+                                  cache=None if cache is None else Path(cache))
+        for corner in corners:
+            write_table(table_path(stage, corner.name), rows_from_sweeps(results[corner.name].folder, corner))
+    return [table_path(directory, corner.name) for corner in corners]

@@ -1,6 +1,7 @@
 from pathlib import Path
 
 from .circuit import Circuit, Device, Instance
+from .output import staged
 from .rules import snap
 from .sizing import BitcellSizes
 
@@ -37,12 +38,9 @@ def circuits(sizes: BitcellSizes | None = None) -> dict:
 
 
 def write_netlists(directory, sizes: BitcellSizes | None = None) -> list[Path]:
-    """directory/NAME.spice for every cell, each self-contained."""
-    directory = Path(directory)
-    directory.mkdir(parents=True, exist_ok=True)
-    written = []
-    for name, circuit in circuits(sizes).items():
-        path = directory / f"{name}.spice"
-        path.write_text(HEADER + circuit.netlist())
-        written.append(path)
-    return written
+    """directory/NAME.spice for every cell, each self-contained, all written or none."""
+    texts = {f"{name}.spice": HEADER + circuit.netlist() for name, circuit in circuits(sizes).items()}
+    with staged(directory, texts) as stage:
+        for name, text in texts.items():
+            (stage / name).write_text(text)
+    return [Path(directory) / name for name in texts]

@@ -42,6 +42,12 @@ def _size(args):
     return 0
 
 
+def _reason(error) -> str:
+    if isinstance(error, OSError) and error.filename is not None and error.strerror:
+        return f"{error.filename}: {error.strerror}"
+    return " ".join(str(error).split()) or type(error).__name__
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wellsizer", description="DLC SRAM sizer, netlister and layout generator for SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -84,18 +90,16 @@ def main(argv=None):
 
         return write.main(argv[1:])
     args = parser.parse_args(argv)
-    if args.command in ("calibrate", "size"):
-        from .calibrate import CalibrationError
-        from .kit import KitError
-        from .sizer import SizerError
-        from .spice import SpiceError
+    from .calibrate import CalibrationError
+    from .kit import KitError
+    from .sizer import SizerError
+    from .spice import SpiceError
 
-        try:
-            return args.run(args)
-        except (CalibrationError, KitError, SizerError, SpiceError, ValueError, OSError) as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 1
-    return args.run(args)
+    try:
+        return args.run(args)
+    except (CalibrationError, KitError, SizerError, SpiceError, ValueError, OSError) as error:
+        print(f"error: {_reason(error)}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

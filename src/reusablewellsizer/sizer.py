@@ -7,6 +7,7 @@ import numpy as np
 from scipy.optimize import minimize
 
 from . import kit, sizing, tables
+from .output import staged
 from .sizing import GRID, MIN_LENGTH, MIN_WIDTH, BitcellSizes, Inputs
 
 SIZES = Path("data/sizes.json")
@@ -161,17 +162,16 @@ def run(calibration=tables.DIRECTORY, output=OUTPUT, limits=kit.LIMITS) -> list[
     loaded = [(tables.load(corner.name, calibration), corner.vdd) for corner in corners]
     sizes = size_bitcell(loaded)
     estimates = [estimate(table, vdd, sizes) for table, vdd in loaded]
-    output = Path(output)
-    output.mkdir(parents=True, exist_ok=True)
-    sizes_path = output / "sizes.json"
-    sizes_path.write_text(json.dumps({"note": GENERATOR, "bitcell": asdict(sizes)}, indent=2) + "\n")
-    estimate_path = output / "estimates.json"
-    estimate_path.write_text(json.dumps({"note": GENERATOR, "read_margin": READ_MARGIN, "write_margin": WRITE_MARGIN,
-                                         "corners": {cell.corner: {**asdict(cell), "read_3sigma": cell.read_margin,
-                                                                   "write_3sigma": cell.write_margin}
-                                                     for cell in estimates}}, indent=2) + "\n")
-    prediction_path = output / "vth_prediction.json"
-    prediction_path.write_text(json.dumps({"note": GENERATOR, "vsb": REVERSE_BIAS,
-                                           "corners": {table.name: shift_prediction(table, sizes)
-                                                       for table, _ in loaded}}, indent=2) + "\n")
-    return [sizes_path, estimate_path, prediction_path]
+    records = {
+        "sizes.json": {"note": GENERATOR, "bitcell": asdict(sizes)},
+        "estimates.json": {"note": GENERATOR, "read_margin": READ_MARGIN, "write_margin": WRITE_MARGIN,
+                           "corners": {cell.corner: {**asdict(cell), "read_3sigma": cell.read_margin,
+                                                     "write_3sigma": cell.write_margin}
+                                       for cell in estimates}},
+        "vth_prediction.json": {"note": GENERATOR, "vsb": REVERSE_BIAS,
+                                "corners": {table.name: shift_prediction(table, sizes) for table, _ in loaded}},
+    }
+    with staged(output, records) as stage:
+        for name, record in records.items():
+            (stage / name).write_text(json.dumps(record, indent=2) + "\n")
+    return [Path(output) / name for name in records]

@@ -37,6 +37,21 @@ def check_span(sweep: Sweep, vdd: float, path) -> None:
     sweeps.check_span(sweep, 0, vdd, path)
 
 
+def check_reach(sweep: Sweep, free: str, path) -> None:
+    """Fail on a sweep that stops short of a supply that is not given.
+
+    The free node (free names it, "q" or "qb") sits at the supply on the first row, where the input of
+    its inverter is grounded. An end further below it than TOUCH_TOLERANCE no longer meets the other
+    curve, so the lobe it bounds would be lost.
+    """
+    if abs(sweep.sweep[0]) > sweeps.SPAN_TOLERANCE:
+        raise SnmError(f"{path}: the sweep starts at {sweep.sweep[0]:g} V, not from 0 V")
+    supply = float(getattr(sweep, free)[0])
+    if sweep.sweep[-1] < supply - TOUCH_TOLERANCE:
+        raise SnmError(f"{path}: the sweep stops at {sweep.sweep[-1]:g} V, short of the supply of {supply:g} V "
+                       f"that v({free}) holds on the first row")
+
+
 def _rotated(x, y, what):
     """u along the diagonal, v across it, ordered by rising v."""
     u = (x + y) / math.sqrt(2)
@@ -109,11 +124,21 @@ def measure(folder, vdd: float | None = None) -> Margins:
     if vdd is not None:
         check_span(forced_q, vdd, folder / Q_SWEEP)
         check_span(forced_qb, vdd, folder / QB_SWEEP)
+    else:
+        check_reach(forced_q, "qb", folder / Q_SWEEP)
+        check_reach(forced_qb, "q", folder / QB_SWEEP)
     return margins(forced_q, forced_qb)
 
 
+def _measure(folder, vdd=None) -> Margins:
+    try:
+        return measure(folder, vdd)
+    except OSError as error:
+        raise SnmError(f"{error.filename or folder}: {error.strerror or error}") from None
+
+
 def main(argv=None) -> int:
-    return sweeps.run(argv, "wellsizer snm", "Read SNM from the sweeps of the snm testbench.", measure,
+    return sweeps.run(argv, "wellsizer snm", "Read SNM from the sweeps of the snm testbench.", _measure,
                       lambda result: [("lobe_low_mv", result.lobe_low), ("lobe_high_mv", result.lobe_high), ("read_mv", result.read)])
 
 

@@ -37,6 +37,13 @@ def check_span(sweep: Sweep, vdd: float, path) -> None:
     sweeps.check_span(sweep, vdd, 0, path)
 
 
+def check_end(sweep: Sweep, path) -> None:
+    """Fail on a bitline sweep that stops short of 0 V when the supply is not given."""
+    tolerance = sweeps.SPAN_TOLERANCE + 1e-6 * abs(sweep.sweep[0])
+    if sweep.sweep[-1] > tolerance:
+        raise WriteError(f"{path}: the bitline stops at {sweep.sweep[-1]:g} V, short of 0 V")
+
+
 def flip_point(sweep: Sweep, high: str, what: str = "sweep") -> float:
     """Bitline voltage where the node that starts high falls below the other one.
 
@@ -75,12 +82,21 @@ def measure(folder, vdd: float | None = None) -> Trips:
         sweep = read_sweep(folder / name)
         if vdd is not None:
             check_span(sweep, vdd, folder / name)
+        else:
+            check_end(sweep, folder / name)
         trips.append(flip_point(sweep, high, str(folder / name)))
     return Trips(*trips)
 
 
+def _measure(folder, vdd=None) -> Trips:
+    try:
+        return measure(folder, vdd)
+    except OSError as error:
+        raise WriteError(f"{error.filename or folder}: {error.strerror or error}") from None
+
+
 def main(argv=None) -> int:
-    return sweeps.run(argv, "wellsizer write", "Write trip points from the sweeps of the write testbench.", measure,
+    return sweeps.run(argv, "wellsizer write", "Write trip points from the sweeps of the write testbench.", _measure,
                       lambda result: [("trip_q_mv", result.trip_q), ("trip_qb_mv", result.trip_qb), ("trip_mv", result.trip)])
 
 

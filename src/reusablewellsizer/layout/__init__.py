@@ -1,8 +1,10 @@
+import errno
 from pathlib import Path
 
 import klayout.db as db
 
 from .. import cells
+from ..output import staged
 from ..sizing import BitcellSizes
 from .bitcell import Tile, draw_tile
 from .tub import Junctions, Tub
@@ -30,14 +32,19 @@ def _write(layout, cell, path):
     options.select_all_layers()
     options.clear_cells()
     options.select_cell(cell.cell_index())
-    layout.write(str(path), options)
+    # KLayout reports a failed write as a RuntimeError
+    try:
+        layout.write(str(path), options)
+    except RuntimeError as error:
+        raise OSError(errno.EIO, str(error), str(path)) from None
     return path
 
 
 def write_layouts(directory, sizes: BitcellSizes | None = None) -> list[Path]:
-    """directory/dlc6t_tile.gds and directory/dlc6t.gds."""
-    directory = Path(directory)
-    directory.mkdir(parents=True, exist_ok=True)
+    """directory/dlc6t_tile.gds and directory/dlc6t.gds, both written or neither."""
     layout, tile = build_tile(sizes)
-    return [_write(layout, tile.canvas.cell, directory / "dlc6t_tile.gds"),
-            _write(layout, tile.bitcell.canvas.cell, directory / "dlc6t.gds")]
+    drawn = {"dlc6t_tile.gds": tile.canvas.cell, "dlc6t.gds": tile.bitcell.canvas.cell}
+    with staged(directory, drawn) as stage:
+        for name, cell in drawn.items():
+            _write(layout, cell, stage / name)
+    return [Path(directory) / name for name in drawn]
