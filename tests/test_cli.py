@@ -172,3 +172,18 @@ def test_bad_sweep_fails_in_one_line(command, case, monkeypatch, capsys):
     folder = ROOT / "tests" / "cases" / command / case
     assert cli.main([command, str(folder)]) != 0
     assert _error(capsys, folder) == ""
+
+
+@pytest.mark.parametrize("argv, named", [
+    (["snm", "--vdd", "abc"], "abc"),
+    (["write", "--vdd", "x1"], "x1"),
+    (["nosuch"], "nosuch"),
+    (["netlist", "--bogus"], "--bogus"),
+    ([], "command"),
+])
+def test_bad_option_fails_in_one_line(argv, named, capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(argv)
+    assert stop.value.code == 2
+    error = capsys.readouterr().err
+    assert error.startswith("error: wellsizer") and error.count("\n") == 1 and named in error

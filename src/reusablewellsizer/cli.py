@@ -3,6 +3,13 @@ import sys
 from pathlib import Path
 
 
+class Parser(argparse.ArgumentParser):
+    """Reports a bad option in one line, as every other bad input is reported."""
+
+    def error(self, message):
+        self.exit(2, f"error: {self.prog}: {message} (see {self.prog} --help)\n")
+
+
 def _netlist(args):
     from . import cells
 
@@ -49,7 +56,7 @@ def _reason(error) -> str:
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="wellsizer", description="DLC SRAM sizer, netlister and layout generator for SKY130")
+    parser = Parser(prog="wellsizer", description="DLC SRAM sizer, netlister and layout generator for SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
 
     netlist = commands.add_parser("netlist", help="write the SPICE subcircuit of every cell")

@@ -1,4 +1,3 @@
-import argparse
 import math
 import os
 import sys
@@ -67,7 +66,9 @@ def check_span(sweep: Sweep, first: float, last: float, path) -> None:
 
 def run(argv, prog, description, measure, figures) -> int:
     """Command line of a measurement: reads the run folder, prints each figure in mV as 'name = value'."""
-    parser = argparse.ArgumentParser(prog=prog, description=description)
+    from .cli import Parser
+
+    parser = Parser(prog=prog, description=description)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder holding the sweeps (default $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"),
