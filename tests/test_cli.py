@@ -1,3 +1,4 @@
+import importlib
 import subprocess
 import sys
 from pathlib import Path
@@ -187,3 +188,18 @@ def test_bad_option_fails_in_one_line(argv, named, capsys):
     assert stop.value.code == 2
     error = capsys.readouterr().err
     assert error.startswith("error: wellsizer") and error.count("\n") == 1 and named in error
+
+
+@pytest.mark.parametrize("name", ["snm", "write"])
+def test_unreadable_sweep_fails_in_one_line(name, monkeypatch, capsys):
+    module = importlib.import_module(f"reusablewellsizer.{name}")
+
+    def refuse(path):
+        raise PermissionError(13, "Permission denied", str(path))
+
+    monkeypatch.setattr(module, "read_sweep", refuse)
+    folder = ROOT / "tests" / "cases" / name / "hand"
+    assert module.main([str(folder), "--vdd", "1.0"]) != 0
+    captured = capsys.readouterr()
+    assert captured.err == f"error: {folder / module.Q_SWEEP}: Permission denied\n"
+    assert captured.out == ""

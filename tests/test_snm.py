@@ -161,14 +161,3 @@ def test_sweep_starting_above_zero_fails_without_supply(tmp_path):
     (tmp_path / snm.Q_SWEEP).write_text("v-sweep v(q) v(qb)\n0.1 0.1 1\n0.4 0.4 1\n0.5 0.5 0.1\n1 1 0.1\n")
     with pytest.raises(snm.SnmError, match="not from 0 V"):
         snm.measure(tmp_path)
-
-
-def test_unreadable_sweep_fails_in_one_line(monkeypatch, capsys):
-    def refuse(path):
-        raise PermissionError(13, "Permission denied", str(path))
-
-    monkeypatch.setattr(snm, "read_sweep", refuse)
-    assert snm.main([str(CASES / "hand"), "--vdd", "1.0"]) != 0
-    captured = capsys.readouterr()
-    assert captured.err == f"error: {CASES / 'hand' / snm.Q_SWEEP}: Permission denied\n"
-    assert captured.out == ""

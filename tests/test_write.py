@@ -158,14 +158,3 @@ def test_sweep_just_short_of_zero_fails(tmp_path):
 
 def test_sweep_just_inside_zero_is_read(tmp_path):
     assert write.measure(_ending_at(tmp_path, 1e-6)).trip == pytest.approx(0.180, abs=1e-9)
-
-
-def test_unreadable_sweep_fails_in_one_line(monkeypatch, capsys):
-    def refuse(path):
-        raise PermissionError(13, "Permission denied", str(path))
-
-    monkeypatch.setattr(write, "read_sweep", refuse)
-    assert write.main([str(CASES / "hand"), "--vdd", "1.0"]) != 0
-    captured = capsys.readouterr()
-    assert captured.err == f"error: {CASES / 'hand' / write.Q_SWEEP}: Permission denied\n"
-    assert captured.out == ""
