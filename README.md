@@ -13,6 +13,8 @@ The package has one command, `wellsizer`. Its first cell is `dlc6t_tile`, the DL
 | `wellsizer snm [FOLDER] [--vdd V]` | read SNM from the two forced-node sweeps of the snm testbench |
 | `wellsizer write [FOLDER] [--vdd V]` | write trip voltage from the two bitline sweeps of the write testbench |
 
+Every command ends a bad path, option or input with one line on stderr that names it, and a non-zero exit. The commands that write files (calibrate, size, netlist, layout) build them in a hidden folder beside the output folder and move them in at the end, so a failed run leaves the output folder as it was.
+
 ## Requirements
 
 - `signoff`, the project's sign-off tool. Only a run of `signoff run signoff/dlc8x8.toml` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending.
@@ -30,7 +32,7 @@ make test     # pytest, the build and signoff run signoff/dlc8x8.toml whole
 
 ## Where the block stands
 
-The figures below come from `.ci/run` on a clean clone of commit 5558ef8, run on 2026-12-24 with an empty HOME on two CPUs (`taskset -c 0,1`). That run ended SIGNOFF OPEN, with every open item on signoff/pending.
+The figures below come from `.ci/run` on a clean clone of commit dbd2697, run on 2026-12-24 with an empty HOME on two CPUs (`taskset -c 0,1`). That run ended SIGNOFF OPEN, with every open item on signoff/pending.
 
 | Row or check | Status | Figure |
 |---|---|---|
@@ -39,6 +41,8 @@ The figures below come from `.ci/run` on a clean clone of commit 5558ef8, run on
 | sizer_vth_shift_error | met at all five corners | worst 8.9 % at ff and -40 C (limit 25 %) |
 | faults dnw_enclosure_missing, pwell_strap_open | caught by drc and lvs | |
 | oxide_stress, well_settling, split_speedup, leakage_ratio, disturb_flips, pattern_errors, sizer_settling_error | open, not built | |
+| the project's own rows shifter_switching, shifter_dormant_power, selected_bias, powerup_oxide, powerup_forward, powerup_state, standby_ratio (Design notes) | open, not built | |
+| faults driver_shrunk_4x, driver_gate_on_nwell_rail | open, their patches come with the drivers | |
 | stretch rows | not measured | |
 
 Per corner, from the same run:
@@ -61,6 +65,7 @@ signoff/pending lists what is not met or not built, and CI prints it after every
 | 2026-12-24 | a59fc59 | two CPUs (`taskset -c 0,1`) | 1 min 59 s | 86 s (150 runs) |
 | 2026-12-24 | 1be6557 | two CPUs (`taskset -c 0,1`) | 2 min 2 s | 89 s (150 runs) |
 | 2026-12-24 | 5558ef8 | two CPUs (`taskset -c 0,1`) | 1 min 21 s | spec check 51 s (150 snm runs and 5 vth runs) |
+| 2026-12-24 | dbd2697 | two CPUs (`taskset -c 0,1`) | 1 min 46 s, with the set-up of build/venv | spec check 63 s (150 snm runs and 5 vth runs) |
 
 The budget is 45 minutes on two CPUs, with 60 minutes allowed.
 
