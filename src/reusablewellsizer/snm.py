@@ -130,15 +130,8 @@ def measure(folder, vdd: float | None = None) -> Margins:
     return margins(forced_q, forced_qb)
 
 
-def _measure(folder, vdd=None) -> Margins:
-    try:
-        return measure(folder, vdd)
-    except OSError as error:
-        raise SnmError(f"{error.filename or folder}: {error.strerror or error}") from None
-
-
 def main(argv=None) -> int:
-    return sweeps.run(argv, "wellsizer snm", "Read SNM from the sweeps of the snm testbench.", _measure,
+    return sweeps.run(argv, "wellsizer snm", "Read SNM from the sweeps of the snm testbench.", measure,
                       lambda result: [("lobe_low_mv", result.lobe_low), ("lobe_high_mv", result.lobe_high), ("read_mv", result.read)])
 
 

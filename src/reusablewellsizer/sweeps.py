@@ -82,6 +82,9 @@ def run(argv, prog, description, measure, figures) -> int:
     except SweepError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    except OSError as error:
+        print(f"error: {error.filename or arguments.folder}: {error.strerror or error}", file=sys.stderr)
+        return 1
     for name, volts in figures(result):
         print(f"{name} = {volts * 1e3:.3f}")
     return 0

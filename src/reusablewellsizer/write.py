@@ -88,15 +88,8 @@ def measure(folder, vdd: float | None = None) -> Trips:
     return Trips(*trips)
 
 
-def _measure(folder, vdd=None) -> Trips:
-    try:
-        return measure(folder, vdd)
-    except OSError as error:
-        raise WriteError(f"{error.filename or folder}: {error.strerror or error}") from None
-
-
 def main(argv=None) -> int:
-    return sweeps.run(argv, "wellsizer write", "Write trip points from the sweeps of the write testbench.", _measure,
+    return sweeps.run(argv, "wellsizer write", "Write trip points from the sweeps of the write testbench.", measure,
                       lambda result: [("trip_q_mv", result.trip_q), ("trip_qb_mv", result.trip_qb), ("trip_mv", result.trip)])
 
 
