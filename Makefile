@@ -10,7 +10,7 @@ SIGNOFF ?= signoff
 CELLS := dlc6t dlc6t_tile
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-.PHONY: all setup size sizes calibrate netlist layout cells test pytest signoff mc write clean
+.PHONY: all setup skew size sizes calibrate netlist layout cells test pytest signoff mc write clean
 
 all: size netlist layout
 
@@ -52,10 +52,15 @@ pytest: | $(SETUP)
 
 signoff: all
 	$(SIGNOFF) run signoff/dlc8x8.toml
+	$(SIGNOFF) run signoff/dlc6t_skew.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
 test: pytest signoff
+
+# the tile alone at the kit's skewed sections and at 0.8 V
+skew: all
+	$(SIGNOFF) run signoff/dlc6t_skew.toml
 
 # read_snm with 300 mismatch samples at every corner
 mc: all

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from reusablewellsizer import snm
+from reusablewellsizer.sweeps import Sweep
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "snm"
@@ -161,3 +162,21 @@ def test_sweep_starting_above_zero_fails_without_supply(tmp_path):
     (tmp_path / snm.Q_SWEEP).write_text("v-sweep v(q) v(qb)\n0.1 0.1 1\n0.4 0.4 1\n0.5 0.5 0.1\n1 1 0.1\n")
     with pytest.raises(snm.SnmError, match="not from 0 V"):
         snm.measure(tmp_path)
+
+
+def _shelved(x):
+    # inverter curve with a shelf of gain 0.5 about mid-rail, so the loop gain there is 0.25
+    return np.interp(x, [0.0, 0.3, 0.4, 0.6, 0.7, 1.0], [1.0, 1.0, 0.55, 0.45, 0.0, 0.0])
+
+
+def test_third_stable_state_gives_the_small_lobe():
+    # The curves meet five times: at both ends, at the saddles (0.386, 0.614) and (0.614, 0.386), and
+    # at the stable middle (0.5, 0.5). On the line y = x + c the two curves lie apart by c/3 along the
+    # shelves (c up to 0.15) and by (0.8 - 3.5c)/5.5 beyond, so the square between the middle state and
+    # a saddle is 0.15/3 = 50 mV, whatever the outer lobes are.
+    x = np.round(np.arange(0, 2001) * 0.5e-3, 9)
+    forced_q = Sweep(x, x, _shelved(x))
+    forced_qb = Sweep(x, _shelved(x), x)
+    found = snm.margins(forced_q, forced_qb)
+    assert found.read == pytest.approx(0.050, abs=1e-9)
+    assert max(found.lobe_low, found.lobe_high) > 0.2
