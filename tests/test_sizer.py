@@ -1,115 +1,179 @@
-import math
+import json
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from reusablewellsizer import kit, sizer, sizing, tables
-from reusablewellsizer.sizer import SizerError
+from reusablewellsizer import cellmodel, kit, sizer, tables
+from reusablewellsizer.sizer import CellEstimate, SizerError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "sizer"
 CALIBRATION = ROOT / "data" / "calibration"
 LIMITS = ROOT / kit.LIMITS
+# the lengths that the full search picks on the committed tables, so that the tests search one set
+LENGTHS = (0.25, 0.25, 0.15)
 
 
 @pytest.fixture(scope="module")
-def corners():
-    return [(tables.load(corner.name, CALIBRATION), corner.vdd) for corner in kit.corners(LIMITS)]
+def conditions():
+    return sizer.conditions(CALIBRATION, LIMITS)
 
 
 @pytest.fixture(scope="module")
-def committed():
-    return sizer.read_sizes(ROOT / "data" / "sizes.json")
+def sized(conditions):
+    return sizer.size_bitcell(conditions, LENGTHS)
 
 
-# write estimate
-
-def test_write_estimate_by_hand():
-    # sqrt(10/40) = 0.5, trip = (1 - 0.7)(1 - 0.5) = 0.15 V
-    # access: min(2/0.3, ln 10/0.1) = min(6.667, 23.03) = 6.667/V, the square law
-    #   dVB/dVTax = -(1 - 0.5) - 0.3/2 x 0.5 x 6.667 = -0.5 - 0.5 = -1.0
-    # pull-up: min(2/0.25, ln 10/0.5) = min(8, 4.605) = 4.605/V, the weak-inversion slope
-    #   dVB/dVTpu = 0.3/2 x 0.5 x 4.605 = 0.345388
-    # sigma = hypot(1.0 x 20 mV, 0.345388 x 30 mV = 10.362 mV) = 22.525 mV
-    trip, sigma = sizing.write_estimate(1.0, 0.7, 0.75, 40e-6, 10e-6, 0.1, 0.5, 0.020, 0.030)
-    assert trip == pytest.approx(0.15, abs=1e-12)
-    assert sigma == pytest.approx(0.0225247, abs=1e-7)
+def _estimate(**changes):
+    values = dict(corner="tt", supply=1.0, read_limit=0.080, read_side=0.2, read_sigma=0.02, read_worst=0.15,
+                  crossings=3, gain=10.0, gain_sigma=0.2, write_trip=0.2, write_sigma=0.02)
+    return CellEstimate(**{**values, **changes})
 
 
-@pytest.mark.parametrize("arguments", [
-    ("1.0", 0.7, 0.75, 40e-6, 10e-6, 0.1, 0.5, 0.02, 0.03),
-    (1.0, math.nan, 0.75, 40e-6, 10e-6, 0.1, 0.5, 0.02, 0.03),
-    (1.0, 0.7, 0.75, 40e-6, -10e-6, 0.1, 0.5, 0.02, 0.03),
-    (1.0, 0.7, 0.75, 40e-6, 10e-6, 0.0, 0.5, 0.02, 0.03),
-    (1.0, 0.7, 0.75, 40e-6, 10e-6, 0.1, 0.5, -0.02, 0.03),
-    (1.0, 1.0, 0.75, 40e-6, 10e-6, 0.1, 0.5, 0.02, 0.03),
-    (1.0, 0.7, 0.75, 40e-6, None, 0.1, 0.5, 0.02, 0.03),
+# conditions
+
+def test_conditions_cover_every_corner_at_both_supplies(conditions):
+    names = [condition.name for condition in conditions]
+    corners = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot"]
+    assert names == [f"{corner}@{supply:g}" for corner in corners for supply in (1.0, 0.8)]
+    assert {(condition.supply, condition.read_limit) for condition in conditions} == {(1.0, 0.080), (0.8, 0.0)}
+    temperatures = {condition.table.name: condition.temperature for condition in conditions}
+    assert (temperatures["tt"], temperatures["sf_cold"], temperatures["fs_hot"]) == (25, -40, 100)
+
+
+def test_conditions_refuse_a_supply_without_a_read_limit():
+    with pytest.raises(SizerError, match="0.9"):
+        sizer.conditions(CALIBRATION, LIMITS, supplies=(1.0, 0.9))
+
+
+def test_conditions_refuse_a_missing_table(tmp_path):
+    with pytest.raises(Exception, match="no such file"):
+        sizer.conditions(tmp_path, LIMITS)
+
+
+# area and margins
+
+def test_area_by_hand():
+    # 2 x (1.0 x (0.15 + 0.29) + 0.5 x (0.25 + 0.29) + 0.42 x (0.5 + 0.29)) = 2 x (0.44 + 0.27 + 0.3318)
+    assert sizer.area(sizer.BitcellSizes(1.0, 0.15, 0.5, 0.25, 0.42, 0.5)) == pytest.approx(2.0836, abs=1e-9)
+    # at the least lengths the area is 0.44 times the total gate width
+    present = sizer.BitcellSizes(0.955, 0.15, 0.735, 0.15, 0.42, 0.15)
+    assert sizer.area(present) == pytest.approx(0.44 * 2 * (0.955 + 0.735 + 0.42), abs=1e-9)
+
+
+@pytest.mark.parametrize("excess, holds", [(1e-6, True), (-1e-6, False)])
+def test_read_margin_just_met_and_missed(excess, holds):
+    # the limit 80 mV, the allowance and three sigma of 20 mV
+    side = 0.080 + sizer.READ_MARGIN + 3 * 0.02 + excess
+    cell = _estimate(read_side=side, read_worst=1.0)
+    assert cell.read_margin == pytest.approx(excess, abs=1e-12)
+    assert (cell.read_margin >= 0) == holds
+
+
+@pytest.mark.parametrize("excess, holds", [(1e-6, True), (-1e-6, False)])
+def test_write_margin_just_met_and_missed(excess, holds):
+    cell = _estimate(write_trip=sizer.WRITE_MARGIN + 3 * 0.02 + excess)
+    assert cell.write_margin == pytest.approx(excess, abs=1e-12)
+    assert (cell.write_margin >= 0) == holds
+
+
+@pytest.mark.parametrize("worst, expected", [(0.12, 0.12), (0.16, 0.14)])
+def test_read_takes_the_lesser_of_the_spread_and_the_three_sigma_point(worst, expected):
+    # 200 mV less 3 x 20 mV is 140 mV
+    assert _estimate(read_worst=worst).read_3sigma == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("crossings, gain, bistable", [(3, 1.0, True), (3, 0.999, False), (5, 10.0, False)])
+def test_bistable(crossings, gain, bistable):
+    assert _estimate(crossings=crossings, gain=gain).bistable == bistable
+
+
+# searches
+
+@pytest.mark.parametrize("near", [False, True])
+def test_least_width(near):
+    # 1.0 um is step (1.0 - 0.42)/0.005 = 116 and 1.005 um step 117
+    assert sizer._least(lambda width: width >= 1.0, 0, 516, near) == 116
+    assert sizer._least(lambda width: width > 1.0, 0, 516, near) == 117
+    assert sizer._least(lambda width: True, 40, 516, near) == 40
+    assert sizer._least(lambda width: False, 0, 516, near) is None
+
+
+def _read(side=0.2, crossings=3, worst_crossings=3, gain=10.0):
+    # a failing side of 30 mV less 3 x 10 mV misses 80 mV at tt@1 and 0 mV at tt@0.8, each with the allowance
+    return cellmodel.Read(side, side, side, 0.01, side, crossings, worst_crossings, gain, 0.2)
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    (_read(0.03), _read(), {sizer.LEVEL}),
+    (_read(), _read(0.03), {sizer.LEVEL}),
+    (_read(0.03, worst_crossings=5), _read(), {sizer.SPREAD}),
+    (_read(), _read(crossings=5), {sizer.THIRD_STATE}),
+    (_read(gain=0.9), _read(0.03), {sizer.THIRD_STATE, sizer.LEVEL}),
+    (_read(), _read(), set()),
 ])
-def test_write_estimate_refuses(arguments):
-    with pytest.raises(ValueError):
-        sizing.write_estimate(*arguments)
+def test_read_failures_by_kind_in_either_order(conditions, monkeypatch, first, second, expected):
+    estimator = sizer.Estimator(conditions[:2])
+    monkeypatch.setattr(estimator, "reads", lambda sizes, chosen=None: [first, second])
+    assert estimator.read_failures(sizer.REFERENCE) == expected
 
 
-# estimate from the tables
-
-def test_estimate_at_tt(corners, committed):
-    table, vdd = corners[0]
-    assert table.name == "tt"
-    cell = sizer.estimate(table, vdd, committed)
-    for value in (cell.read_side, cell.read_sigma, cell.write_trip, cell.write_sigma):
-        assert math.isfinite(value) and value > 0
-    assert cell.read_margin == pytest.approx(cell.read_side - 3 * cell.read_sigma, abs=1e-12)
+def test_sized_cell_meets_every_margin(conditions, sized):
+    cells = sizer.Estimator(conditions).estimates(sized)
+    assert all(cell.bistable and cell.read_margin >= 0 and cell.write_margin >= 0 for cell in cells)
+    assert sized.pd_w >= sized.ax_w
+    assert (sized.pd_l, sized.ax_l, sized.pu_l) == LENGTHS
 
 
-def test_read_margin_rises_with_pull_down(corners, committed):
-    table, vdd = corners[0]
-    base = sizer.estimate(table, vdd, committed).read_margin
-    assert sizer.estimate(table, vdd, replace(committed, pd_w=1.2)).read_margin > base
+def test_sized_cell_sits_on_its_limits(conditions, sized):
+    estimator = sizer.Estimator(conditions)
+    least = min(estimator.estimates(sized), key=lambda cell: cell.write_margin)
+    assert (least.corner, least.supply) == ("fs_hot", 0.8)
+    assert least.write_margin < 0.002
+    # 5 nm off the access misses the write at fs and 100 C and 0.8 V
+    narrower = estimator.estimates(replace(sized, ax_w=round(sized.ax_w - 0.005, 3)))
+    assert min(cell.write_margin for cell in narrower) < 0
+    # 5 nm off the pull-up gives sf and -40 C at 1.0 V a third stable state
+    weaker = {f"{cell.corner}@{cell.supply:g}": cell for cell in estimator.estimates(replace(sized, pu_w=round(sized.pu_w - 0.005, 3)))}
+    assert not weaker["sf_cold@1"].bistable
 
 
-def test_read_square_falls_with_access(corners, committed):
-    # the margin less 3 sigma may rise instead, because a wider access also has a smaller sigma
-    # (tt, 0.71 to 0.85 um: 186.01 to 186.54 mV)
-    table, vdd = corners[0]
-    base = sizer.estimate(table, vdd, committed)
-    wider = sizer.estimate(table, vdd, replace(committed, ax_w=0.85))
-    assert wider.read_side < base.read_side
-    assert wider.read_sigma < base.read_sigma
-
-
-# sizing
-
-def _least_margins(corners, sizes):
-    cells = [sizer.estimate(table, vdd, sizes) for table, vdd in corners]
-    return (min(cell.read_margin for cell in cells) - 0.080 - sizer.READ_MARGIN,
-            min(cell.write_margin for cell in cells) - sizer.WRITE_MARGIN)
-
-
-def test_sizes_reproduce_committed(corners, committed):
-    assert [table.name for table, _ in corners] == ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-    assert sizer.size_bitcell(corners) == committed
-    read, write = _least_margins(corners, committed)
-    assert read >= 0 and write >= 0
-    cells = {table.name: sizer.estimate(table, vdd, committed) for table, vdd in corners}
-    assert min(cells, key=lambda name: cells[name].read_margin) == "ss_cold"
-    assert min(cells, key=lambda name: cells[name].write_margin) == "ss_cold"
-
-    # 5 nm off the pull-down fails the read margin, 5 nm off the access the write margin
-    read, _ = _least_margins(corners, replace(committed, pd_w=round(committed.pd_w - 0.005, 3)))
-    assert read < 0
-    _, write = _least_margins(corners, replace(committed, ax_w=round(committed.ax_w - 0.005, 3)))
-    assert write < 0
-
-
-def test_unreachable_margins(corners):
+def test_unreachable_margins(conditions):
     with pytest.raises(SizerError):
-        sizer.size_bitcell(corners, read_limit=0.5)
+        sizer.size_bitcell([replace(condition, read_limit=0.5) for condition in conditions[:4]], LENGTHS)
 
 
-def test_no_corner():
+def test_no_condition():
     with pytest.raises(SizerError):
         sizer.size_bitcell([])
+
+
+def test_uncalibrated_width_fails(tmp_path, conditions):
+    # a table with one width only cannot give the reference cell's devices
+    (tmp_path / "hand.csv").write_text((ROOT / "tests" / "cases" / "cellmodel" / "hand.csv").read_text())
+    condition = replace(conditions[0], table=tables.load("hand", tmp_path))
+    with pytest.raises(SizerError, match="hand"):
+        sizer.Estimator([condition]).estimates(sizer.REFERENCE)
+
+
+def test_run_writes_sizes_and_estimates(tmp_path, sized):
+    paths = sizer.run(CALIBRATION, tmp_path / "sizing", LIMITS, lengths=LENGTHS)
+    assert [path.name for path in paths] == ["sizes.json", "estimates.json", "vth_prediction.json"]
+    assert sizer.read_sizes(paths[0]) == sized
+    record = json.loads(paths[1].read_text())
+    assert record["note"].startswith("generated by `wellsizer size`")
+    assert len(record["corners"]) == 18
+    for name, cell in record["corners"].items():
+        assert cell["bistable"] and cell["read_margin"] >= 0 and cell["write_margin"] >= 0, name
+    assert record["corners"]["sf_cold@0.8"]["read_limit"] == 0.0
+    assert set(json.loads(paths[2].read_text())["corners"]) == {"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"}
+
+
+def test_run_into_an_unwritable_folder_fails_before_the_search(tmp_path):
+    (tmp_path / "taken").write_text("a file where the folder should be\n")
+    with pytest.raises(NotADirectoryError):
+        sizer.run(CALIBRATION, tmp_path / "taken", LIMITS, lengths=LENGTHS)
 
 
 # sizes file

@@ -128,3 +128,30 @@ def test_default_sizes_meet_minimums():
         assert getattr(sizes, f"{name}_w") >= sizing.MIN_WIDTH
         assert getattr(sizes, f"{name}_l") >= sizing.MIN_LENGTH
         assert math.isclose(getattr(sizes, f"{name}_w") / sizing.GRID, round(getattr(sizes, f"{name}_w") / sizing.GRID))
+
+
+# write estimate of the closed forms
+def test_write_estimate_by_hand():
+    # sqrt(10/40) = 0.5, trip = (1 - 0.7)(1 - 0.5) = 0.15 V
+    # access: min(2/0.3, ln 10/0.1) = min(6.667, 23.03) = 6.667/V, the square law
+    #   dVB/dVTax = -(1 - 0.5) - 0.3/2 x 0.5 x 6.667 = -0.5 - 0.5 = -1.0
+    # pull-up: min(2/0.25, ln 10/0.5) = min(8, 4.605) = 4.605/V, the weak-inversion slope
+    #   dVB/dVTpu = 0.3/2 x 0.5 x 4.605 = 0.345388
+    # sigma = hypot(1.0 x 20 mV, 0.345388 x 30 mV = 10.362 mV) = 22.525 mV
+    trip, sigma = sizing.write_estimate(1.0, 0.7, 0.75, 40e-6, 10e-6, 0.1, 0.5, 0.020, 0.030)
+    assert trip == pytest.approx(0.15, abs=1e-12)
+    assert sigma == pytest.approx(0.0225247, abs=1e-7)
+
+
+@pytest.mark.parametrize("arguments", [
+    ("1.0", 0.7, 0.75, 40e-6, 10e-6, 0.1, 0.5, 0.02, 0.03),
+    (1.0, math.nan, 0.75, 40e-6, 10e-6, 0.1, 0.5, 0.02, 0.03),
+    (1.0, 0.7, 0.75, 40e-6, -10e-6, 0.1, 0.5, 0.02, 0.03),
+    (1.0, 0.7, 0.75, 40e-6, 10e-6, 0.0, 0.5, 0.02, 0.03),
+    (1.0, 0.7, 0.75, 40e-6, 10e-6, 0.1, 0.5, -0.02, 0.03),
+    (1.0, 1.0, 0.75, 40e-6, 10e-6, 0.1, 0.5, 0.02, 0.03),
+    (1.0, 0.7, 0.75, 40e-6, None, 0.1, 0.5, 0.02, 0.03),
+])
+def test_write_estimate_refuses(arguments):
+    with pytest.raises(ValueError):
+        sizing.write_estimate(*arguments)
