@@ -110,11 +110,11 @@ Findings of the design review
      - The locked specification and the per-corner entries of the spec table that ``signoff run`` writes.
      - Yes, in every ``signoff run``.
    * - R14
-     - The extracted tile of commit b9dd472 at the kit's sf section has a read SNM of 3.3 mV without mismatch at 25 C and 9.5 mV at -40 C, with a third stable state. At the fs section and 0.8 V, 9 of 30 samples at 25 C and 5 of 30 at -40 C do not write.
+     - The extracted tile of commit b9dd472 at the kit's sf section has a read SNM of 3.3 mV without mismatch at 25 C and 9.5 mV at -40 C, with a third stable state. At the fs section and 0.8 V, 9 of 30 samples at 25 C and 5 of 30 at -40 C do not write. The sizes of commit 12ff026 failed the same way at sf and -40 C (read -85.8 mV less 3 sigma) and left 3 and 7 of 30 samples unwritten at fs and 0.8 V.
      - critical
-     - The project holds the tile at the skewed sections in a configuration of its own (read SNM at 1.0 V, read stability and writes at 0.8 V), and the sizer's constraints include those corners.
-     - The skew configuration signoff/dlc6t_skew.toml, run whole in CI. Not built (pending row dlc6t_skew).
-     - No.
+     - The project holds the tile at the skewed sections and at 0.8 V in its own configuration, and `wellsizer size` sizes the cell at those nine corners and both supplies on a numeric butterfly that sees the third state. The new cell (pull-down and access 1.47/0.25 um, pull-up 1.04/0.15 um) meets every row of it. A third stable state counts as a failed cell.
+     - signoff/dlc6t_skew.toml, run whole by ``make test``, and ``tests/test_snm.py::test_third_stable_state_gives_the_small_lobe``. The study Bitcell sizing (Skewed sections and 0.8 V) gives the figures.
+     - Yes: SIGNOFF PASS on the tree of commit ac375ed, and in every ``.ci/run``.
    * - R15
      - A latch-free current-mode n-well driver switched at every corner and disturb point but drew 1.4 uA from VNWELL in every dormant row, tens of thousands of times the leakage of the row's eight cells.
      - critical

@@ -1,6 +1,5 @@
 import itertools
 import json
-import math
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -19,8 +18,9 @@ SUPPLIES = (1.0, 0.8)
 # read limits of the specification by supply: 80 mV at 1.0 V, a bistable cell at 0.8 V
 READ_LIMITS = {1.0: 0.080, 0.8: 0.0}
 # each allowance is the largest excess of the estimate over ngspice on the schematic cell without
-# mismatch (benches/snm.sp and benches/write.sp at the nine corners, 1.0 and 0.8 V, the present sizes
-# and the sizes found here), 6.1 mV for the read and 11.0 mV for the write, rounded up to the next 5 mV
+# mismatch (benches/snm.sp and benches/write.sp at the nine corners, 1.0 and 0.8 V, at the present
+# sizes and at three results of this search), 6.1 mV for the read and 11.0 mV for the write, rounded
+# up to the next 5 mV
 READ_MARGIN = 0.010
 WRITE_MARGIN = 0.015
 # pull-up trials in grid steps above the least width, growing so that the widest is reached in few trials
@@ -30,8 +30,6 @@ ACCESS_TRIALS = 6
 ACCESS_STEP = 8
 # the cell whose least margins pick the first conditions of the search, the present sizes
 REFERENCE = BitcellSizes(0.955, 0.15, 0.735, 0.15, 0.42, 0.15)
-
-
 LEVEL, SPREAD, THIRD_STATE = "level", "spread", "third state"
 # crossings of a butterfly with two stable states and the metastable point between them
 BISTABLE = 3
@@ -327,7 +325,7 @@ def _failing(estimator, sizes):
 
 def size_bitcell(conditions, lengths=None) -> BitcellSizes:
     """Least-area bitcell whose read square and write trip, less three sigma, clear their limits and
-    allowances under every condition.
+    allowances under every condition, and which has no third stable state under any.
 
     The search runs under the conditions with the least read and the least write margin of the
     REFERENCE cell. A result that fails under another condition adds that condition and is searched

@@ -17,7 +17,7 @@ Every command ends a bad path, option or input with one line on stderr that name
 
 ## Requirements
 
-- `signoff`, the project's sign-off tool. Only a run of `signoff run signoff/dlc8x8.toml` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending.
+- `signoff`, the project's sign-off tool. Only a run of `signoff run signoff/dlc8x8.toml` whose last line is SIGNOFF PASS is signed off. signoff/dlc6t_skew.toml holds the bitcell tile to the project's own rows at the kit's skewed sections and at 0.8 V. SIGNOFF OPEN means that every failing item is on signoff/pending.
 - The sky130A kit under `$PDK_ROOT`, ngspice 45, Magic, Netgen and KLayout, which signoff runs.
 - Python 3.11 or later with its venv module (Debian's python3-venv). The first `make` creates a virtual environment in build/venv and installs the package into it with numpy, scipy, klayout and pytest. `make setup` installs again after a change of the dependencies in pyproject.toml.
 
@@ -25,35 +25,36 @@ Every command ends a bad path, option or input with one line on stderr that name
 
 ```
 make          # build/venv if missing, sizes into build/sizing, netlists into build/cells, layouts into build/gds
-make test     # pytest, the build and signoff run signoff/dlc8x8.toml whole
+make test     # pytest, the build, and signoff run of signoff/dlc8x8.toml and signoff/dlc6t_skew.toml, each whole
 ```
 
-`make` runs `wellsizer size` before the netlists and layouts, which are built from the committed sizes in data/sizes.json. `make sizes` copies newly optimised sizes over data/sizes.json, and `make cells` copies the rebuilt netlists over the committed ones in cells/ after a change of the generator or the sizes. signoff's rebuilt check fails until both are done. `make calibrate` runs the device sweeps again (about 30 s on eight cores) and rewrites data/calibration. `make mc` runs the snm bench with 300 mismatch samples at every corner. `make write` runs the write bench on the extracted tile at every corner at 1.0 V and 0.8 V. No row of the specification reads the write trip, so `signoff run` lists that bench as not run. The package's command is build/venv/bin/wellsizer, or `wellsizer` with build/venv/bin on PATH. `.ci/run` installs python3-venv where it is missing and runs the two commands above.
+`make` runs `wellsizer size` (about a minute) before the netlists and layouts, which are built from the committed sizes in data/sizes.json. `make sizes` copies newly optimised sizes over data/sizes.json, and `make cells` copies the rebuilt netlists over the committed ones in cells/ after a change of the generator or the sizes. signoff's rebuilt check fails until both are done. `make calibrate` runs the device sweeps again (about 30 s on eight cores) and rewrites data/calibration. `make skew` runs the tile's own configuration alone, at the kit's skewed sections (sf and fs at -40 C and 100 C) and at 0.8 V at all nine corners. `make mc` runs the snm bench with 300 mismatch samples at every corner. `make write` runs the write bench on the extracted tile at every corner at 1.0 V and 0.8 V. No row of the specification reads the write trip, so `signoff run` lists that bench as not run. The package's command is build/venv/bin/wellsizer, or `wellsizer` with build/venv/bin on PATH. `.ci/run` installs python3-venv where it is missing and runs the two commands above.
 
 ## Where the block stands
 
-The figures below come from `.ci/run` on a clean clone of commit dbd2697, run on 2026-12-24 with an empty HOME on two CPUs (`taskset -c 0,1`). That run ended SIGNOFF OPEN, with every open item on signoff/pending.
+The figures below come from `.ci/run` on a clean clone of commit ac375ed, run on 2026-12-24 with an empty HOME on two CPUs (`taskset -c 0,1`). `signoff run signoff/dlc8x8.toml` ended SIGNOFF OPEN, with every open item on signoff/pending, and `signoff run signoff/dlc6t_skew.toml` ended SIGNOFF PASS.
 
 | Row or check | Status | Figure |
 |---|---|---|
-| drc, lvs, pex of dlc6t_tile | pass | 33.59 um2, 8.00 fF of wiring |
-| read_snm, mean - 3 sigma of 30 samples | met at all five corners | worst 151.6 mV at ff and -40 C (limit 80 mV) |
-| sizer_vth_shift_error | met at all five corners | worst 8.9 % at ff and -40 C (limit 25 %) |
+| drc, lvs, pex of dlc6t_tile | pass | 42.38 um2 |
+| read_snm, mean - 3 sigma of 30 samples | met at all five corners | worst 211.5 mV at ss and -40 C (limit 80 mV) |
+| sizer_vth_shift_error | met at all five corners | worst 13.8 % at ff and -40 C (limit 25 %) |
 | faults dnw_enclosure_missing, pwell_strap_open | caught by drc and lvs | |
 | oxide_stress, well_settling, split_speedup, leakage_ratio, disturb_flips, pattern_errors, sizer_settling_error | open, not built | |
 | the project's own rows shifter_switching, shifter_dormant_power, selected_bias, powerup_oxide, powerup_forward, powerup_state, standby_ratio (Design notes) | open, not built | |
 | faults driver_shrunk_4x, driver_gate_on_nwell_rail | open, their patches come with the drivers | |
+| the tile's own rows at the skewed sections and 0.8 V (signoff/dlc6t_skew.toml) | met | least read 140.1 mV at sf and -40 C and 0.8 V, least write 22.1 mV less 3 sigma at fs and 100 C and 0.8 V |
 | stretch rows | not measured | |
 
 Per corner, from the same run:
 
 | Corner | read_snm, mean - 3 sigma (mV) | sizer_vth_shift_error (%) | Worst device |
 |---|---|---|---|
-| tt, 25 C | 163.5 | 4.35 | pull-up |
-| ss, -40 C | 162.8 | 4.48 | pull-up |
-| ss, 100 C | 173.8 | 2.86 | pull-down |
-| ff, -40 C | 151.6 | 8.89 | pull-up |
-| ff, 100 C | 164.2 | 3.70 | access |
+| tt, 25 C | 224.1 | 7.52 | pull-up |
+| ss, -40 C | 211.5 | 8.30 | pull-up |
+| ss, 100 C | 233.5 | 3.92 | pull-up |
+| ff, -40 C | 216.7 | 13.81 | pull-up |
+| ff, 100 C | 241.2 | 6.83 | pull-up |
 
 signoff/pending lists what is not met or not built, and CI prints it after every run. The sizer's tables, equations and threshold-shift bench are described in Sizer core. The bitcell's sizing, the estimate's error per corner, its write trip at every corner and its figures on the schematic and at 0.8 V are in the study Bitcell sizing, the one-cell leakage at every corner in Standby leakage of the bitcell, the review findings and what covers them in Design review, and the rules for the parts still to be built in the Design notes, all under doc/.
 
@@ -66,6 +67,7 @@ signoff/pending lists what is not met or not built, and CI prints it after every
 | 2026-12-24 | 1be6557 | two CPUs (`taskset -c 0,1`) | 2 min 2 s | 89 s (150 runs) |
 | 2026-12-24 | 5558ef8 | two CPUs (`taskset -c 0,1`) | 1 min 21 s | spec check 51 s (150 snm runs and 5 vth runs) |
 | 2026-12-24 | dbd2697 | two CPUs (`taskset -c 0,1`) | 1 min 46 s, with the set-up of build/venv | spec check 63 s (150 snm runs and 5 vth runs) |
+| 2026-12-24 | ac375ed | two CPUs (`taskset -c 0,1`) | 9 min 46 s, with the set-up of build/venv | spec checks 59 s (dlc8x8) and 372 s (dlc6t_skew: 390 snm and 540 write runs) |
 
 The budget is 45 minutes on two CPUs, with 60 minutes allowed.
 

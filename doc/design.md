@@ -6,11 +6,11 @@ The bitcell is a 6T cell of `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01
 
 | Device | W (um) | L (um) | Body |
 |---|---|---|---|
-| pull-down | 0.955 | 0.15 | PW |
-| access | 0.735 | 0.15 | PW |
-| pull-up | 0.42 | 0.15 | NW |
+| pull-down | 1.47 | 0.25 | PW |
+| access | 1.47 | 0.25 | PW |
+| pull-up | 1.04 | 0.15 | NW |
 
-The sizes come from `wellsizer size`, which minimises the cell's total gate width under read and write constraints at the five corners of the specification (study Bitcell sizing), and are committed in data/sizes.json. The cell pitch is 2.58 um along the row and 3.855 um from rail to rail.
+The sizes come from `wellsizer size`, which minimises the devices' active area under read and write conditions at the five corners of the specification and the kit's four skewed corners, at 1.0 V and 0.8 V (study Bitcell sizing), and are committed in data/sizes.json. The cell pitch is 2.83 um along the row and 4.715 um from rail to rail (`wellsizer layout` at commit ac375ed).
 
 A row tub is a deep n-well whose n-well ring is the row's NW and whose p-well hole is the row's PW. The ring reaches 0.4 um outside the deep n-well (Magic's nwell.5 check) and 1.03 um inside it (nwell.6), so it is at least 1.43 um wide on every side. The test tile `dlc6t_tile` holds one bitcell in such a tub, with an n-tap in the ring, a p-tap in the hole and a substrate p-tap below the tub on VSS.
 
@@ -25,7 +25,7 @@ A row tub is a deep n-well whose n-well ring is the row's NW and whose p-well ho
 
 Magic forms p-well only near diffusion (grown by 0.13 um and merged across gaps under about 0.84 um), so a p-tap must sit within about 1.1 um of the NMOS diffusion, or the NMOS bodies come apart from PW in the extraction. The tile keeps its p-tap 0.27 um from the strip.
 
-The tile is 6.32 um by 5.315 um, with a deep n-well of 5.52 um by 3.87 um and a hole of 3.46 um by 1.81 um (`wellsizer layout` at commit cd5fd27). `reusablewellsizer.layout.tub_junctions` gives the areas and perimeters of the tub's three junctions, which later benches use to load the wells with the kit's diodes.
+The tile is 6.57 um by 6.45 um, with a deep n-well of 28.88 um2 (21.55 um of perimeter) and a p-well hole of 9.85 um2 (12.73 um) (`wellsizer layout` and `reusablewellsizer.layout.tub_junctions` at commit ac375ed). `reusablewellsizer.layout.tub_junctions` gives the areas and perimeters of the tub's three junctions, which later benches use to load the wells with the kit's diodes.
 
 ## Well drivers and level shifters
 

@@ -48,7 +48,7 @@ With a cache folder, a run is served from the cache when its key matches. The ke
 | bitline split | `split_time` under a time-varying read current, `read_current` |
 | pulse energy | `pulse_energy` |
 
-The read SNM estimate with its Pelgrom term and the write-trip estimate are in `reusablewellsizer.sizing`, and their use is described in the study Bitcell sizing. The subthreshold equation with the ff and 100 C table was compared with ngspice for a 1 um pfet at L = 0.15 and 0.25 um (tests/test_tables.py). It gave 14.2 nA and 4.68 pA against 14.7 nA and 3.90 pA simulated, a ratio between the lengths of 3030 against 3780, where a W/L law with one threshold would give 1.7 (design review R11).
+The read SNM and write-trip estimates are numeric: `reusablewellsizer.cellmodel` builds each device's current from its table row and solves the cell's transfer curves, and `reusablewellsizer.sizer` searches widths and calibrated lengths against them at nine corners and two supplies, as described in the study Bitcell sizing. The closed forms of `reusablewellsizer.sizing` are kept with their tests, but no longer size the cell. The subthreshold equation with the ff and 100 C table was compared with ngspice for a 1 um pfet at L = 0.15 and 0.25 um (tests/test_tables.py). It gave 14.2 nA and 4.68 pA against 14.7 nA and 3.90 pA simulated, a ratio between the lengths of 3030 against 3780, where a W/L law with one threshold would give 1.7 (design review R11).
 
 ## Threshold shift
 
@@ -63,14 +63,14 @@ The vth testbench (benches/vth.sp, run by signoff as the command `python3 benche
 | error_n_pct, error_ax_pct, error_p_pct | \|predicted - simulated\| / simulated |
 | shift_error_pct | the largest of the three errors, the figure of sizer_vth_shift_error |
 
-At the present sizes `.ci/run` on a clean clone of commit 5558ef8 gave the figures below, in mV and %.
+At the present sizes (pull-down and access 1.47/0.25 um, pull-up 1.04/0.15 um) `signoff run signoff/dlc8x8.toml` on the tree of commit ac375ed gave the figures below, in mV and %. The pull-down and the access have the same size, so their rows are the same device.
 
 | Corner | Pull-down, simulated / predicted | Access, simulated / predicted | Pull-up, simulated / predicted | shift_error_pct |
 |---|---|---|---|---|
-| tt, 25 C | 135.7 / 140.0 | 137.0 / 141.7 | 136.2 / 142.1 | 4.35 |
-| ss, -40 C | 145.7 / 150.5 | 146.7 / 151.5 | 125.2 / 130.8 | 4.48 |
-| ss, 100 C | 150.4 / 154.7 | 151.1 / 155.1 | 173.1 / 175.8 | 2.86 |
-| ff, -40 C | 119.8 / 123.9 | 121.5 / 126.9 | 100.1 / 109.0 | 8.89 |
-| ff, 100 C | 122.3 / 125.7 | 124.0 / 128.6 | 149.9 / 155.1 | 3.70 |
+| tt, 25 C | 184.8 / 187.9 | 184.8 / 187.9 | 151.0 / 162.3 | 7.52 |
+| ss, -40 C | 185.9 / 188.3 | 185.9 / 188.3 | 135.7 / 146.9 | 8.30 |
+| ss, 100 C | 188.9 / 191.4 | 188.9 / 191.4 | 183.4 / 190.6 | 3.92 |
+| ff, -40 C | 181.8 / 186.0 | 181.8 / 186.0 | 118.6 / 135.0 | 13.81 |
+| ff, 100 C | 185.3 / 188.6 | 185.3 / 188.6 | 164.0 / 175.2 | 6.83 |
 
-The prediction lies 2 to 9 mV above the simulation for every device at every corner, so the three-point fit bends too little between 0.5 V and 1.0 V. The error is largest for the pfet at ff and -40 C.
+The prediction lies 2 to 17 mV above the simulation for every device at every corner, so the three-point fit bends too little between 0.5 V and 1.0 V. The error is largest for the pfet at ff and -40 C, where it is 13.8 % against the row's 25 %.

@@ -1,14 +1,14 @@
 # Bitcell sizing
 
-The cell is a 6T cell of `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`. Its sizes come from `wellsizer size` (`reusablewellsizer.sizer`), which chooses the three widths with scipy.optimize on closed-form read and write estimates whose device figures are read from the calibration tables at each of the specification's five corners. The sizes are written to build/sizing/sizes.json and committed as data/sizes.json, which the netlist and layout generators read. signoff's rebuilt check holds the two files equal, so a change of the equations or the tables shows until `make sizes` copies the new sizes.
+The cell is a 6T cell of `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`. Its sizes come from `wellsizer size` (`reusablewellsizer.sizer`), which chooses the three widths and, among the calibrated lengths 0.15, 0.25 and 0.5 um, the three lengths, on a numeric estimate of the read butterfly and the write trip whose device currents are read from the calibration tables. The sizes are written to build/sizing/sizes.json and committed as data/sizes.json, which the netlist and layout generators read. signoff's rebuilt check holds the two files equal, so a change of the equations or the tables shows until `make sizes` copies the new sizes.
 
 | Device | W (um) | L (um) |
 |---|---|---|
-| pull-down | 0.955 | 0.15 |
-| access | 0.735 | 0.15 |
-| pull-up | 0.42 | 0.15 |
+| pull-down | 1.47 | 0.25 |
+| access | 1.47 | 0.25 |
+| pull-up | 1.04 | 0.15 |
 
-The cell ratio (pull-down W/L over access W/L) is 1.30 and the pull-up ratio (access W/L over pull-up W/L) is 1.75. Earlier sizes and the reasons for leaving them are recorded under Attempts.
+The cell holds at the five corners of the specification and at the kit's skewed sections (sf, the fast nfet with the slow pfet, and fs, the reverse, each at -40 C and 100 C), at VDD 1.0 V and 0.8 V, as described under Skewed sections and 0.8 V. It is 2.83 um along the row and 4.715 um from rail to rail, against 2.58 um by 3.855 um for the sizes of attempt 14, so the cell's area grew by 34 % and the tile's from 33.59 to 42.38 um2. Earlier sizes and the reasons for leaving them are recorded under Attempts.
 
 ## Read SNM testbench
 
@@ -46,57 +46,48 @@ The specification has no write row, so `signoff run` lists the bench as not run 
 
 ## Estimate
 
-`wellsizer size` evaluates the estimate below at each corner of the specification, with each device's threshold, on-current and weak-inversion slope taken from that corner's table in data/calibration at the device's own width (Sizer core, Calibration). The optimiser (SLSQP) minimises the total gate width of the six devices, with all lengths at 0.15 um and widths from 0.42 to 3.0 um, from four fixed start points. At every corner it must hold
+`wellsizer size` evaluates the estimate at nine corners (the specification's five and the four skewed ones) and at VDD 1.0 V and 0.8 V. Each device's current is a smooth form that runs from weak to strong inversion and from the linear region to saturation, Is (ln^2(1 + e^((VGS - VT)/2S)) - ln^2(1 + e^((VGS - VT - n VDS)/2S))), with its threshold, slope, drain-induced shift and specific current taken from the device's own row of the corner's table (`reusablewellsizer.cellmodel`). The two half-cell transfer curves under read (WL and both bitlines at VDD) are solved by bisection and measured with the project's own SNM search (`reusablewellsizer.snm`), so a butterfly with a third stable state gives the small lobe beside it, as the testbench does. The write trip is the bitline voltage at which the stable state with the written node high vanishes. The sigma of each figure is the root sum of its sensitivities to the devices' thresholds times their Pelgrom sigmas (Mismatch, below).
 
-    read square - 3 sigma >= 80 mV + 70 mV
-    write trip - 3 sigma >= 75 mV
+At every corner and supply the sizer requires
 
-The best feasible result is rounded up to the 5 nm grid and checked again. While a constraint fails on the grid, the device that serves it is widened by one grid step (the pull-down for a read constraint, the access for a write constraint). At the present sizes the read constraint binds at ss and -40 C and the write constraint binds there too. The pull-down 5 nm narrower fails the first and the access 5 nm narrower the second (tests/test_sizer.py).
+    read square - 3 sigma >= read limit + 10 mV      (80 mV at 1.0 V, 0 mV at 0.8 V)
+    write trip - 3 sigma  >= 15 mV
+    three crossings of the butterfly, and a loop gain of at least one where both nodes are equal
 
-The 70 mV read allowance covers the lower supply of the disturb range, where the same cell is read at 0.8 V (about 30 mV lower at every corner in the runs below), and layout. The 75 mV write allowance aims at 100 mV at the worst corner. The estimate's own errors, which differ from corner to corner, are listed under Estimate against simulation. Correcting them per corner is the refinement step, which is not built.
+where the read square less 3 sigma is also taken no higher than the square with every threshold moved three sigma down the square's gradient, which shows a third stable state that a sigma from slopes would smooth over.
+
+The allowances are the largest excess of the estimate over ngspice on the schematic cell without mismatch at the nine corners and both supplies (6.1 mV for the read and 11.0 mV for the write), rounded up to the next 5 mV. The objective is the active area of the six devices (width times length plus one contacted diffusion end each). The search takes each combination of lengths, widens the pull-up in fixed steps and, for each, finds the least access and pull-down widths on the 5 nm grid that meet every condition, and keeps the least area. On the committed tables it ends in 56 s on one core.
 
 ### Mismatch
 
 The pfet has sigma VT = AVT/sqrt(WL), with AVT = 5.856 mV um (`sw_mm_vth0_sky130_fd_pr__pfet_01v8` in combined/continuous/models_global.spice). The nfet (AVT = 3.356 mV um, `sw_mm_vth0_sky130_fd_pr__nfet_01v8`) has the same term multiplied in its `sky130_fd_pr__nfet_01v8` subcircuit in combined/continuous/models_fet.spice by `(0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(w*l)+0.999)`, which is 4.15 at 0.42/0.15 um. A minimum access therefore has a sigma of 55 mV, the 0.735 um access 28.1 mV and the 0.955 um pull-down 21.4 mV, and the access is the largest contributor to both margins.
 
-### Write
-
-With BL lowered to VB and WL at VDD, the access pulls the high node down against the pull-up. The cell still writes while the access, saturated with its source on the bitline, can carry the saturated pull-up's current. With both on-currents of the square law this gives the highest bitline that writes,
-
-    VB = (VDD - VTax) (1 - sqrt(Ipu / Iax))
-
-where Iax and Ipu are the on-currents of the two devices at their own widths, from the table. Written with the currents, the form needs no gain factor 2 Ion / (VDD - VT)^2, which grows without bound where the pull-up's overdrive is small (0.045 V at ss and -40 C). A threshold shift moves a device's current by -min(2 / (VDD - VT), ln 10 / S) per volt, the square law bounded by the weak-inversion slope S of the table, and the sigma of VB is the root sum of the access and pull-up sensitivities times their Pelgrom sigmas.
-
-### Read
-
-The trip point of each inverter is taken where both currents match with equal slopes, VM = (VDD + VTn - VTp)/2, with the pull-down's and the pull-up's thresholds.
-
-With Q low and WL high, the access (saturated, gate at VDD) pulls against the pull-down, whose gate sits at Vg. With a = VDD - VTax, p = Vg - VTpd and cell ratio r, the low node settles at
-
-    V0 = ((a + r p) - sqrt((a + r p)^2 - (1 + r) a^2)) / (1 + r)     pull-down linear (V0 <= p)
-    V0 = a - sqrt(r) p                                                pull-down saturated
-
-Here r is the ratio of the two devices' currents per square times their W/L ratio, the gain per square being 2 Ion L / (W (VDD - VT)^2) of each nfet. The read square sits with its top at VDD and its left side on the other curve, which is at V0 for a gate of VDD - S, so its side S solves
-
-    S + V0(VDD - S) = VM
-
-The spread of S is the root sum of the sensitivities of S to the thresholds of the low side's pull-down and access and of the other side's pull-down and pull-up, each times its sigma.
-
-The closed-form estimate of the earlier sizes kept a least cell ratio of 1.5, the range in which the read estimate had been compared with simulation. The optimiser has no such bound, and its result, a cell ratio of 1.30, was simulated as attempt 14.
-
 ## Estimate against simulation
 
-The estimate at the present sizes (build/sizing/estimates.json, written by `make size` at commit cd5fd27) against the schematic with 30 mismatch samples (`signoff sim -j 6 signoff/dlc8x8.toml snm --schematic --samples 30 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, and the same for `write`, at commit cd5fd27). Figures are mean / sigma / mean - 3 sigma in mV.
+The estimate at the present sizes (build/sizing/estimates.json, written by `make size` at commit ac375ed) against the extracted tile with 30 mismatch samples, from `signoff run signoff/dlc8x8.toml` (read at 1.0 V at the specification's corners) and `signoff run signoff/dlc6t_skew.toml` (every other figure), both on the tree of commit ac375ed. Figures are mean / sigma / mean - 3 sigma in mV, the estimate's mean being its figure without mismatch.
 
-| Corner | Read, estimate | Read, simulated | Write, estimate | Write, simulated |
-|---|---|---|---|---|
-| tt, 25 C | 241.7 / 18.8 / 185.2 | 210.4 / 14.5 / 166.7 | 185.5 / 30.2 / 94.9 | 250.6 / 26.9 / 169.9 |
-| ss, -40 C | 206.6 / 18.8 / 150.1 | 210.1 / 14.8 / 165.7 | 174.5 / 33.0 / 75.4 | 259.1 / 27.7 / 175.9 |
-| ss, 100 C | 255.3 / 18.8 / 198.8 | 220.4 / 14.6 / 176.6 | 172.4 / 30.1 / 82.0 | 234.3 / 26.6 / 154.5 |
-| ff, -40 C | 231.1 / 18.9 / 174.4 | 198.9 / 14.5 / 155.3 | 195.3 / 30.2 / 104.6 | 269.5 / 27.3 / 187.7 |
-| ff, 100 C | 284.5 / 18.9 / 227.9 | 209.8 / 14.6 / 165.9 | 177.9 / 29.7 / 88.9 | 251.5 / 26.5 / 171.9 |
+| Corner | VDD (V) | Read, estimate | Read, extracted | Write, estimate | Write, extracted |
+|---|---|---|---|---|---|
+| tt, 25 C | 1.0 | 237.0 / 7.2 / 215.4 | 237.8 / 4.5 / 224.1 | 235.8 / 9.2 / 208.2 | 231.8 / 8.2 / 207.3 |
+| tt, 25 C | 0.8 | 194.9 / 7.2 / 173.4 | 202.9 / 4.5 / 189.4 | 149.8 / 10.0 / 119.7 | 143.8 / 8.8 / 117.5 |
+| ss, -40 C | 1.0 | 225.5 / 7.4 / 203.5 | 225.1 / 4.6 / 211.5 | 262.2 / 10.5 / 230.8 | 265.6 / 9.6 / 236.9 |
+| ss, -40 C | 0.8 | 186.2 / 7.2 / 164.8 | 189.0 / 4.8 / 174.4 | 185.2 / 10.2 / 154.5 | 186.3 / 8.4 / 161.2 |
+| ss, 100 C | 1.0 | 251.4 / 7.1 / 230.0 | 247.2 / 4.6 / 233.5 | 206.9 / 9.3 / 179.1 | 215.7 / 7.9 / 192.0 |
+| ss, 100 C | 0.8 | 209.5 / 7.5 / 187.1 | 210.2 / 4.4 / 196.9 | 121.4 / 9.8 / 91.9 | 117.4 / 8.2 / 92.8 |
+| ff, -40 C | 1.0 | 226.9 / 7.0 / 205.8 | 230.1 / 4.5 / 216.7 | 260.7 / 9.7 / 231.7 | 250.1 / 9.0 / 223.0 |
+| ff, -40 C | 0.8 | 189.2 / 7.1 / 167.8 | 196.6 / 4.5 / 183.1 | 174.7 / 9.9 / 144.8 | 173.3 / 8.6 / 147.5 |
+| ff, 100 C | 1.0 | 262.3 / 7.2 / 240.8 | 253.9 / 4.2 / 241.2 | 197.4 / 9.4 / 169.2 | 212.9 / 7.7 / 189.9 |
+| ff, 100 C | 0.8 | 222.8 / 6.7 / 202.8 | 215.5 / 3.9 / 203.8 | 109.2 / 9.4 / 80.9 | 106.3 / 7.7 / 83.0 |
+| sf, -40 C | 1.0 | 186.1 / 7.1 / 164.8 | 189.8 / 4.6 / 176.1 | 358.9 / 10.3 / 328.1 | 358.0 / 8.9 / 331.2 |
+| sf, -40 C | 0.8 | 150.4 / 7.1 / 129.1 | 154.5 / 4.8 / 140.1 | 271.8 / 10.2 / 241.3 | 264.0 / 8.2 / 239.5 |
+| sf, 100 C | 1.0 | 219.9 / 7.6 / 197.3 | 213.6 / 4.6 / 199.7 | 277.0 / 9.8 / 247.7 | 285.5 / 8.2 / 261.0 |
+| sf, 100 C | 0.8 | 178.6 / 6.8 / 158.2 | 179.3 / 4.5 / 165.7 | 192.5 / 10.1 / 162.3 | 189.6 / 8.5 / 164.2 |
+| fs, -40 C | 1.0 | 265.2 / 7.2 / 243.6 | 263.1 / 4.5 / 249.7 | 173.3 / 9.1 / 146.1 | 169.9 / 8.2 / 145.3 |
+| fs, -40 C | 0.8 | 222.7 / 7.1 / 201.3 | 229.4 / 4.4 / 216.2 | 88.3 / 10.1 / 58.1 | 93.5 / 9.2 / 66.0 |
+| fs, 100 C | 1.0 | 288.4 / 6.6 / 268.5 | 280.5 / 3.9 / 269.0 | 129.9 / 9.3 / 101.9 | 151.5 / 7.6 / 128.7 |
+| fs, 100 C | 0.8 | 230.8 / 6.1 / 212.6 | 223.6 / 4.0 / 211.7 | 43.0 / 9.3 / 15.1 | 44.9 / 7.6 / 22.1 |
 
-The read estimate lies 31 to 35 mV above the simulated mean at tt, ss and 100 C and ff and -40 C, 75 mV above at ff and 100 C, and 3.5 mV below at ss and -40 C, and its sigma is 4 mV high. The corner that binds the optimiser, ss and -40 C, is the one where the read estimate errs low, so the estimate does not order the corners as simulation does (the simulated worst is ff and -40 C). The write estimate lies 62 to 85 mV below the simulated mean at every corner and its sigma 2 to 5 mV above, so the write constraint errs to the safe side. The threshold shift that the same tables predict is compared with ngspice by the row sizer_vth_shift_error (Sizer core).
+The read estimate lies between 8.0 mV below (tt, 0.8 V) and 8.4 mV above (ff and 100 C, 1.0 V) the extracted mean, inside its 10 mV allowance, and its sigma lies 2 to 3 mV above the simulated one. The write estimate lies between 21.6 mV below (fs and 100 C, 1.0 V) and 10.6 mV above (ff and -40 C, 1.0 V) the extracted mean, inside its 15 mV allowance, and its sigma about 1.5 mV above. The binding conditions are the write at fs and 100 C and 0.8 V (estimate 43.0 mV, 15.1 mV less 3 sigma against an allowance of 15 mV) and the loop gain at sf and -40 C and 1.0 V, which the estimate puts at 1.0008 where both nodes are equal. The threshold shift that the same tables predict is compared with ngspice by the row sizer_vth_shift_error (Sizer core).
 
 ## Attempts
 
@@ -117,13 +108,15 @@ Attempts 1 to 4 and 6 to 12 used a copy of the project with a netlist of the lis
 | 11 | 1.3 | 0.84 | 0.42/0.15 | wider access, cell ratio 1.55 | 171.0 | 177 | |
 | 12 | 1.02 | 0.68 | 0.42/0.15 | the write estimate with a least cell ratio at tt | 158.0 | 146.3 | 48.8 |
 | 13 | 0.975 | 0.71 | 0.42/0.15 | `wellsizer size` on the first calibration tables | 169.3, extracted | 167.3, extracted | 70.8, extracted |
-| 14 | 0.955 | 0.735 | 0.42/0.15 | `wellsizer size` after the slope fit moved next to the off state, the present sizes | 155.3 (151.6 extracted) | 163.8 (159.3 extracted) | 53.3, extracted |
+| 14 | 0.955 | 0.735 | 0.42/0.15 | `wellsizer size` after the slope fit moved next to the off state, described under Sizes of attempt 14 | 155.3 (151.6 extracted) | 163.8 (159.3 extracted) | 53.3, extracted |
+| 15 | 0.955 to 3.0, L 0.15 | 0.42 to 2.0, L 0.15 to 0.5 | 0.42 to 0.6 / 0.15 to 0.5 | 72 sizes without mismatch on the schematic at the skewed sections and 0.8 V (`python3 benches/studies/skew/probe.py benches/studies/skew/grid.json`, report in benches/studies/skew/grid.txt) | at sf and -40 C at most 27.3 | | at fs and 100 C, without mismatch: from not written to 127.3 |
+| 16 | 1.47, L 0.25 | 1.47, L 0.25 | 1.04/0.15 | `wellsizer size` on the numeric estimate at nine corners and both supplies, the present sizes | 211.5 extracted (176.1 at sf and -40 C) | 207.3 extracted | 22.1 at fs and 100 C, extracted |
 
 Attempt 2 met the aim of 100 mV at 1.0 V but left only 82 mV at 0.8 V, so the read margin was raised to include the supply allowance. Attempt 5 showed that the first write estimate, the level of the high node with BL at 0, said nothing of the trip point, whose spread follows the access threshold. A longer pull-up (attempts 6 to 8) eased the write but collapsed the read margin at ff and -40 C, where the weak pfet lowers the trip point of the inverter. In the write bench some of their samples at ff and -40 C (2, 5 and 1 of 30) and one of attempt 7 at tt flipped and flipped back, which the post script refuses, so their write column counts only the samples that gave a figure. The pull-up therefore stays at the minimum and the access is widened instead. Attempts 9 to 11 bracket the access width, and attempt 12 is the closed-form choice at tt constants that the optimiser replaced.
 
 Attempts 2 to 12 used closed forms with device constants from one dc sweep of 0.42/0.15 um devices at tt and 25 C (VTn 0.70 V, VTp 0.745 V, nfet over pfet gain ratio 2.5), which the calibration tables have replaced.
 
-Attempts 13 and 14 are the optimiser's results on the calibration tables. Between them the fit of the weak-inversion slope in the tables moved from the whole range below the threshold to 150 mV next to the off state (so that the leakage equation holds at VGS = 0, design review R11), and the write estimate's pull-up sensitivity follows that slope. Attempt 13 ran on the extracted tile with `signoff run` (read_snm) and `signoff sim -j 4 signoff/dlc8x8.toml write --samples 30 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` with and without `--at vdd=0.8`. Its read sigma of 30 samples at ff and -40 C was 9.9 mV, against 16.5 mV at attempt 12 and 16.7 mV at attempt 14 on the same seeds. The cause was not traced. Attempt 14 is described under Present sizes.
+Attempts 13 and 14 are the optimiser's results on the calibration tables. Between them the fit of the weak-inversion slope in the tables moved from the whole range below the threshold to 150 mV next to the off state (so that the leakage equation holds at VGS = 0, design review R11), and the write estimate's pull-up sensitivity follows that slope. Attempt 13 ran on the extracted tile with `signoff run` (read_snm) and `signoff sim -j 4 signoff/dlc8x8.toml write --samples 30 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` with and without `--at vdd=0.8`. Its read sigma of 30 samples at ff and -40 C was 9.9 mV, against 16.5 mV at attempt 12 and 16.7 mV at attempt 14 on the same seeds. The cause was not traced. Attempt 14 is described under Sizes of attempt 14. Attempts 15 and 16 are described under Skewed sections and 0.8 V.
 
 The first sizes are recorded in full below, because they were signed off on read_snm before the write bench existed.
 
@@ -186,7 +179,27 @@ Sample 15 at ss and 100 C does not write a 0 into Q. With BL at 0 its Q stays at
 
 The unwritten samples keep their high node between 0.72 V and 0.80 V with the bitline at 0. Sample 15 fails on the Q side at every one of these corners and on both sides at ss and 100 C, and samples 1 and 26 fail on the QB side. Means and sigmas are again over the samples that wrote.
 
-## Present sizes
+## Skewed sections and 0.8 V
+
+The project holds the tile at the kit's skewed sections and at 0.8 V in a configuration of its own, signoff/dlc6t_skew.toml, which `make test` runs whole after the specification's. Its corners are sf and fs at -40 C and 100 C and the specification's five, and its benches are the snm and write benches with 30 fixed-seed samples.
+
+| Row | Figure | Bound | Corners and supply |
+|---|---|---|---|
+| read_snm_skewed | read SNM, mean - 3 sigma | at least 80 mV | sf and fs at -40 C and 100 C, 1.0 V |
+| read_snm_low_supply | read SNM, mean - 3 sigma | at least 0 mV | all nine, 0.8 V |
+| write_every_sample | write trip of every sample | at least 0 mV | all nine, 0.8 V and 1.0 V |
+
+These rows are the project's own and leave the specification's rows unchanged. A sample that is not written, or that flips into a third state, gives no figure and fails the run.
+
+On the sizes of attempt 14 the configuration failed (`signoff run signoff/dlc6t_skew.toml` at commit 7b1d092). At sf and -40 C the read gave a mean of 106.9 mV with a sigma of 64.2 mV (-85.8 mV less 3 sigma, lowest sample 7.1 mV), and -34.5 mV less 3 sigma at 0.8 V, because some samples had a third stable state. At 0.8 V, 3 of 30 samples at fs and -40 C and 7 of 30 at fs and 100 C were not written, and one sample at sf and -40 C at each supply ended the write in a third state.
+
+The kit's skewed sections are not inside the range that ss and ff span for each device type. In the calibration tables at -40 C, the 0.42/0.15 um nfet at sf has a threshold of 0.645 V and 107 uA/um of on-current, against 0.707 V and 96 uA/um at ff, and the pfet at sf has 1.045 V and 1.0 uA/um, against 0.955 V and 3.2 uA/um at ss. With the pfet's threshold above the supply, the pull-up of the high node holds only by weak-inversion current. As the input of a half-cell rises, the pull-down overcomes it early, and the output falls to the level at which the access device, gate at VDD and source on the node, supplies the pull-down's current. Both devices are then in weak inversion, where the gain of that divider is about 1/n whatever the widths, so the two curves meet a third time near mid-rail. The probe of attempt 15 confirms that the widths of the earlier cell cannot remove it. With the pull-up at 0.42/0.15 um no size gave more than 10.6 mV at sf and -40 C, and at 0.6/0.15 um no more than 5.8 mV. A longer pull-up raised it to 27.3 mV at most, but brought the third state to tt, ff and -40 C and sf and 100 C (3.0 to 20.2 mV).
+
+A wider pull-up removes it, because at sf and -40 C the table's weak-inversion current factor i0 of the 0.42 um pfet is 17 times lower per um than that of the 1 um one (the kit's narrow-width terms). The numeric estimate found this, and `wellsizer size` picked the present sizes (attempt 16). The longer access (L 0.25 um) has a lower threshold than at 0.15 um in the kit's nfet (0.650 V against 0.711 V at 1 um width at fs and 100 C), and its larger area lowers its mismatch, so the write at fs and 0.8 V holds. On the present sizes `signoff run signoff/dlc6t_skew.toml` passes (commit ac375ed, SIGNOFF PASS), with the figures of the table under Estimate against simulation. Its least margins are a read of 140.1 mV less 3 sigma at sf and -40 C and 0.8 V, and a write of 22.1 mV less 3 sigma (lowest sample 26.8 mV) at fs and 100 C and 0.8 V. Every sample of every point gave a figure, so every sample wrote.
+
+A cell with a third stable state is a failed cell. The snm search reports the small lobe beside the third state, which fails every read row, and `tests/test_snm.py::test_third_stable_state_gives_the_small_lobe` holds that reading on a five-crossing butterfly whose square is 50 mV by hand.
+
+## Sizes of attempt 14
 
 The runs below were made on the sizes and layout of commit 12ff026 (pull-down 0.955 um, access 0.735 um, pull-up 0.42 um), the extracted tile's layout built by `make`, using `signoff sim -j 4 signoff/dlc8x8.toml snm --samples 30 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` and the same for `write`, with `--schematic` for the schematic columns and `--at vdd=0.8` for the low supply. Every sample wrote and every read had two lobes. Figures are mean / sigma / mean - 3 sigma / lowest sample, in mV.
 
