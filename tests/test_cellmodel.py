@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CALIBRATION = ROOT / "data" / "calibration"
 CASES = ROOT / "tests" / "cases" / "cellmodel"
 LIMITS = ROOT / kit.LIMITS
-PRESENT = sizing.BitcellSizes(0.955, 0.15, 0.735, 0.15, 0.42, 0.15)
+# the cell sized at the specification's corners alone, which the sf corner at -40 C collapses
+EARLIER = sizing.BitcellSizes(0.955, 0.15, 0.735, 0.15, 0.42, 0.15)
 
 # hand.csv holds one 1.0/0.15 um device of each kind at 25 C: vth 0.60, 0.65 and 0.69 V at VSB 0, 0.25
 # and 0.5 V, slope 90 mV/decade, i0 5 uA/um, ion 50 uA/um, floor 1 fA/um. The nfet's ion falls to
@@ -40,7 +41,7 @@ def corners():
     return _corners()
 
 
-def _cell(name, supply, sizes=PRESENT):
+def _cell(name, supply, sizes=EARLIER):
     corner = _corners()[name]
     return cellmodel.cell(tables.load(name, CALIBRATION), corner.temp, supply, sizes, corner.vdd)
 
@@ -191,7 +192,7 @@ def _ngspice(tmp_path, corner, kind, width, length, points):
 
 
 def test_access_device_against_ngspice(tmp_path, corners):
-    # the access device of the present cell at tt: weak inversion, saturation and the linear region
+    # the access device of the earlier cell at tt: weak inversion, saturation and the linear region
     corner = corners["tt"]
     points = [(0.3, 1.0), (1.0, 1.0), (1.0, 0.05)]
     device = cellmodel.transistor(tables.load("tt", CALIBRATION).device("nfet", 0.735, 0.15), corner.temp, corner.vdd)
@@ -214,7 +215,7 @@ def test_pull_up_between_the_fit_window_and_the_threshold_against_ngspice(tmp_pa
 
 def test_read_is_the_projects_measurement():
     cell = _cell("tt", 1.0)
-    read = cellmodel.read(cell, PRESENT)
+    read = cellmodel.read(cell, EARLIER)
     gates, nodes = cellmodel.transfer(cellmodel.stack([cell]), [(0.0, 0.0, 0.0)])
     curve = (gates[0], nodes[0])
     measured = snm.margins(*cellmodel.butterfly(curve, curve))
@@ -228,8 +229,8 @@ def test_read_is_the_projects_measurement():
 
 @pytest.mark.parametrize("supply", [1.0, 0.8])
 def test_third_state_at_sf_cold_gives_the_small_lobe(supply):
-    # ngspice on the present cell: 9.6 mV at 1.0 V and 5.4 mV at 0.8 V, the other lobe 163 and 127 mV
-    read = cellmodel.read(_cell("sf_cold", supply), PRESENT)
+    # ngspice on the earlier cell: 9.6 mV at 1.0 V and 5.4 mV at 0.8 V, the other lobe 163 and 127 mV
+    read = cellmodel.read(_cell("sf_cold", supply), EARLIER)
     assert read.crossings == 5
     assert read.side < 0.02
     assert max(read.lobe_low, read.lobe_high) > 0.1
@@ -239,7 +240,7 @@ def test_weak_pull_up_gives_a_third_state():
     # the same cell with the pull-up four times weaker than at sf and -40 C shows the third state at tt
     cell = _cell("tt", 1.0)
     weak = replace(cell, pu=replace(cell.pu, specific=cell.pu.specific / 4e3))
-    read = cellmodel.read(weak, PRESENT)
+    read = cellmodel.read(weak, EARLIER)
     assert read.crossings == 5
     assert read.side < 0.03 < max(read.lobe_low, read.lobe_high)
 
@@ -247,7 +248,7 @@ def test_weak_pull_up_gives_a_third_state():
 def test_spreads_by_hand():
     # 3.356 mV um / sqrt(0.11025) x (0.008 x 8/0.15 + 0.992)(0.035 x 7/0.735 + 0.965)(0.001 x 56/0.11025 + 0.999)
     # = 10.107 mV x 1.418667 x 1.298333 x 1.506937 = 28.05 mV; 5.856 mV um / sqrt(0.063) = 23.33 mV
-    found = cellmodel.spreads(PRESENT)
+    found = cellmodel.spreads(EARLIER)
     assert found["ax"] == pytest.approx(28.054e-3, abs=5e-6)
     assert found["pu"] == pytest.approx(23.331e-3, abs=5e-6)
 
@@ -265,22 +266,22 @@ def _held_high(cell, bitline):
 @pytest.mark.parametrize("name, supply", [("tt", 1.0), ("fs_hot", 0.8)])
 def test_high_state_vanishes_at_the_trip(name, supply):
     cell = _cell(name, supply)
-    trip = cellmodel.write(cell, PRESENT).trip
+    trip = cellmodel.write(cell, EARLIER).trip
     assert _held_high(cell, trip + 0.003)
     assert not _held_high(cell, trip - 0.003)
 
 
 def test_write_trip_falls_as_the_pull_up_widens_and_goes_below_ground():
     cell = _cell("fs_hot", 0.8)
-    base = cellmodel.write(cell, PRESENT).trip
+    base = cellmodel.write(cell, EARLIER).trip
     strong = replace(cell, pu=replace(cell.pu, specific=cell.pu.specific * 20))
-    assert cellmodel.write(strong, PRESENT).trip < min(base, 0.0)
+    assert cellmodel.write(strong, EARLIER).trip < min(base, 0.0)
 
 
 @pytest.mark.parametrize("name, supply, simulated", [("tt", 1.0, 0.2593), ("fs_hot", 0.8, 0.0328), ("sf_cold", 1.0, 0.4228)])
-def test_write_trip_against_ngspice_at_present_sizes(name, supply, simulated):
-    # ngspice on the schematic cell without mismatch (benches/write.sp), the present sizes
-    assert cellmodel.write(_cell(name, supply), PRESENT).trip == pytest.approx(simulated, abs=0.03)
+def test_write_trip_against_ngspice_at_earlier_sizes(name, supply, simulated):
+    # ngspice on the schematic cell without mismatch (benches/write.sp), the earlier sizes
+    assert cellmodel.write(_cell(name, supply), EARLIER).trip == pytest.approx(simulated, abs=0.03)
 
 
 def test_stack_of_nothing_raises():

@@ -58,8 +58,8 @@ def test_area_by_hand():
     # 2 x (1.0 x (0.15 + 0.29) + 0.5 x (0.25 + 0.29) + 0.42 x (0.5 + 0.29)) = 2 x (0.44 + 0.27 + 0.3318)
     assert sizer.area(sizer.BitcellSizes(1.0, 0.15, 0.5, 0.25, 0.42, 0.5)) == pytest.approx(2.0836, abs=1e-9)
     # at the least lengths the area is 0.44 times the total gate width
-    present = sizer.BitcellSizes(0.955, 0.15, 0.735, 0.15, 0.42, 0.15)
-    assert sizer.area(present) == pytest.approx(0.44 * 2 * (0.955 + 0.735 + 0.42), abs=1e-9)
+    earlier = sizer.BitcellSizes(0.955, 0.15, 0.735, 0.15, 0.42, 0.15)
+    assert sizer.area(earlier) == pytest.approx(0.44 * 2 * (0.955 + 0.735 + 0.42), abs=1e-9)
 
 
 @pytest.mark.parametrize("excess, holds", [(1e-6, True), (-1e-6, False)])

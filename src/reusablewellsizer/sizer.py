@@ -18,7 +18,7 @@ SUPPLIES = (1.0, 0.8)
 # read limits of the specification by supply: 80 mV at 1.0 V, a bistable cell at 0.8 V
 READ_LIMITS = {1.0: 0.080, 0.8: 0.0}
 # each allowance is the largest excess of the estimate over ngspice on the schematic cell without
-# mismatch (benches/snm.sp and benches/write.sp at the nine corners, 1.0 and 0.8 V, at the present
+# mismatch (benches/snm.sp and benches/write.sp at the nine corners, 1.0 and 0.8 V, at the earlier
 # sizes and at three results of this search), 6.1 mV for the read and 11.0 mV for the write, rounded
 # up to the next 5 mV
 READ_MARGIN = 0.010
@@ -28,7 +28,8 @@ PULL_UP_STEPS = (0, 16, 36, 60, 90, 130, 180, 250, 340, 460, 516)
 # trials of the access at one pull-up, and the first step (in grid steps) by which a spread widens it
 ACCESS_TRIALS = 6
 ACCESS_STEP = 8
-# the cell whose least margins pick the first conditions of the search, the present sizes
+# the cell whose least margins pick the first conditions of the search, sized earlier at the
+# specification's corners alone
 REFERENCE = BitcellSizes(0.955, 0.15, 0.735, 0.15, 0.42, 0.15)
 LEVEL, SPREAD, THIRD_STATE = "level", "spread", "third state"
 # crossings of a butterfly with two stable states and the metastable point between them
@@ -100,13 +101,15 @@ class CellEstimate:
 
 class Estimator:
     """Read and write estimates of the bitcell under conditions, with each device model kept per
-    table, temperature and size, so that a search that moves one width fits one device anew."""
+    table, temperature and size, so that a search that moves one width fits one device anew, and each
+    result kept per sizes and conditions, so that a search that returns to a cell does not solve it again."""
 
     def __init__(self, conditions):
         self.conditions = list(conditions)
         if not self.conditions:
             raise SizerError("no corner to size at")
         self.devices = {}
+        self.results = {}
         self.runs = 0
 
     def _device(self, condition, kind, width, length):
@@ -125,15 +128,20 @@ class Estimator:
                                self._device(condition, "pfet", sizes.pu_w, sizes.pu_l))
                 for condition in conditions]
 
-    def reads(self, sizes, conditions=None):
+    def _run(self, measure, sizes, conditions):
         conditions = self.conditions if conditions is None else conditions
-        self.runs += 1
-        return cellmodel.reads(self.cells(sizes, conditions), sizes)
+        key = (measure, sizes, tuple((condition.table.name, condition.temperature, condition.supply,
+                                      condition.table_supply) for condition in conditions))
+        if key not in self.results:
+            self.runs += 1
+            self.results[key] = measure(self.cells(sizes, conditions), sizes)
+        return self.results[key]
+
+    def reads(self, sizes, conditions=None):
+        return self._run(cellmodel.reads, sizes, conditions)
 
     def writes(self, sizes, conditions=None):
-        conditions = self.conditions if conditions is None else conditions
-        self.runs += 1
-        return cellmodel.writes(self.cells(sizes, conditions), sizes)
+        return self._run(cellmodel.writes, sizes, conditions)
 
     def estimates(self, sizes) -> list[CellEstimate]:
         found = []
