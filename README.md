@@ -28,7 +28,7 @@ make          # build/venv if missing, sizes into build/sizing, netlists into bu
 make test     # pytest, the build, and signoff run of signoff/dlc8x8.toml and signoff/dlc6t_skew.toml, each whole
 ```
 
-`make` runs `wellsizer size` (about a minute) before the netlists and layouts, which are built from the committed sizes in data/sizes.json. `make sizes` copies newly optimised sizes over data/sizes.json, and `make cells` copies the rebuilt netlists over the committed ones in cells/ after a change of the generator or the sizes. signoff's rebuilt check fails until both are done. `make calibrate` runs the device sweeps again (about 30 s on eight cores) and rewrites data/calibration. `make skew` runs the tile's own configuration alone, at the kit's skewed sections (sf and fs at -40 C and 100 C) and at 0.8 V at all nine corners. `make mc` runs the snm bench with 300 mismatch samples at every corner. `make write` runs the write bench on the extracted tile at every corner at 1.0 V and 0.8 V. No row of the specification reads the write trip, so `signoff run` lists that bench as not run. The package's command is build/venv/bin/wellsizer, or `wellsizer` with build/venv/bin on PATH. `.ci/run` installs python3-venv where it is missing and runs the two commands above.
+`make` runs `wellsizer size` (about 30 s) before the netlists and layouts, which are built from the committed sizes in data/sizes.json. `make sizes` copies newly optimised sizes over data/sizes.json, and `make cells` copies the rebuilt netlists over the committed ones in cells/ after a change of the generator or the sizes. signoff's rebuilt check fails until both are done. `make calibrate` runs the device sweeps again (about 30 s on eight cores) and rewrites data/calibration. `make skew` runs the tile's own configuration alone, at the kit's skewed sections (sf and fs at -40 C and 100 C) and at 0.8 V at all nine corners. `make mc` runs the snm bench with 300 mismatch samples at every corner. `make write` runs the write bench on the extracted tile at every corner at 1.0 V and 0.8 V. No row of the specification reads the write trip, so `signoff run` lists that bench as not run. The package's command is build/venv/bin/wellsizer, or `wellsizer` with build/venv/bin on PATH. `.ci/run` installs python3-venv where it is missing and runs the two commands above.
 
 ## Where the block stands
 

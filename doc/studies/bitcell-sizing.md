@@ -56,7 +56,7 @@ At every corner and supply the sizer requires
 
 where the read square less 3 sigma is also taken no higher than the square with every threshold moved three sigma down the square's gradient, which shows a third stable state that a sigma from slopes would smooth over.
 
-The allowances are the largest excess of the estimate over ngspice on the schematic cell without mismatch at the nine corners and both supplies (6.1 mV for the read and 11.0 mV for the write), rounded up to the next 5 mV. The objective is the active area of the six devices (width times length plus one contacted diffusion end each). The search takes each combination of lengths, widens the pull-up in fixed steps and, for each, finds the least access and pull-down widths on the 5 nm grid that meet every condition, and keeps the least area. On the committed tables it ends in 56 s on one core.
+The allowances are the largest excess of the estimate over ngspice on the schematic cell without mismatch at the nine corners and both supplies (6.1 mV for the read and 11.0 mV for the write), rounded up to the next 5 mV. The objective is the active area of the six devices (width times length plus one contacted diffusion end each). The search takes each combination of lengths, widens the pull-up in fixed steps and, for each, finds the least access and pull-down widths on the 5 nm grid that meet every condition, and keeps the least area. On the committed tables it ended in 25 to 36 s on one core, by machine load.
 
 ### Mismatch
 
@@ -196,6 +196,8 @@ On the sizes of attempt 14 the configuration failed (`signoff run signoff/dlc6t_
 The kit's skewed sections are not inside the range that ss and ff span for each device type. In the calibration tables at -40 C, the 0.42/0.15 um nfet at sf has a threshold of 0.645 V and 107 uA/um of on-current, against 0.707 V and 96 uA/um at ff, and the pfet at sf has 1.045 V and 1.0 uA/um, against 0.955 V and 3.2 uA/um at ss. With the pfet's threshold above the supply, the pull-up of the high node holds only by weak-inversion current. As the input of a half-cell rises, the pull-down overcomes it early, and the output falls to the level at which the access device, gate at VDD and source on the node, supplies the pull-down's current. Both devices are then in weak inversion, where the gain of that divider is about 1/n whatever the widths, so the two curves meet a third time near mid-rail. The probe of attempt 15 confirms that the widths of the earlier cell cannot remove it. With the pull-up at 0.42/0.15 um no size gave more than 10.6 mV at sf and -40 C, and at 0.6/0.15 um no more than 5.8 mV. A longer pull-up raised it to 27.3 mV at most, but brought the third state to tt, ff and -40 C and sf and 100 C (3.0 to 20.2 mV).
 
 A wider pull-up removes it, because at sf and -40 C the table's weak-inversion current factor i0 of the 0.42 um pfet is 17 times lower per um than that of the 1 um one (the kit's narrow-width terms). The numeric estimate found this, and `wellsizer size` picked the present sizes (attempt 16). The longer access (L 0.25 um) has a lower threshold than at 0.15 um in the kit's nfet (0.650 V against 0.711 V at 1 um width at fs and 100 C), and its larger area lowers its mismatch, so the write at fs and 0.8 V holds. On the present sizes `signoff run signoff/dlc6t_skew.toml` passes (commit ac375ed, SIGNOFF PASS), with the figures of the table under Estimate against simulation. Its least margins are a read of 140.1 mV less 3 sigma at sf and -40 C and 0.8 V, and a write of 22.1 mV less 3 sigma (lowest sample 26.8 mV) at fs and 100 C and 0.8 V. Every sample of every point gave a figure, so every sample wrote.
+
+The cell stands close to a third state at sf and -40 C and 1.0 V. There the estimate puts the loop gain where both nodes are equal at 1.00 without mismatch, and ngspice on the schematic at 1.20, and the estimate gives the logarithm of that gain a sigma of about 0.56 under mismatch. Requiring the gain to clear one by three of those sigmas found no sizes with widths up to 3 um, so the sizer requires a gain of at least one without mismatch and reports the sigma. The 30 extracted samples there all gave two lobes, with a read of 189.8 mV mean and 4.6 mV sigma, but a larger sample set may find cells with a third state.
 
 A cell with a third stable state is a failed cell. The snm search reports the small lobe beside the third state, which fails every read row, and `tests/test_snm.py::test_third_stable_state_gives_the_small_lobe` holds that reading on a five-crossing butterfly whose square is 50 mV by hand.
 
