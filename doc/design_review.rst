@@ -114,7 +114,7 @@ Findings of the design review
      - critical
      - The project holds the tile at the skewed sections and at 0.8 V in its own configuration, and `wellsizer size` sizes the cell at those nine corners and both supplies on a numeric butterfly that sees the third state. The new cell (pull-down and access 1.47/0.25 um, pull-up 1.04/0.15 um) meets every row of it. A third stable state counts as a failed cell.
      - signoff/dlc6t_skew.toml, run whole by ``make test``, and ``tests/test_snm.py::test_third_stable_state_gives_the_small_lobe``. The study Bitcell sizing (Skewed sections and 0.8 V) gives the figures.
-     - Yes: SIGNOFF PASS on the tree of commit ac375ed, and in every ``.ci/run``. With 300 samples at sf and -40 C one sample of 300 still had a third state (study Bitcell sizing), which stays open.
+     - Yes: SIGNOFF PASS on the tree of commit ac375ed, and in every ``.ci/run``. With 300 samples at sf and -40 C one sample of 300 still had a third state (study Bitcell sizing). The configuration's row read_snm_every_sample runs those 300 samples in CI and stays open on signoff/pending.
    * - R15
      - A latch-free current-mode n-well driver switched at every corner and disturb point but drew 1.4 uA from VNWELL in every dormant row, tens of thousands of times the leakage of the row's eight cells.
      - critical

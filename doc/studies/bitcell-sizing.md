@@ -197,7 +197,7 @@ The kit's skewed sections are not inside the range that ss and ff span for each 
 
 A wider pull-up removes it, because at sf and -40 C the table's weak-inversion current factor i0 of the 0.42 um pfet is 17 times lower per um than that of the 1 um one (the kit's narrow-width terms). The numeric estimate found this, and `wellsizer size` picked the present sizes (attempt 16). The longer access (L 0.25 um) has a lower threshold than at 0.15 um in the kit's nfet (0.650 V against 0.711 V at 1 um width at fs and 100 C), and its larger area lowers its mismatch, so the write at fs and 0.8 V holds. On the present sizes `signoff run signoff/dlc6t_skew.toml` passes (commit ac375ed, SIGNOFF PASS), with the figures of the table under Estimate against simulation. Its least margins are a read of 140.1 mV less 3 sigma at sf and -40 C and 0.8 V, and a write of 22.1 mV less 3 sigma (lowest sample 26.8 mV) at fs and 100 C and 0.8 V. Every sample of every point gave a figure, so every sample wrote.
 
-The cell stands close to a third state at sf and -40 C and 1.0 V. There the estimate puts the loop gain where both nodes are equal at 1.00 without mismatch, and ngspice on the schematic at 1.20, and the estimate gives the logarithm of that gain a sigma of about 0.56 under mismatch. Requiring the gain to clear one by three of those sigmas found no sizes with widths up to 3 um, so the sizer requires a gain of at least one without mismatch and reports the sigma. The 30 extracted samples there all gave two lobes, with a read of 189.8 mV mean and 4.6 mV sigma. With 300 samples (`signoff sim signoff/dlc6t_skew.toml snm --samples 300 --corner sf_cold` at commit 7b6cf1f) one sample, number 142, had a third stable state and a read of 0.6 mV, while the other 299 read 172.6 mV or more. The row still holds (154.6 mV less 3 sigma over 300 samples, 140.8 mV at 0.8 V, where every sample had two lobes), but that sample is a failed cell, and the cell does not yet meet the rule that no sample has a third state at that corner.
+The cell stands close to a third state at sf and -40 C and 1.0 V. There the estimate puts the loop gain where both nodes are equal at 1.00 without mismatch, and ngspice on the schematic at 1.20, and the estimate gives the logarithm of that gain a sigma of about 0.56 under mismatch. Requiring the gain to clear one by three of those sigmas found no sizes with widths up to 3 um, so the sizer requires a gain of at least one without mismatch and reports the sigma. The 30 extracted samples there all gave two lobes, with a read of 189.8 mV mean and 4.6 mV sigma. With 300 samples (`signoff sim signoff/dlc6t_skew.toml snm --samples 300 --corner sf_cold` at commit 7b6cf1f) one sample, number 142, had a third stable state and a read of 0.6 mV, while the other 299 read 172.6 mV or more. The row still holds (154.6 mV less 3 sigma over 300 samples, 140.8 mV at 0.8 V, where every sample had two lobes), but that sample is a failed cell, and the cell does not yet meet the rule that no sample has a third state at that corner. The skew configuration holds that rule as its own row, read_snm_every_sample (every one of 300 samples at sf and -40 C reads at least 80 mV), which stays on signoff/pending with the figure above.
 
 A cell with a third stable state is a failed cell. The snm search reports the small lobe beside the third state, which fails every read row, and `tests/test_snm.py::test_third_stable_state_gives_the_small_lobe` holds that reading on a five-crossing butterfly whose square is 50 mV by hand.
 
