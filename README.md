@@ -68,6 +68,7 @@ signoff/pending lists what is not met or not built, and CI prints it after every
 | 2026-12-24 | 5558ef8 | two CPUs (`taskset -c 0,1`) | 1 min 21 s | spec check 51 s (150 snm runs and 5 vth runs) |
 | 2026-12-24 | dbd2697 | two CPUs (`taskset -c 0,1`) | 1 min 46 s, with the set-up of build/venv | spec check 63 s (150 snm runs and 5 vth runs) |
 | 2026-12-24 | ac375ed | two CPUs (`taskset -c 0,1`) | 9 min 46 s, with the set-up of build/venv | spec checks 59 s (dlc8x8) and 372 s (dlc6t_skew: 390 snm and 540 write runs) |
+| 2026-12-24 | fb43409 | two CPUs (`taskset -c 0,1`) | 12 min 55 s, with the set-up of build/venv | spec checks 76 s (dlc8x8) and 542 s (dlc6t_skew: 690 snm and 540 write runs) |
 
 The budget is 45 minutes on two CPUs, with 60 minutes allowed.
 
