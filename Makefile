@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 WELLSIZER ?= PYTHONPATH=src $(PYTHON) -m reusablewellsizer.cli
 SIGNOFF ?= signoff
 
-CELLS := dlc6t dlc6t_tile
+CELLS := dlc6t dlc6t_tile dlc_welldrv
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 .PHONY: all setup skew size sizes calibrate netlist layout cells test pytest signoff mc write clean

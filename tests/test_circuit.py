@@ -82,7 +82,7 @@ def test_bitcell_sizes_on_the_grid():
 
 def test_written_netlists(tmp_path):
     paths = cells.write_netlists(tmp_path)
-    assert sorted(path.name for path in paths) == ["dlc6t.spice", "dlc6t_tile.spice"]
+    assert sorted(path.name for path in paths) == ["dlc6t.spice", "dlc6t_tile.spice", "dlc_welldrv.spice"]
     for path in paths:
         first = path.read_text().splitlines()[0]
         assert first.startswith("*") and "wellsizer netlist" in first and "reusablewellsizer.cells" in first
@@ -95,3 +95,29 @@ def test_committed_netlists_are_current(tmp_path):
     for path in cells.write_netlists(tmp_path):
         committed = ROOT / "cells" / path.name
         assert committed.read_text() == path.read_text(), f"{committed} is stale: run wellsizer netlist"
+
+
+def test_junction_areas_of_a_finger():
+    device = Device("M1", "nfet", "d", "g", "s", "b", width=2.0, length=0.15, fingers=2, diffusion=0.29)
+    # one finger of 1 um: 1 x 0.29 um2 and 2 x (1 + 0.29) um
+    assert device.junctions == " ad=0.29 as=0.29 pd=2.58 ps=2.58"
+    assert Device("M2", "nfet", "d", "g", "s", "b", width=1.0, length=0.15).junctions == ""
+    with pytest.raises(ValueError, match="diffusion"):
+        Device("M3", "nfet", "d", "g", "s", "b", width=1.0, length=0.15, diffusion=0)
+
+
+def test_well_drivers_netlist():
+    from reusablewellsizer.drivers import PORTS, well_drivers
+
+    circuit = well_drivers()
+    assert circuit.ports == PORTS
+    text = circuit.spice()
+    assert " m=" not in text
+    lines = [line for line in text.splitlines() if line.startswith("X")]
+    assert len(lines) == len(circuit.devices) and all(" ad=" in line for line in lines)
+    # every device of the n-well domain has its body at a rail of that domain
+    for device in circuit.devices:
+        if device.source == "VNWELL":
+            assert device.body == "VNWELL"
+        if device.source == "VPWELL":
+            assert device.body == "VPWELL"

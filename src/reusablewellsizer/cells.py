@@ -1,6 +1,7 @@
 from pathlib import Path
 
 from .circuit import Circuit, Device, Instance
+from .drivers import well_drivers
 from .output import staged
 from .rules import snap
 from .sizing import BitcellSizes
@@ -34,7 +35,7 @@ def tile(sizes: BitcellSizes | None = None) -> Circuit:
 
 
 def circuits(sizes: BitcellSizes | None = None) -> dict:
-    return {circuit.name: circuit for circuit in (bitcell(sizes), tile(sizes))}
+    return {circuit.name: circuit for circuit in (bitcell(sizes), tile(sizes), well_drivers())}
 
 
 def write_netlists(directory, sizes: BitcellSizes | None = None) -> list[Path]:

@@ -30,6 +30,7 @@ class Device:
     width: float
     length: float
     fingers: int = 1
+    diffusion: float | None = None
 
     def __post_init__(self):
         _check_name(self.name, "device name")
@@ -41,6 +42,8 @@ class Device:
         object.__setattr__(self, "length", _size(self.length, f"device {self.name}: length"))
         if isinstance(self.fingers, bool) or not isinstance(self.fingers, int) or self.fingers < 1:
             raise ValueError(f"device {self.name}: fingers must be a positive integer, not {self.fingers!r}")
+        if self.diffusion is not None:
+            object.__setattr__(self, "diffusion", _size(self.diffusion, f"device {self.name}: diffusion"))
 
     @property
     def model(self):
@@ -49,6 +52,15 @@ class Device:
     @property
     def finger_width(self):
         return round(self.width / self.fingers, 3)
+
+    @property
+    def junctions(self):
+        """Drain and source areas and perimeters of a finger, for a device given its diffusion length."""
+        if self.diffusion is None:
+            return ""
+        width, extent = self.finger_width, self.diffusion
+        area, perimeter = round(width * extent, 4), round(2 * (width + extent), 4)
+        return f" ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
 
     @property
     def nets(self):
@@ -126,7 +138,7 @@ class Circuit:
             names = [device.name] if device.fingers == 1 else [f"{device.name}_{index}" for index in range(device.fingers)]
             for name in names:
                 lines.append(f"X{name} {' '.join(device.nets)} {device.model} "
-                             f"w={device.finger_width:g} l={device.length:g}")
+                             f"w={device.finger_width:g} l={device.length:g}{device.junctions}")
         for instance in self.instances:
             lines.append(f"X{instance.name} {' '.join(instance.nets)} {instance.circuit.name}")
         lines.append(f".ends {self.name}")
