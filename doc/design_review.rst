@@ -3,6 +3,8 @@ Design review
 
 Every finding of the plan's design review (Design review of the DLC row segment plan, R1 to R20) and every case of the second review (S1 to S4, in the study Second review cases) has a row below. A row gives the failing case, its severity, the fix or the reason for none, and the test or run of this project that covers it, with whether that test or run has been run. Where the part that a finding concerns is not built, the row says so, and the finding stays open on signoff/pending under the row of the figure that it concerns.
 
+The well drivers and level shifters of a row are being built as the cell dlc_welldrv, at schematic level only and with no layout yet. Their findings are covered by two benches on that schematic, the shifter bench (``benches/shifter_run.py``, rows shifter_switching, shifter_dormant_power and selected_bias) and the power-up bench (rows powerup_oxide, powerup_forward and powerup_state). Neither bench has passed a row, so these rows stay on signoff/pending.
+
 Severity is one of three grades.
 
 .. list-table::
@@ -71,14 +73,14 @@ Findings of the design review
      - At ss and -40 C a PMOS cascode with its gate at VDD pulls a node of the n-well domain no lower than VDD + 0.86 V, which leaves 0.14 V of swing at a 1.0 V pulse and none at 0.5 V.
      - critical
      - A shifter regenerates its output with a latch inside its own domain, and at least two topologies are studied at every corner and over the disturb range before one is chosen.
-     - The shifter bench with the project's row shifter_switching at 30 points, not built. The study Second review cases ran cascoded stand-ins of kit devices at ss and -40 C and at tt (``benches/studies/run.sh shifter-switching``), which flipped at no pulse at ss and -40 C.
-     - Study: yes. Bench: no.
+     - The shifter bench (``benches/shifter_run.py``) on the dlc_welldrv schematic, with the project's row shifter_switching at its 30 points. The study Second review cases ran cascoded stand-ins of kit devices at ss and -40 C and at tt (``benches/studies/run.sh shifter-switching``), which flipped at no pulse at ss and -40 C.
+     - Study: yes. Shifter bench: no, and shifter_switching stays on signoff/pending until that bench passes it.
    * - R8
      - If VDD rises before VNWELL, a driver tub tied to VDD is forward-biased by 1.0 V into its ring, and the cells' PMOS sources forward-bias into undriven row n-wells. In the other order VNWELL at 2.0 V with VDD at 0 V puts 2.0 V across n-well driver gates.
      - critical
-     - The datasheet states the supply order, with the well rails tracking VDD (see R16). A power-up bench ramps the allowed order and the two wrong orders and prints the peak forward bias and oxide voltage.
-     - The power-up bench with the project's rows powerup_oxide, powerup_forward and powerup_state. Not built.
-     - No.
+     - The datasheet states the supply order, in which the well rails track VDD (see R16). The power-up bench ramps the allowed order and the two wrong orders (well rails first, VDD first) and prints the peak forward bias and oxide voltage.
+     - The power-up bench on the dlc_welldrv schematic, with the project's rows powerup_oxide, powerup_forward and powerup_state.
+     - No. The three rows stay on signoff/pending until the power-up bench passes them.
    * - R9
      - A stand-in block of about 820 devices needs 24 s of set-up and 1.7 s per 10 ns cycle. The pattern test as planned costs 38 CPU-minutes over five corners and the disturb test 51 more, which fill two cores for 45 minutes.
      - major
@@ -118,15 +120,15 @@ Findings of the design review
    * - R15
      - A latch-free current-mode n-well driver switched at every corner and disturb point but drew 1.4 uA from VNWELL in every dormant row, tens of thousands of times the leakage of the row's eight cells.
      - critical
-     - In the dormant state a row's drivers and shifters draw at most a third of the row's tied cell leakage at every corner but ss and -40 C, where the figure is printed without a bar. Both states are set by levels, and the project's row standby_ratio holds the whole block to 1.5.
-     - The shifter bench with the project's row shifter_dormant_power, and the standby bench with standby_ratio. Not built.
-     - No.
+     - A dormant row's drivers and shifters draw no standing bias current, and their static power stays within the budget of R18 at every corner but ss and -40 C, where the figure is printed without a bar. Both states are set by the levels of RS and RBBALL. The selected row's bias current is limited by selected_bias (R20), and the project's row standby_ratio holds the whole block to 1.5.
+     - The shifter bench (``benches/shifter_run.py``) on the dlc_welldrv schematic, with the project's row shifter_dormant_power. The row standby_ratio needs the standby bench on the laid-out block, which is not built.
+     - No. Both rows stay on signoff/pending until their benches pass them.
    * - R16
      - With VNWELL bounded only from below, VNWELL at 2.0 V with VDD at 0 V was allowed, so a dormant output pull-up sees 2.0 V across its oxide and no DC path can set the dormant state.
      - critical
-     - VNWELL stays within VDD - 0.3 V and VDD + 1.05 V at every instant, and VPWELL likewise. The dormant state is required once VDD reaches 0.8 V.
-     - The power-up bench with the project's rows powerup_oxide, powerup_forward and powerup_state. Not built.
-     - No.
+     - At every instant VNWELL stays between VDD - 0.3 V and VDD + 1.05 V, and VPWELL between VSS - 1.05 V and VSS + 0.3 V. The dormant state is required once VDD reaches 0.8 V.
+     - The power-up bench on the dlc_welldrv schematic, with the project's rows powerup_oxide, powerup_forward and powerup_state.
+     - No. The three rows stay on signoff/pending until the power-up bench passes them.
    * - R17
      - VDD, VSS, NW[i], PW[i] and the bitlines are each one net shared by the array and the periphery in the extracted block, so sources at the block's ports measure the bench's own diodes or the whole block, never the array.
      - major
@@ -137,8 +139,8 @@ Findings of the design review
      - With the drivers at a third of the row's tied cell leakage C and an array reduction r, standby_ratio is 1/(1/r + 1/3), which reaches 1.5 only for r of 3 or more.
      - major
      - The dormant budget per row is the smaller of C/3 and C(2/3 - 1/r), less the periphery's share, at each corner.
-     - The shifter bench's static power against that budget (shifter_dormant_power) and standby_ratio. Not built.
-     - No.
+     - The shifter bench (``benches/shifter_run.py``) on the dlc_welldrv schematic, with the project's row shifter_dormant_power, which divides a dormant row's static power by that budget. The row standby_ratio needs the standby bench on the laid-out block, which is not built.
+     - No. Both rows stay on signoff/pending until their benches pass them.
    * - R19
      - Both split times were timed from WL, so a 1 ns lead of RS settles the wells before WL rises and the ratio passes at ff and 100 C on a read that takes about 1.07 ns from RS.
      - major
@@ -148,9 +150,9 @@ Findings of the design review
    * - R20
      - A driver that draws 1.4 uA only while RS is high passes every gating row, because leakage_ratio reads the array, standby_ratio has every RS low and pulse energy is a stretch row.
      - major
-     - The project's row selected_bias holds the energy that the selected row's drivers draw over a 10 ns access, beyond moving the wells, to at most one well pulse of the row.
-     - The shifter bench with selected_bias. Not built.
-     - No.
+     - The project's row selected_bias holds the energy that the selected row's drivers and shifters draw over a 10 ns access, beyond moving the wells, to at most one well pulse of the row.
+     - The shifter bench (``benches/shifter_run.py``) on the dlc_welldrv schematic, with the project's row selected_bias.
+     - No. selected_bias stays on signoff/pending until the shifter bench passes it.
 
 Cases of the second review
 --------------------------
@@ -174,17 +176,17 @@ Cases S1 to S3 were run on stand-in circuits of kit devices with ideal sources a
      - ``benches/studies/run.sh well-return`` (stand-in). The wells and disturb benches are not built (pending rows well_settling and disturb_flips).
      - Study: yes. Benches: no.
    * - S2
-     - The cascoded stand-in flipped at no pulse from 0.5 to 2.0 V at ss and -40 C. The capacitor stand-in did not flip at a 2.0 V pulse on 0.8 V or 1.0 V, and a combined candidate failed from 1.0 V at ss and -40 C.
+     - The cascoded stand-in flipped at no pulse from 0.5 to 2.0 V at ss and -40 C. The capacitor stand-in flipped at no pulse from 1.5 V on 0.8 V, nor at 2.0 V on 1.0 V, and a combined candidate failed from 1.0 V at ss and -40 C.
      - critical
      - The chosen shifter switches both ways, to within 10% of the span, at every corner and disturb point before it is chosen.
-     - ``benches/studies/run.sh shifter-switching`` and ``combined-shifter`` (stand-ins). The shifter bench with shifter_switching is not built.
-     - Study: yes. Bench: no.
+     - The shifter bench (``benches/shifter_run.py``) on the dlc_welldrv schematic, with the project's row shifter_switching at the 30 points of CI. The points that ``make disturb`` adds (VDD 0.9 V, pulse 1.5 V) are in no row yet. The study ran stand-ins with ``benches/studies/run.sh shifter-switching`` and ``combined-shifter``.
+     - Study: yes. Shifter bench: no, and shifter_switching stays on signoff/pending until that bench passes it.
    * - S3
      - With RS low and 100 us ramps, all four capacitor stand-ins with matched drive landed selected, in both allowed supply orders, whatever the keeper's offset.
      - critical
      - Every shifter reaches the state that the levels of RS and RBBALL set after any allowed power-up, from both states of its latch, through a DC path.
-     - ``benches/studies/run.sh shifter-powerup`` (stand-in, tt and 25 C, RBBALL not simulated). The power-up bench with powerup_state is not built.
-     - Study: yes. Bench: no.
+     - The power-up bench on the dlc_welldrv schematic, with the project's row powerup_state, which ramps each allowed order at the shortest and longest ramp and forces every latch into both states. The study ran stand-ins with ``benches/studies/run.sh shifter-powerup`` at tt and 25 C, without RBBALL.
+     - Study: yes. Power-up bench: no, and powerup_state stays on signoff/pending until that bench passes it.
    * - S4
      - A pattern test on a trimmed array can pass while a column or row of the full block that it leaves out is faulty.
      - major

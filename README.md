@@ -41,9 +41,10 @@ The figures below come from `.ci/run` on a clean clone of commit ac375ed, run on
 | sizer_vth_shift_error | met at all five corners | worst 13.8 % at ff and -40 C (limit 25 %) |
 | faults dnw_enclosure_missing, pwell_strap_open | caught by drc and lvs | |
 | oxide_stress, well_settling, split_speedup, leakage_ratio, disturb_flips, pattern_errors, sizer_settling_error | open, not built | |
-| the project's own rows shifter_switching, shifter_dormant_power, selected_bias, powerup_oxide, powerup_forward, powerup_state, standby_ratio (Design notes) | open, not built | |
+| the project's own rows shifter_switching, shifter_dormant_power, selected_bias (Design notes) | open, unmet by the schematic drivers of cells/dlc_welldrv.spice (`signoff run` at commit 1b953e6, study Level shifters and well drivers) | 52 of 120 well edges missed; dormant power 1.08 to 1.21 times its budget; selected bias 0.77 and 0.47 of a well pulse at tt and ff and 100 C, not measured at the other three corners |
+| the project's own rows powerup_oxide, powerup_forward, powerup_state, standby_ratio (Design notes) | open, not built | |
 | faults driver_shrunk_4x, driver_gate_on_nwell_rail | open, their patches come with the drivers | |
-| the tile's own rows at the skewed sections and 0.8 V (signoff/dlc6t_skew.toml) | met | least read 140.1 mV at sf and -40 C and 0.8 V, least write 22.1 mV less 3 sigma at fs and 100 C and 0.8 V |
+| the tile's own rows at the skewed sections and 0.8 V (signoff/dlc6t_skew.toml) | met but for read_snm_every_sample, open (one of 300 samples at sf and -40 C reads 0.6 mV) | least read 140.1 mV at sf and -40 C and 0.8 V, least write 22.1 mV less 3 sigma at fs and 100 C and 0.8 V |
 | stretch rows | not measured | |
 
 Per corner, from the same run:
@@ -56,7 +57,7 @@ Per corner, from the same run:
 | ff, -40 C | 216.7 | 13.81 | pull-up |
 | ff, 100 C | 241.2 | 6.83 | pull-up |
 
-signoff/pending lists what is not met or not built, and CI prints it after every run. The sizer's tables, equations and threshold-shift bench are described in Sizer core. The bitcell's sizing, the estimate's error per corner, its write trip at every corner and its figures on the schematic and at 0.8 V are in the study Bitcell sizing, the one-cell leakage at every corner in Standby leakage of the bitcell, the review findings and what covers them in Design review, and the rules for the parts still to be built in the Design notes, all under doc/.
+signoff/pending lists what is not met or not built, and CI prints it after every run. The sizer's tables, equations and threshold-shift bench are described in Sizer core. The bitcell's sizing, the estimate's error per corner, its write trip at every corner and its figures on the schematic and at 0.8 V are in the study Bitcell sizing, the one-cell leakage at every corner in Standby leakage of the bitcell, the first well drivers and their shifter bench in Level shifters and well drivers, the review findings and what covers them in Design review, and the rules for the parts still to be built in the Design notes, all under doc/.
 
 ## CI time
 

@@ -29,14 +29,23 @@ The tile is 6.57 um by 6.45 um, with a deep n-well of 28.88 um2 (21.55 um of per
 
 ## Well drivers and level shifters
 
-The drivers and shifters are not built yet. Besides the plan's requirements (Circuits, Well drivers and level shifters), each of them must meet the rules below, which come from the runs of the study Second review cases.
+The drivers and shifters of a row are the cell dlc_welldrv (cells/dlc_welldrv.spice, written by `wellsizer netlist` from reusablewellsizer.drivers), so far as a schematic with default sizes. Each shifter is current-mode. While the row is selected a core device draws a current through a cascode from a diode-connected device in the driver domain, and a mirror of that diode flips an inverter chain that drives the well. While the row is dormant no core current flows, the always-on loads have no voltage across them, and the chain holds the dormant levels. The cell has no layout yet and meets none of its rows (study Level shifters and well drivers), so every row that its benches judge stays on signoff/pending.
+
+A row's well state follows the levels of RS and RBBALL alone. While RS is low or RBBALL is high, a DC path brings the row to its dormant state, whatever the power-up and whatever state any internal latch holds. While RS is high and RBBALL is low, the row stays selected for as long as RS stays high. No edge is needed to reach or hold either state.
+
+In the dormant state the drivers and shifters carry no standing bias current, because seven of the eight rows are dormant at any time and every row is dormant in sleep. The static power that a dormant row's drivers and shifters draw from all rails is held to a budget at each corner. The budget is the smaller of C/3 and C(2/3 - 1/r), less the periphery's share, where C is the static power of the row's eight cells with their wells tied to the rails and r is the array's reduction under reverse bias at that corner. At ss and -40 C the budget is a few femtowatts, close to the gmin floor, so the figure is reported there without a bar.
+
+The selected row may draw a bias current while RS is high, since only one row is selected and only for the length of an access. The energy that its drivers and shifters draw over a 10 ns access, beyond the charge that moves the wells, must not exceed one well pulse of the row (row selected_bias), and the datasheet states it.
+
+The well rails must track VDD through a power-up. At every instant VNWELL lies between VDD - 0.3 V and VDD + 1.05 V, and VPWELL between VSS - 1.05 V and VSS + 0.3 V. Past the 0.3 V bound the cells' PMOS sources and the driver tubs' junctions forward-bias, and past the 1.05 V bound a driver domain is wider than VDD while its inputs are still at 0 V, so its devices are overstressed. The datasheet states this order. Every row must be in its dormant state once VDD has reached 0.8 V. The power-up bench ramps the allowed order and the two wrong ones (well rails first, VDD first).
+
+The runs of the study Second review cases add the rules below.
 
 | Rule | Checked by |
 |---|---|
 | The chosen shifter switches both ways, to 90% of its span, at every corner and at every disturb point (pulses 0.5 to 2.0 V, VDD 0.8 to 1.0 V, including the `make disturb` points). No topology is chosen before that holds. A PMOS cascode with its gate at VDD is usable only where the keeper flips with its input at VDD plus the cascode's threshold at the slowest corner, and capacitor coupling alone only where twice VDD times the coupling ratio exceeds the pulse. | the shifter bench |
-| Every shifter reaches the state that the levels of RS and RBBALL set after any allowed power-up, through a DC path or a reset, and never through an edge alone. | the power-up bench, from both keeper states |
+| Every shifter reaches the state that the levels of RS and RBBALL set after any allowed power-up through a DC path, never through an edge alone. | the power-up bench, from both keeper states |
 | Both wells return to a band of 10% of their swing around the dormant levels within a maximum time at every corner, which the sizer holds and the datasheet states. The device that returns a well is sized against that time as well as against leakage. | the wells bench |
-| Through a power-up, VNWELL - VDD stays between -0.3 V and the nominal span, and likewise VSS - VPWELL, so that no driver gate sees more than the span while VDD is still low (design review R8). | the power-up bench |
 
 ## Testbenches not built yet
 
@@ -49,7 +58,7 @@ The drivers and shifters are not built yet. Besides the plan's requirements (Cir
 
 ## The project's own rows
 
-Besides the specification's rows, signoff/dlc8x8.toml holds the rows below, which the specification does not name and the plan requires. Their benches are not built, so each fails and stands on signoff/pending until its part lands.
+Besides the specification's rows, signoff/dlc8x8.toml holds the rows below, which the specification does not name and the plan requires. The shifter bench (benches/shifter_run.py, reusablewellsizer.shifter) judges the first three on the row's well load. The power-up and standby benches are not built. Every row that fails stands on signoff/pending.
 
 | Row | Figure | Bound | Bench | Corners and points |
 |---|---|---|---|---|
@@ -61,4 +70,4 @@ Besides the specification's rows, signoff/dlc8x8.toml holds the rows below, whic
 | powerup_state | wells not at the level that RS and RBBALL set once VDD has reached 0.8 V, from both states of every latch | 0 | powerup | five corners |
 | standby_ratio | static power of the whole block with every RS low, tied (VNWELL at VDD, VPWELL at VSS) over DLC | at least 1.5 | standby | five corners |
 
-C is the static power of the row's eight cells with their wells tied to the rails, and r the array's reduction under reverse bias, both at the corner in question. The faults driver_shrunk_4x and driver_gate_on_nwell_rail are entries of the same configuration, whose patches come with the drivers.
+C and r are defined under Well drivers and level shifters. The faults driver_shrunk_4x and driver_gate_on_nwell_rail are entries of the same configuration, whose patches come with the drivers.
