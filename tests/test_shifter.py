@@ -131,14 +131,14 @@ def test_committed_drivers():
     devices = shifter.driver_devices((ROOT / "cells" / "dlc_welldrv.spice").read_text())
     assert len(devices) == 32
     assert all(device.drain and device.gate and device.source for device in devices)
-    assert Terminals("XNPULL", "NW", "ng", "VNWELL") in devices
-    assert Terminals("XPPULL", "PW", "pg", "VPWELL") in devices
+    assert Terminals("XNPULL", "NW", "ng", "VNWELL", "VNWELL") in devices
+    assert Terminals("XPPULL", "PW", "pg", "VPWELL", "VPWELL") in devices
 
 
 def test_other_subcircuit_skipped():
     text = (".subckt other a b\nR1 a b 1k\n.ends\n"
             f".subckt dlc_welldrv {PORTS}\nXN1 NW RS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
-    assert shifter.driver_devices(text) == [Terminals("XN1", "NW", "RS", "VSS")]
+    assert shifter.driver_devices(text) == [Terminals("XN1", "NW", "RS", "VSS", "VSS")]
 
 
 @pytest.mark.parametrize("text", [

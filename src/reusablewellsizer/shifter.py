@@ -32,6 +32,7 @@ class Terminals:
     drain: str
     gate: str
     source: str
+    body: str = ""
 
 
 def driver_devices(text: str, cell: str = "dlc_welldrv") -> list[Terminals]:
@@ -51,7 +52,7 @@ def driver_devices(text: str, cell: str = "dlc_welldrv") -> list[Terminals]:
         elif inside:
             if not head.startswith("x") or len(words) < 6 or not words[5].startswith("sky130_fd_pr__"):
                 raise ShifterError(f"line {number}: {line.strip()!r} is no kit device line")
-            found.append(Terminals(words[0], words[1], words[2], words[3]))
+            found.append(Terminals(words[0], words[1], words[2], words[3], words[4]))
     if not found:
         raise ShifterError(f"no device of subcircuit {cell} found")
     return found

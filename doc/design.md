@@ -58,7 +58,7 @@ The runs of the study Second review cases add the rules below.
 
 ## The project's own rows
 
-Besides the specification's rows, signoff/dlc8x8.toml holds the rows below, which the specification does not name and the plan requires. The shifter bench (benches/shifter_run.py, reusablewellsizer.shifter) judges the first three on the row's well load. The power-up and standby benches are not built. Every row that fails stands on signoff/pending.
+Besides the specification's rows, signoff/dlc8x8.toml holds the rows below, which the specification does not name and the plan requires. The shifter bench (benches/shifter_run.py, reusablewellsizer.shifter) judges the first three on the row's well load. The power-up bench (benches/powerup_run.py, reusablewellsizer.powerup) judges the next three. The standby bench is not built. Every row that fails stands on signoff/pending.
 
 | Row | Figure | Bound | Bench | Corners and points |
 |---|---|---|---|---|

@@ -110,6 +110,28 @@ With NSINK at 0.42/1.0 um, NDIODE at 4.0/0.5 um and NMIRROR at 6.0/0.5 um, the b
 
 The smaller current lowers the peak by about 0.1 V, but the dip of ne remains and the return at -40 C still fails. These sizes are not committed.
 
+## Power-up
+
+`benches/powerup_run.py` (reusablewellsizer.powerup) is the command of the bench powerup. It holds RS low and ramps the rails from 0 V in three orders, each with RBBALL low and with RBBALL ramped with VDD: the allowed order (VDD, VNWELL and VPWELL together over 1 us to 1.0, 2.0 and -1.0 V), wells first (VNWELL and VPWELL over 1 us, then VDD) and VDD first. Every run then settles for 2 us. The deck loads the wells with the tub diodes above and with eight dlc6t_tile netlists in standby, whose pull-up sources sit at VDD. The topology has no latch, so there is no latch state to start from, and the transient starts from 0 V on every node (uic).
+
+| Figure | Definition |
+|---|---|
+| peak_oxide_v | largest \|VGS\| or \|VGD\| of any driver device, over both runs of the allowed order |
+| peak_forward_v | largest forward bias over both runs of the allowed order, of every source and drain junction of the drivers and of the row's junctions (p-well to n-well, substrate to n-well, VDD to n-well through the cells' pull-up sources, p-well to VSS) |
+| wrong_wells | wells that lie more than 10% of the pulse from their dormant rail at any time after VDD first reaches 0.8 V, summed over both runs of the allowed order |
+
+`signoff sim signoff/dlc8x8.toml powerup` at the five corners, on the tree of commit 34634e1 with the bench added, gave the following for the allowed order.
+
+| Corner | Peak oxide (V) | Peak forward bias (V) | Wrong wells of 4 |
+|---|---|---|---|
+| tt | 1.066 | 0.337 | 4 |
+| ss, -40 C | 1.143 | 0.399 | 4 |
+| ss, 100 C | 1.021 | 0.274 | 4 |
+| ff, -40 C | 1.125 | 0.379 | 4 |
+| ff, 100 C | 1.150 | 0.179 | 4 |
+
+With RS low the drivers come up selected. The diode node nd starts at 0 V and follows VNWELL only through the diode and NLOAD, so the mirror holds ne high and the chain drives NW to VDD and PW to VSS until the ramp ends. At tt NW sits at VDD until 1.0 us and reaches VNWELL by 1.5 us. RBBALL changes nothing, because it acts through the same core current. In the wrong orders the peak oxide voltage at tt is 2.0 V (wells first) and 1.09 V (VDD first), and the peak forward bias is 0.53 and 0.57 V. A shifter whose dormant state must hold from VDD 0.8 V needs a DC path that pulls its diode node to VNWELL while the rails ramp.
+
 ## Stand-in topologies
 
 The study Second review cases ran two other topologies as stand-ins of kit devices with ideal capacitors and sources, at ss and -40 C and at tt only, and read the state 100 ns after each edge. They were not run on this bench.
@@ -125,5 +147,5 @@ The study Second review cases ran two other topologies as stand-ins of kit devic
 - The ne dip and the diode's gate voltage: the mirror needs a clamp or a smaller coupling to ne, and the diode must carry the sink current with less than 1.05 V.
 - The return at -40 C: stronger loads on the diode nodes raise the selected bias, which is at 0.47 to 0.77 of its bound where it is measured.
 - The 0.5 V pulses need output stages that move the well below threshold within the hold, or a hold that the disturb bench can afford.
-- The power-up bench is not built, so no power-up result exists for this topology.
+- The power-up: the diode nodes lag the ramp, so the drivers start selected with RS low.
 - The pulse energy window of 50 ns is shorter than the shifter's settling at three corners.
