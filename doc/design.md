@@ -47,13 +47,13 @@ The runs of the study Second review cases add the rules below.
 | Every shifter reaches the state that the levels of RS and RBBALL set after any allowed power-up through a DC path, never through an edge alone. | the power-up bench, from both keeper states |
 | Both wells return to a band of 10% of their swing around the dormant levels within a maximum time at every corner, which the sizer holds and the datasheet states. The device that returns a well is sized against that time as well as against leakage. | the wells bench |
 
-## Testbenches not built yet
+## Testbenches not built yet or not complete
 
 | Bench | Rule |
 |---|---|
 | wells | times the return of both wells to their dormant bands, from WL[i] falling through VDD/2, besides the settling to the selected band |
 | disturb | a run fails when either well of a row is outside its dormant band as the row's next pulse starts, and the pulse spacing at each point follows the return time |
-| power-up | ramps each allowed order at the shortest and longest ramp, drives RS and RBBALL through the block's own gates, and checks every well with RS low and RBBALL at both levels |
+| power-up | the bench of dlc_welldrv ramps over 1 us only. The rule asks for each allowed order at the shortest and the longest ramp that the datasheet states, with RS and RBBALL driven through the block's own gates |
 | pattern | always runs on the full extracted dlc8x8. A trimmed array may be an extra quick test, never the judged one |
 
 ## The project's own rows
