@@ -1,11 +1,9 @@
-import argparse
-import os
-import re
 import sys
 from pathlib import Path
 
 from . import spice
-from .shifter import DRIVER_PORTS, DRIVERS, ROW_CELLS, ShifterError, driver_devices, peak_oxide, read_wave, well_load
+from .shifter import (DRIVER_PORTS, ROW_CELLS, ShifterError, bench_arguments, bench_supplies, bench_texts,
+                      driver_devices, peak_oxide, read_wave, well_load)
 
 RAMP = 1e-6
 SETTLE = 2e-6
@@ -129,31 +127,16 @@ def figures(folder, header, tile, drivers, vdd, pulse, junctions) -> dict:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="powerup", description="Peak oxide voltage, peak forward bias and well "
-                                     "levels of a row's drivers while the rails ramp, RS low.")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="the dlc6t_tile netlist")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
-    parser.add_argument("--pulse", default=os.environ.get("SIGNOFF_PULSE", "1.0"))
-    parser.add_argument("--drivers", default=str(DRIVERS))
-    arguments = parser.parse_args(argv)
-    for name in ("netlist", "header", "folder", "vdd"):
-        if not getattr(arguments, name):
-            print(f"error: no {name} given and SIGNOFF_{name.upper()} is not set", file=sys.stderr)
-            return 2
+    arguments = bench_arguments("powerup", "Peak oxide voltage, peak forward bias and well levels of a row's "
+                                "drivers while the rails ramp, RS low.", argv)
+    if arguments is None:
+        return 2
     try:
-        try:
-            vdd, pulse = float(arguments.vdd), float(arguments.pulse)
-        except ValueError:
-            raise ShifterError(f"vdd {arguments.vdd!r} and pulse {arguments.pulse!r} must be numbers") from None
-        if not (vdd > DORMANT_FROM and pulse > 0):
-            raise ShifterError(f"vdd {vdd:g} V must exceed {DORMANT_FROM} V and pulse {pulse:g} V be positive")
+        vdd, pulse = bench_supplies(arguments, least=DORMANT_FROM)
+        header, tile, drivers = bench_texts(arguments)
         from .layout import tub_junctions
 
-        texts = {name: Path(getattr(arguments, name)).read_text() for name in ("netlist", "header", "drivers")}
-        tile = re.sub(r"(?im)^\.end\s*$", "", texts["netlist"])
-        found = figures(arguments.folder, texts["header"], tile, texts["drivers"], vdd, pulse, tub_junctions())
+        found = figures(arguments.folder, header, tile, drivers, vdd, pulse, tub_junctions())
     except (ShifterError, spice.SpiceError, OSError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -155,17 +155,17 @@ def pulse_energy(times, power, rise, fall, stop) -> tuple[float, float, float]:
     return energy, selected, dormant
 
 
+def _rails(vdd, pulse):
+    return f"vdd vdd 0 {vdd}\nvss vss 0 0\nvnwell vnwell 0 {vdd + pulse}\nvpwell vpwell 0 {-pulse}\nvrbball rbball 0 0"
+
+
 def _switch_deck(header, drivers, vdd, pulse, load):
     rise, fall, stop = 5e-9, 5e-9 + HOLD, 5e-9 + 2 * HOLD
     return f"""shifter switching of dlc_welldrv
 {header}
 {drivers}
 .option gmin=1e-15
-vdd vdd 0 {vdd}
-vss vss 0 0
-vnwell vnwell 0 {vdd + pulse}
-vpwell vpwell 0 {-pulse}
-vrbball rbball 0 0
+{_rails(vdd, pulse)}
 vrs rs 0 pwl(0 0 {rise:g} 0 {rise + EDGE:g} {vdd} {fall:g} {vdd} {fall + EDGE:g} 0)
 xd rs rbball nw pw vdd vss vnwell vpwell dlc_welldrv
 {load}
@@ -186,11 +186,7 @@ def _state_deck(header, drivers, vdd, pulse, selected):
 {header}
 {drivers}
 .option gmin=1e-15
-vdd vdd 0 {vdd}
-vss vss 0 0
-vnwell vnwell 0 {vdd + pulse}
-vpwell vpwell 0 {-pulse}
-vrbball rbball 0 0
+{_rails(vdd, pulse)}
 vrs rs 0 {rs}
 xd rs rbball nw pw vdd vss vnwell vpwell dlc_welldrv
 .control
@@ -274,9 +270,9 @@ def figures(folder, header, tile, drivers, vdd, pulse, junctions) -> dict:
     return found, device
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="shifter", description="Switching, peak oxide voltage, dormant power "
-                                     "and selected bias of a row's well drivers on the row's well load.")
+def bench_arguments(prog, description, argv):
+    """A driver bench's inputs from its options or from signoff's environment, or None after an error line."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="the dlc6t_tile netlist")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
@@ -287,20 +283,38 @@ def main(argv=None) -> int:
     for name in ("netlist", "header", "folder", "vdd"):
         if not getattr(arguments, name):
             print(f"error: no {name} given and SIGNOFF_{name.upper()} is not set", file=sys.stderr)
-            return 2
+            return None
+    return arguments
+
+
+def bench_supplies(arguments, least=0.0) -> tuple[float, float]:
     try:
-        try:
-            vdd, pulse = float(arguments.vdd), float(arguments.pulse)
-        except ValueError:
-            raise ShifterError(f"vdd {arguments.vdd!r} and pulse {arguments.pulse!r} must be numbers") from None
-        if not (vdd > 0 and pulse > 0):
-            raise ShifterError(f"vdd {vdd:g} V and pulse {pulse:g} V must be positive")
+        vdd, pulse = float(arguments.vdd), float(arguments.pulse)
+    except ValueError:
+        raise ShifterError(f"vdd {arguments.vdd!r} and pulse {arguments.pulse!r} must be numbers") from None
+    if not (vdd > least and pulse > 0):
+        raise ShifterError(f"vdd {vdd:g} V must exceed {least:g} V and pulse {pulse:g} V must be positive")
+    return vdd, pulse
+
+
+def bench_texts(arguments) -> tuple[str, str, str]:
+    """The model header, the tile netlist without its .end and the drivers' netlist."""
+    header, netlist, drivers = (Path(path).read_text() for path in (arguments.header, arguments.netlist,
+                                                                    arguments.drivers))
+    return header, re.sub(r"(?im)^\.end\s*$", "", netlist), drivers
+
+
+def main(argv=None) -> int:
+    arguments = bench_arguments("shifter", "Switching, peak oxide voltage, dormant power and selected bias of a "
+                                "row's well drivers on the row's well load.", argv)
+    if arguments is None:
+        return 2
+    try:
+        vdd, pulse = bench_supplies(arguments)
+        header, tile, drivers = bench_texts(arguments)
         from .layout import tub_junctions
 
-        texts = {name: Path(getattr(arguments, name)).read_text() for name in ("netlist", "header", "drivers")}
-        tile = re.sub(r"(?im)^\.end\s*$", "", texts["netlist"])
-        found, device = figures(arguments.folder, texts["header"], tile, texts["drivers"], vdd, pulse,
-                                tub_junctions())
+        found, device = figures(arguments.folder, header, tile, drivers, vdd, pulse, tub_junctions())
     except (ShifterError, spice.SpiceError, OSError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
