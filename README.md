@@ -32,7 +32,7 @@ make test     # pytest, the build, and signoff run of signoff/dlc8x8.toml and si
 
 ## Where the block stands
 
-The figures below come from `.ci/run` on a clean clone of commit ac375ed, run on 2026-12-24 with an empty HOME on two CPUs (`taskset -c 0,1`). `signoff run signoff/dlc8x8.toml` ended SIGNOFF OPEN, with every open item on signoff/pending, and `signoff run signoff/dlc6t_skew.toml` ended SIGNOFF PASS.
+The figures below come from `.ci/run` on a clean clone of commit ac375ed, run on 2026-12-24 with an empty HOME on two CPUs (`taskset -c 0,1`), where a row names no other run. On a clean clone of commit cfe4c7a, `.ci/run` ended with SIGNOFF OPEN for both `signoff/dlc8x8.toml` and `signoff/dlc6t_skew.toml`, with every open item on signoff/pending.
 
 | Row or check | Status | Figure |
 |---|---|---|
@@ -71,6 +71,7 @@ signoff/pending lists what is not met or not built, and CI prints it after every
 | 2026-12-24 | dbd2697 | two CPUs (`taskset -c 0,1`) | 1 min 46 s, with the set-up of build/venv | spec check 63 s (150 snm runs and 5 vth runs) |
 | 2026-12-24 | ac375ed | two CPUs (`taskset -c 0,1`) | 9 min 46 s, with the set-up of build/venv | spec checks 59 s (dlc8x8) and 372 s (dlc6t_skew: 390 snm and 540 write runs) |
 | 2026-12-24 | fb43409 | two CPUs (`taskset -c 0,1`) | 12 min 55 s, with the set-up of build/venv | spec checks 76 s (dlc8x8) and 542 s (dlc6t_skew: 690 snm and 540 write runs) |
+| 2026-12-24 | cfe4c7a | two CPUs (`taskset -c 2,3`) | 14 min 48 s, with the set-up of build/venv | spec checks 216 s (dlc8x8, with 39 shifter and 5 power-up runs) and 535 s (dlc6t_skew) |
 
 The budget is 45 minutes on two CPUs, with 60 minutes allowed.
 
