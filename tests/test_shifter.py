@@ -1,9 +1,10 @@
 import math
+import shutil
 from pathlib import Path
 
 import pytest
 
-from reusablewellsizer import shifter
+from reusablewellsizer import kit, layout, physics, shifter
 from reusablewellsizer.shifter import ShifterError, Terminals
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -155,49 +156,143 @@ def test_drivers_refused(text):
 
 # pulse energy
 
-def _power(rise, fall, stop):
-    # 2 uW dormant, 1 uW selected, 10 uW more for 10 ns after each edge
-    extra = 10e-9
-    edges = [(rise, 2e-6, 11e-6), (rise + extra, 11e-6, 1e-6), (fall, 1e-6, 12e-6), (fall + extra, 12e-6, 2e-6)]
-    steps = [index * 1e-9 for index in range(round(stop / 1e-9) + 1)]
-    steps = [time for time in steps if time < stop and all(abs(time - edge[0]) > 1e-12 for edge in edges)] + [stop]
-
-    def level(time):
-        if rise < time < rise + extra:
-            return 11e-6
-        if fall < time < fall + extra:
-            return 12e-6
-        return 1e-6 if rise < time < fall else 2e-6
-
-    points = [(time, level(time)) for time in steps]
-    for moment, before, after in edges:
-        points += [(moment, before), (moment, after)]
+def _pulses(nw_charge, pw_charge, last=STOP):
+    # each well takes its charge as a constant current over 10 ns, 100 ns into the dormant hold, after
+    # the selecting edge has moved the opposite charges 100 ns into the selected hold. The grid is 1 ns
+    # and every pulse edge is taken twice, once at each level.
+    pulses = [(RISE + 100e-9, RISE + 110e-9, -1.0), (FALL + 100e-9, FALL + 110e-9, 1.0)]
+    grid = [index * 1e-9 for index in range(round(last / 1e-9))] + [last]
+    points = [(time, 0.0) for time in grid if all(not begin - 1e-12 < time < end + 1e-12 for begin, end, _ in pulses)]
+    for begin, end, sign in pulses:
+        points += [(begin, 0.0), (begin, sign), (end, sign), (end, 0.0)]
     points.sort(key=lambda point: point[0])
-    return [time for time, _ in points], [value for _, value in points]
+    points = [point for point in points if point[0] <= last]
+    times = [time for time, _ in points]
+    nw = [share * nw_charge / 10e-9 for _, share in points]
+    pw = [-share * pw_charge / 10e-9 for _, share in points]
+    return times, nw, pw
 
 
 def test_pulse_energy_by_hand():
-    # each edge adds 10 uW x 10 ns = 100 fJ
-    times, power = _power(RISE, FALL, STOP)
-    energy, selected, dormant = shifter.pulse_energy(times, power, RISE, FALL, STOP)
-    assert energy == pytest.approx(200e-15, rel=1e-6, abs=0)
-    assert selected == pytest.approx(1e-6, rel=1e-9, abs=0)
-    assert dormant == pytest.approx(2e-6, rel=1e-9, abs=0)
+    # 10 uA into the n-well and 6 uA out of the p-well for 10 ns give 100 fC and 60 fC
+    # at VNWELL 2.2 V and VPWELL -0.8 V: 100 fC x 2.2 V + 60 fC x 0.8 V = 220 + 48 = 268 fJ
+    times, nw, pw = _pulses(100e-15, 60e-15)
+    energy, nw_charge, pw_charge = shifter.well_pulse_energy(times, nw, pw, FALL, STOP, 2.2, -0.8)
+    assert nw_charge == pytest.approx(100e-15, rel=1e-9, abs=0)
+    assert pw_charge == pytest.approx(60e-15, rel=1e-9, abs=0)
+    assert energy == pytest.approx(268e-15, rel=1e-9, abs=0)
 
 
-def test_short_selected_hold_raises():
-    fall = RISE + 90e-9
-    stop = fall + 1e-6
-    times, power = _power(RISE, fall, stop)
+@pytest.mark.parametrize("nw_charge, pw_charge", [
+    (1e-18, -1e-18),
+    (-1e-18, 1e-18),
+    (100e-15, -1e-18),
+    (-1e-18, 60e-15),
+    (100e-15, 0.0),
+    (0.0, 60e-15),
+])
+def test_unreturned_well_gives_no_energy(nw_charge, pw_charge):
+    times, nw, pw = _pulses(nw_charge, pw_charge)
+    energy, nw_found, pw_found = shifter.well_pulse_energy(times, nw, pw, FALL, STOP, 2.0, -1.0)
+    assert energy == 0.0
+    assert nw_found == pytest.approx(nw_charge, rel=1e-6, abs=1e-27)
+    assert pw_found == pytest.approx(pw_charge, rel=1e-6, abs=1e-27)
+
+
+def test_smallest_return_has_energy():
+    # 1 aC x 2.0 V + 1 aC x 1.0 V = 3 aJ
+    times, nw, pw = _pulses(1e-18, 1e-18)
+    energy, _, _ = shifter.well_pulse_energy(times, nw, pw, FALL, STOP, 2.0, -1.0)
+    assert energy == pytest.approx(3e-18, rel=1e-6, abs=0)
+
+
+def _garbled(column, index, value):
+    times, nw, pw = _pulses(100e-15, 60e-15)
+    currents = {"nw": nw, "pw": pw}
+    if value is None:
+        del currents[column][index]
+    else:
+        currents[column][index] = value
+    return times, currents["nw"], currents["pw"]
+
+
+@pytest.mark.parametrize("times, nw, pw, fall, stop", [
+    (*_pulses(100e-15, 60e-15, last=FALL + 500e-9), FALL, STOP),
+    (*_pulses(100e-15, 60e-15), STOP, FALL),
+    (*_pulses(100e-15, 60e-15), FALL, FALL),
+    (*_garbled("nw", 1500, math.nan), FALL, STOP),
+    (*_garbled("pw", 1500, math.inf), FALL, STOP),
+    (*_garbled("pw", -1, None), FALL, STOP),
+    (*_garbled("nw", 0, None), FALL, STOP),
+])
+def test_pulse_energy_refused(times, nw, pw, fall, stop):
     with pytest.raises(ShifterError):
-        shifter.pulse_energy(times, power, RISE, fall, stop)
+        shifter.well_pulse_energy(times, nw, pw, fall, stop, 2.0, -1.0)
 
 
-def test_short_dormant_hold_raises():
-    stop = FALL + 90e-9
-    times, power = _power(RISE, FALL, stop)
+def test_hold_before_the_waveform_refused():
+    times, nw, pw = _pulses(100e-15, 60e-15)
+    start = next(index for index, time in enumerate(times) if time > FALL)
     with pytest.raises(ShifterError):
-        shifter.pulse_energy(times, power, RISE, FALL, stop)
+        shifter.well_pulse_energy(times[start:], nw[start:], pw[start:], FALL, STOP, 2.0, -1.0)
+
+
+def test_load_node_names():
+    sizes = layout.tub_junctions()
+    default = shifter.well_load(sizes).splitlines()
+    assert [line.split()[:3] for line in default[-3:]] == [["dloadpw", "pw", "nw"], ["xloaddn", "vss", "nw"],
+                                                           ["xloadnw", "vss", "nw"]]
+    moved = shifter.well_load(sizes, "nwl", "pwl").splitlines()
+    assert [line.split()[:3] for line in moved[-3:]] == [["dloadpw", "pwl", "nwl"], ["xloaddn", "vss", "nwl"],
+                                                         ["xloadnw", "vss", "nwl"]]
+    assert moved[:-3] == default[:-3]
+    assert [line.split()[3:] for line in moved[-3:]] == [line.split()[3:] for line in default[-3:]]
+
+
+def test_pwell_load_holds_through_a_resistor(tmp_path):
+    # The p-well held at -0.5 V through 1 kohm: a load that draws no current leaves it there. The combined
+    # models' pw2dn with its series resistance read -0.4965 V in this deck (3.5 uA of error current).
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    header = kit.model_section(kit.corner("tt", ROOT / "signoff" / "dlc8x8.limits.toml"))
+    deck = (f"p-well load through a resistor\n{header}vss vss 0 0\nvn nw 0 1.5\nvp vp 0 -0.5\nrp vp pw 1k\n"
+            f"{shifter.well_load(layout.tub_junctions())}\n.control\nop\nprint v(pw)\n.endc\n.end\n")
+    (tmp_path / "deck.sp").write_text(deck)
+    import subprocess
+    out = subprocess.run(["ngspice", "-b", str(tmp_path / "deck.sp")], capture_output=True, text=True,
+                         cwd=tmp_path, timeout=120).stdout
+    values = [line.split("=")[1] for line in out.splitlines() if line.strip().startswith("v(pw)")]
+    assert len(values) == 1, out[-2000:]
+    assert float(values[0]) == pytest.approx(-0.5, abs=1e-4)
+
+
+def test_bench_charges_match_junctions(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    header = tmp_path / "header.spice"
+    header.write_text(kit.model_section(kit.corner("tt", ROOT / "signoff" / "dlc8x8.limits.toml")))
+    arguments = shifter.bench_arguments("shifter", "", [
+        "--netlist", str(ROOT / "cells" / "dlc6t_tile.spice"), "--header", str(header),
+        "--folder", str(tmp_path / "run"), "--drivers", str(ROOT / "cells" / "dlc_welldrv.spice"),
+        "--vdd", "1.0", "--pulse", "1.0"])
+    texts = shifter.bench_texts(arguments)
+    sizes = layout.tub_junctions()
+    found, _ = shifter.figures(arguments.folder, *texts, 1.0, 1.0, sizes)
+    assert found["unswitched"] == 0
+
+    # The hole junction lies between both wells, so it is opposed and moves by twice the pulse. Selected,
+    # every junction is reverse-biased by VDD. The bench's load has no Magic capacitors.
+    count = shifter.ROW_CELLS
+    hole = kit.junction("pwell_dnwell", "tt").load(sizes.pwell_dnwell_area * count,
+                                                   sizes.pwell_dnwell_perimeter * count, opposed=True)
+    deep = kit.junction("dnwell_substrate", "tt").load(sizes.dnwell_substrate_area * count,
+                                                       sizes.dnwell_substrate_perimeter * count)
+    ring = kit.junction("nwell_substrate", "tt").load(sizes.nwell_substrate_area * count,
+                                                      sizes.nwell_substrate_perimeter * count)
+    nw_charge = physics.well_charge([hole, deep, ring], [1.0, 1.0, 1.0], 1.0)
+    pw_charge = physics.well_charge([hole], [1.0], 1.0)
+    energy = physics.pulse_energy(nw_charge, pw_charge, 2.0, -1.0)
+    assert found["nw_charge_fc"] == pytest.approx(nw_charge * 1e15, rel=0.1, abs=0)
+    assert found["pw_charge_fc"] == pytest.approx(pw_charge * 1e15, rel=0.1, abs=0)
+    assert found["pulse_energy_fj"] == pytest.approx(energy * 1e15, rel=0.1, abs=0)
 
 
 # command line

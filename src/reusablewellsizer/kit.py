@@ -167,6 +167,12 @@ def models_folder() -> Path:
     return folder
 
 
+def parasitic_model(name: str) -> Path:
+    """A diode or resistor model file of the kit's ngspice parasitics folder under $PDK_ROOT."""
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return _kit_file(root / KIT / "libs.tech" / "ngspice" / "parasitics", f"{name}.model.spice")
+
+
 def _kit_file(folder, relative):
     path = folder / relative
     if not path.is_file():

@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import spice
+from . import physics, spice
 
 ROOT = Path(__file__).resolve().parents[2]
 DRIVERS = ROOT / "cells" / "dlc_welldrv.spice"
@@ -15,9 +15,6 @@ HOLD = 1e-6
 EDGE = 0.1e-9
 ACCESS = 10e-9
 BAND = 0.1
-# the last 50 ns of each hold give the transient's own steady power, and the 50 ns after each edge its pulse
-TAIL = 50e-9
-WINDOW = 50e-9
 DRIVER_PORTS = ("RS", "RBBALL", "NW", "PW", "VDD", "VSS", "VNWELL", "VPWELL")
 RAILS = ("vdd", "vnwell", "vpwell")
 
@@ -141,18 +138,27 @@ def _integral(times, values, start, stop):
     return total
 
 
-def pulse_energy(times, power, rise, fall, stop) -> tuple[float, float, float]:
-    """Energy of one well pulse beyond the steady power of each state, and the two steady powers.
+def well_pulse_energy(times, nw_current, pw_current, fall, stop, vnwell, vpwell) -> tuple[float, float, float]:
+    """Energy in J of one well pulse from the well rails, with the n-well and p-well charges in C.
 
-    The energy is taken over WINDOW after each edge, so that an error in the steady power, which a slow
-    drift of a node can cause, weighs in only over that window and not over the whole hold."""
-    if not (rise + WINDOW <= fall - TAIL and fall + WINDOW <= stop - TAIL):
-        raise ShifterError("the holds are shorter than the pulse window and the steady tail")
-    selected = _integral(times, power, fall - TAIL, fall) / TAIL
-    dormant = _integral(times, power, stop - TAIL, stop) / TAIL
-    energy = (_integral(times, power, rise, rise + WINDOW) - selected * WINDOW
-              + _integral(times, power, fall, fall + WINDOW) - dormant * WINDOW)
-    return energy, selected, dormant
+    The charges are those that flow into the n-well load and out of the p-well load over the dormant
+    hold from fall to stop, as the wells return to VNWELL and VPWELL. The shifter's own bias current
+    does not pass the load, so it cannot enter. The hold does include the load's steady junction
+    leakage, which amounts to femtocoulombs at most against a well charge of about 100 fC. A well that
+    does not return gives a charge of zero or less, and the energy is then 0.
+    """
+    if not fall < stop:
+        raise ShifterError(f"the dormant hold from {fall:g} s to {stop:g} s is empty")
+    for name, values in (("n-well", nw_current), ("p-well", pw_current)):
+        if len(values) != len(times):
+            raise ShifterError(f"{len(values)} {name} currents for {len(times)} time points")
+        if not all(math.isfinite(value) for value in values):
+            raise ShifterError(f"the {name} current is not a number at every time point")
+    nw_charge = _integral(times, nw_current, fall, stop)
+    pw_charge = -_integral(times, pw_current, fall, stop)
+    if nw_charge <= 0 or pw_charge <= 0:
+        return 0.0, nw_charge, pw_charge
+    return physics.pulse_energy(nw_charge, pw_charge, vnwell, vpwell), nw_charge, pw_charge
 
 
 def _rails(vdd, pulse):
@@ -168,13 +174,15 @@ def _switch_deck(header, drivers, vdd, pulse, load):
 {_rails(vdd, pulse)}
 vrs rs 0 pwl(0 0 {rise:g} 0 {rise + EDGE:g} {vdd} {fall:g} {vdd} {fall + EDGE:g} 0)
 xd rs rbball nw pw vdd vss vnwell vpwell dlc_welldrv
+vmn nw nwl 0
+vmp pw pwl 0
 {load}
 .control
 set wr_vecnames
 set wr_singlescale
 tran 0.1n {stop:g}
 let power = -(v(vdd)*i(vdd) + v(vnwell)*i(vnwell) + v(vpwell)*i(vpwell))
-wrdata wave.txt {{nets}} power
+wrdata wave.txt {{nets}} power i(vmn) i(vmp)
 .endc
 .end
 """, (rise, fall, stop)
@@ -220,14 +228,28 @@ print power
 """
 
 
-def well_load(junctions) -> str:
-    """The row's three tub junctions as the kit's diodes, the tile's areas times the cells of a row."""
+# The combined models' p-well to deep n-well diode carries a series resistance that ngspice divides by the
+# unscaled area, about 1e-11 ohm for a row, and the conductance of 1e11 S that results leaves errors of
+# microamperes at the p-well whenever a device and not a source holds it (3.5 uA at -0.5 V in a test deck of
+# the row's area). The kit's own model of the same junction without the resistance takes its place, with
+# the two scale factors of the combined corner, so that its capacitance and leakage are those of the corner.
+PWELL_NORESISTOR = "sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor"
+PWELL_MULTIPLIERS = (".param sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult={sw_pw_dnw_cj/0.00038945}\n"
+                     ".param sky130_fd_pr__model__parasitic__diode_pw2dn__pjunction_mult={sw_func_pw_dnw_cj}")
+
+
+def well_load(junctions, nwell="nw", pwell="pw") -> str:
+    """The row's three tub junctions as the kit's diodes on the nodes nwell and pwell, the tile's areas
+    times the cells of a row."""
+    from .kit import parasitic_model
+
     n = ROW_CELLS
-    return (f"xloadpw pw nw sky130_fd_pr__model__parasitic__diode_pw2dn "
-            f"area={junctions.pwell_dnwell_area * n:g} perim={junctions.pwell_dnwell_perimeter * n:g}\n"
-            f"xloaddn vss nw sky130_fd_pr__model__parasitic__diode_ps2dn "
+    return (f"{PWELL_MULTIPLIERS}\n.include {parasitic_model(PWELL_NORESISTOR)}\n"
+            f"dloadpw {pwell} {nwell} {PWELL_NORESISTOR} "
+            f"area={junctions.pwell_dnwell_area * n:g} pj={junctions.pwell_dnwell_perimeter * n:g}\n"
+            f"xloaddn vss {nwell} sky130_fd_pr__model__parasitic__diode_ps2dn "
             f"area={junctions.dnwell_substrate_area * n:g} perim={junctions.dnwell_substrate_perimeter * n:g}\n"
-            f"xloadnw vss nw sky130_fd_pr__model__parasitic__diode_pd2nw "
+            f"xloadnw vss {nwell} sky130_fd_pr__model__parasitic__diode_pd2nw "
             f"area={junctions.nwell_substrate_area * n:g} perim={junctions.nwell_substrate_perimeter * n:g}")
 
 
@@ -235,7 +257,7 @@ def figures(folder, header, tile, drivers, vdd, pulse, junctions) -> dict:
     devices = driver_devices(drivers)
     nets = sorted({net for device in devices for net in (device.drain, device.gate, device.source)})
     probes = [f"v(xd.{net})" if net not in DRIVER_PORTS else f"v({net.lower()})" for net in nets]
-    deck, (rise, fall, stop) = _switch_deck(header, drivers, vdd, pulse, well_load(junctions))
+    deck, (_, fall, stop) = _switch_deck(header, drivers, vdd, pulse, well_load(junctions, "nwl", "pwl"))
     deck = deck.replace("{nets}", " ".join(probes))
     runs = [spice.Run("switch", deck, files=("wave.txt",)),
             spice.Run("dormant", _state_deck(header, drivers, vdd, pulse, False), measures=("power",)),
@@ -245,14 +267,15 @@ def figures(folder, header, tile, drivers, vdd, pulse, junctions) -> dict:
     results = spice.run_batch(runs, folder, workers=1)
 
     names = [f"v({net.lower()})" if net in DRIVER_PORTS else f"v(xd.{net})" for net in nets]
-    wave = read_wave(Path(folder) / "switch" / "wave.txt", [*names, "power"])
+    wave = read_wave(Path(folder) / "switch" / "wave.txt", [*names, "power", "i(vmn)", "i(vmp)"])
     voltages = {net: wave[name] for net, name in zip(nets, names)}
     times = wave["time"]
     levels = {"nw_selected": _at(times, voltages["NW"], fall), "pw_selected": _at(times, voltages["PW"], fall),
               "nw_dormant": _at(times, voltages["NW"], stop), "pw_dormant": _at(times, voltages["PW"], stop)}
     targets = {"nw_selected": vdd, "pw_selected": 0.0, "nw_dormant": vdd + pulse, "pw_dormant": -pulse}
     oxide, device = peak_oxide(devices, voltages)
-    energy, _, _ = pulse_energy(times, wave["power"], rise, fall, stop)
+    energy, nw_charge, pw_charge = well_pulse_energy(times, wave["i(vmn)"], wave["i(vmp)"], fall, stop,
+                                                     vdd + pulse, -pulse)
 
     dormant = results["dormant"].values["power"]
     selected = results["selected"].values["power"]
@@ -262,7 +285,8 @@ def figures(folder, header, tile, drivers, vdd, pulse, junctions) -> dict:
     found = {f"{edge}_v": level for edge, level in levels.items()}
     found.update(unswitched=unswitched(levels, targets, pulse), peak_oxide_v=oxide,
                  dormant_power_pw=dormant * 1e12, cells_tied_pw=tied * 1e12, cells_reverse_pw=reverse * 1e12,
-                 dormant_budget_pw=budget * 1e12, selected_power_uw=selected * 1e6, pulse_energy_fj=energy * 1e15)
+                 dormant_budget_pw=budget * 1e12, selected_power_uw=selected * 1e6, pulse_energy_fj=energy * 1e15,
+                 nw_charge_fc=nw_charge * 1e15, pw_charge_fc=pw_charge * 1e15)
     # without a pulse that draws energy the bias has nothing to be weighed against, which fails the row
     found["selected_bias_ratio"] = selected * ACCESS / energy if energy > 0 else 1e12
     # a budget of zero or less leaves no room at all, which the ratio shows as very large
