@@ -15,9 +15,9 @@ class DriverSizes:
 
     sink_w: float = 0.84
     sink_l: float = 1.0
-    diode_w: float = 2.0
+    diode_w: float = 8.0
     diode_l: float = 0.5
-    mirror_w: float = 4.0
+    mirror_w: float = 16.0
     load_w: float = 0.42
     load_l: float = 8.0
     reset_w: float = 0.42
@@ -25,8 +25,8 @@ class DriverSizes:
     out_pull_w: float = 10.0
     out_push_w: float = 10.0
     out_push_l: float = 0.25
-    source_w: float = 2.0
-    source_l: float = 0.5
+    source_w: float = 4.0
+    source_l: float = 0.25
     p_diode_w: float = 1.0
     p_diode_l: float = 0.5
     p_mirror_w: float = 4.0
@@ -37,14 +37,19 @@ class DriverSizes:
     p_out_pull_w: float = 5.0
     p_out_push_w: float = 20.0
     p_out_push_l: float = 0.25
+    # pfets that are off while the row is dormant: at 0.15 um they leak a dormant row's budget away
+    # (study Level shifters and well drivers, Chosen sizes), so they are longer
+    select_pull_up_l: float = 0.25
+    n_buffer_pull_up_l: float = 0.5
+    p_buffer_pull_up_l: float = 0.5
 
 
 def _device(name, kind, drain, gate, source, body, width, length=0.15):
     return Device(name, kind, drain, gate, source, body, width=width, length=length, diffusion=DIFFUSION)
 
 
-def _inverter(prefix, inp, out, high, low, pbody, nbody, pw=0.84, nw=0.42):
-    return [_device(f"{prefix}P", "pfet", out, inp, high, pbody, pw),
+def _inverter(prefix, inp, out, high, low, pbody, nbody, pw=0.84, nw=0.42, pl=0.15):
+    return [_device(f"{prefix}P", "pfet", out, inp, high, pbody, pw, pl),
             _device(f"{prefix}N", "nfet", out, inp, low, nbody, nw)]
 
 
@@ -64,7 +69,7 @@ def well_drivers(sizes: DriverSizes | None = None) -> Circuit:
                 _device("SBP", "pfet", "selb", "rbn", "VDD", "VDD", 0.84),
                 _device("SAN", "nfet", "selb", "RS", "sm", "VSS", 0.84),
                 _device("SBN", "nfet", "sm", "rbn", "VSS", "VSS", 0.84)]
-    devices += _inverter("SL", "selb", "sel", "VDD", "VSS", "VDD", "VSS")
+    devices += _inverter("SL", "selb", "sel", "VDD", "VSS", "VDD", "VSS", pl=s.select_pull_up_l)
 
     # n-well shifter and driver, domain VDD to VNWELL
     devices += [_device("NSINK", "nfet", "nx", "sel", "VSS", "VSS", s.sink_w, s.sink_l),
@@ -74,7 +79,7 @@ def well_drivers(sizes: DriverSizes | None = None) -> Circuit:
                 _device("NMIRROR", "pfet", "ne", "nd", "VNWELL", "VNWELL", s.mirror_w, s.diode_l),
                 _device("NRESET", "nfet", "ne", "nd", "VDD", "VDD", s.reset_w, s.reset_l)]
     devices += _inverter("NB1", "ne", "nf", "VNWELL", "VDD", "VNWELL", "VDD")
-    devices += _inverter("NB2", "nf", "ng", "VNWELL", "VDD", "VNWELL", "VDD", pw=2.0, nw=1.0)
+    devices += _inverter("NB2", "nf", "ng", "VNWELL", "VDD", "VNWELL", "VDD", pw=2.0, nw=1.0, pl=s.n_buffer_pull_up_l)
     devices += [_device("NPULL", "pfet", "NW", "ng", "VNWELL", "VNWELL", s.out_pull_w),
                 _device("NPUSH", "nfet", "NW", "ng", "VDD", "VDD", s.out_push_w, s.out_push_l)]
 
@@ -85,7 +90,7 @@ def well_drivers(sizes: DriverSizes | None = None) -> Circuit:
                 _device("PLOAD", "nfet", "pd", "VSS", "VPWELL", "VPWELL", s.p_load_w, s.p_load_l),
                 _device("PMIRROR", "nfet", "pe", "pd", "VPWELL", "VPWELL", s.p_mirror_w, s.p_diode_l),
                 _device("PRESET", "pfet", "pe", "pd", "VSS", "VSS", s.p_reset_w, s.p_reset_l)]
-    devices += _inverter("PB1", "pe", "pf", "VSS", "VPWELL", "VSS", "VPWELL")
+    devices += _inverter("PB1", "pe", "pf", "VSS", "VPWELL", "VSS", "VPWELL", pl=s.p_buffer_pull_up_l)
     devices += _inverter("PB2", "pf", "pg", "VSS", "VPWELL", "VSS", "VPWELL", pw=2.0, nw=1.0)
     devices += [_device("PPULL", "nfet", "PW", "pg", "VPWELL", "VPWELL", s.p_out_pull_w),
                 _device("PPUSH", "pfet", "PW", "pg", "VSS", "VSS", s.p_out_push_w, s.p_out_push_l)]
