@@ -1,26 +1,6 @@
 # Level shifters and well drivers
 
-The cell dlc_welldrv holds a row's n-well and p-well drivers with their level shifters. Its netlist, cells/dlc_welldrv.spice, is written by `wellsizer netlist` from reusablewellsizer.drivers, at the default sizes of `DriverSizes`. This study records the first topology on the shifter bench and the two stand-in topologies of the study Second review cases. No topology meets the project's rows yet, so none is chosen, and the rows shifter_switching, shifter_dormant_power and selected_bias stay on signoff/pending.
-
-## Current-mode topology
-
-The core decodes sel = RS and not RBBALL with a NAND and two inverters. Each well has one shifter and one output stage.
-
-| Device | Type | W/L (um) | Drain, gate, source, body | Role |
-|---|---|---|---|---|
-| NSINK | nfet | 0.84/1.0 | nx, sel, VSS, VSS | core current while selected |
-| NCAS | nfet | 0.84/0.15 | nd, VDD, nx, VSS | cascode that keeps nx below VDD |
-| NDIODE | pfet | 2.0/0.5 | nd, nd, VNWELL, VNWELL | diode of the n-domain |
-| NLOAD | pfet | 0.42/8.0 | nd, VDD, VNWELL, VNWELL | always-on return of nd |
-| NMIRROR | pfet | 4.0/0.5 | ne, nd, VNWELL, VNWELL | mirror of the diode |
-| NRESET | nfet | 0.42/8.0 | ne, nd, VDD, VDD | holds ne at VDD while nd is high |
-| NB1, NB2 | inverters | 0.84, 0.42 and 2.0, 1.0 over 0.15 | VNWELL to VDD | buffer ne to ng |
-| NPULL | pfet | 10/0.15 | NW, ng, VNWELL, VNWELL | dormant level |
-| NPUSH | nfet | 10/0.25 | NW, ng, VDD, VDD | selected level |
-
-The p-well side mirrors it between VPWELL and VSS: PSOURCE (pfet 2.0/0.5, gate selb) and PCAS (pfet, gate VSS) feed the diode PDIODE (nfet 1.0/0.5), PLOAD (nfet 0.42/16) returns it, PMIRROR (nfet 4.0/0.5) and PRESET (pfet 0.42/8) form the first stage, and PPULL (nfet 5/0.15) and PPUSH (pfet 20/0.25) drive PW. Every device of a driver domain has its body at a rail of that domain, and every device carries the drain and source areas of a single-contact finger (0.29 um of diffusion).
-
-The topology has no latch. With the row dormant no core current flows, the diode nodes sit at their domain's outer rail, and every always-on load has no voltage across it, so the dormant state costs no standing current and is set by the levels of RS and RBBALL alone. With the row selected the core current flows as long as RS stays high, which is the selected row's bias.
+The cell dlc_welldrv holds a row's n-well and p-well drivers with their level shifters. Its netlist, cells/dlc_welldrv.spice, is written by `wellsizer netlist` from reusablewellsizer.drivers, at the default sizes of `DriverSizes`. This study records two topologies on the shifter bench at its 30 points, the present sizes of the first of them, its power-up, and the reach of a 0.5 V pulse. The cell carries the current-mode topology at the sizes under Present sizes, the better of the two on this bench. It meets the dormant power budget at every barred corner, but it switches both ways at only 10 of the 30 points, exceeds one well pulse of selected bias at two corners and does not come up dormant. The Design notes (Well drivers and level shifters) choose no topology before one switches both ways at every point, so none is chosen yet, and the rows shifter_switching, selected_bias and powerup_* stay on signoff/pending.
 
 ## Bench
 
@@ -28,109 +8,180 @@ The topology has no latch. With the row dormant no core current flows, the diode
 
 | Deck | What it gives |
 |---|---|
-| switch | RS rises at 5 ns, falls after a hold of 1 us and stays low for 1 us, with RBBALL low. NW and PW drive the row's well load. Every driver net is written out. |
+| switch | RS rises at 5 ns, falls after a hold of 1 us and stays low for 1 us, with RBBALL low. NW and PW drive the row's well load through 0 V sources that measure its currents. Every driver net is written out. |
 | dormant, selected | operating point of the drivers alone with RS low and high, and the power from VDD, VNWELL and VPWELL |
 | tied, reverse | operating point of eight dlc6t_tile netlists (the extracted tile under signoff) in standby, WL low, both bitlines at VDD, Q low, wells tied or at VDD + pulse and -pulse |
 
 The well load is the kit's three tub diodes with the areas and perimeters of `reusablewellsizer.layout.tub_junctions` times eight: p-well to deep n-well 78.8 um2 and 101.8 um, deep n-well to substrate 231.0 um2 and 172.4 um, n-well to substrate 74.1 um2 and 198.0 um. The cells' own source and drain junctions are not in it.
+
+The p-well junction is the kit's model without series resistance (parasitics/sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor.model.spice), with the capacitance factors of the combined corner. The combined models' subcircuit of the same junction carries a series resistance that ngspice-45 turns into a conductance of about 1e11 S at this area, and the error currents that result stand for a resistor from the p-well to ground: in a test deck with the p-well fed through 1 kohm from -0.5 V it read -0.4965 V, 3.5 uA of error, against -0.5000 V with the no-resistor model (`tests/test_shifter.py`, test_pwell_load_holds_through_a_resistor). The n-well's two junctions have their anode on VSS, held by a source, and keep the combined models. Every figure of attempt 1 in an earlier version of this study was taken with the combined subcircuit, and the tables below were all run again on the present bench.
 
 | Figure | Definition |
 |---|---|
 | unswitched | of the four edges (NW and PW to the selected level, then back), those whose level at the end of the 1 us hold lies more than 10% of the pulse from the target |
 | peak_oxide_v | largest \|VGS\| or \|VGD\| of any device over the switching run, with the device named on stderr |
 | dormant_over_budget | dormant power over min(C/3, C(2/3 - 1/r)), C the tied power of the eight cells and r = C over their reverse-biased power. The periphery's share is not subtracted, because the periphery is not built. A budget of zero or less is printed as a ratio of 1e12 |
-| selected_bias_ratio | selected power times 10 ns over the pulse energy. The pulse energy is the energy from the three rails over 50 ns after each edge, less the steady power of that state (the mean of the last 50 ns of its hold) over the same 50 ns. A pulse energy of zero or less is printed as a ratio of 1e12 |
+| pulse_energy_fj | the project's pulse-energy equation (`reusablewellsizer.physics.pulse_energy`, Q_nw VNWELL + Q_pw \|VPWELL\|) on the charges that flow into the n-well load and out of the p-well load over the dormant hold, as printed in nw_charge_fc and pw_charge_fc. If either charge is zero or less the energy is 0 |
+| selected_bias_ratio | selected power times 10 ns over the pulse energy, 1e12 when the energy is 0 |
 
-The eight-cell figure C was compared with a second simulation. The study Standby leakage of the bitcell (`benches/studies/leakage/run.py --out /tmp/leak-now` on the schematic at commit 1b953e6) gives 37.56 pW per tied cell at tt, and eight of them are 300.5 pW, against 300.9 pW from the bench on the same schematic. This is about six times the 49 pW of the earlier sizes, because the pull-up is now 1.04 um wide at L = 0.15 um. `tests/test_shifter.py` checks the pulse energy against a hand calculation on a synthetic waveform (200 fJ), the budget at four hand cases, and every count and peak at the limit and in both orders.
+The earlier pulse energy, the rail energy over 50 ns after each edge less the steady power, came out negative wherever the shifter's own bias took longer than 50 ns to settle, so it was replaced. At tt, VDD 1.0 V and a 1.0 V pulse the bench's charges are 294.7 fC and 90.2 fC and its energy 679.6 fJ, against 294.9 fC, 90.3 fC and 680.0 fJ from `physics.well_charge` of the same junctions (the p-well junction lies between both wells and moves by twice the pulse), in test_bench_charges_match_junctions. Where a well does not return, the charge that its driver supplies while the other well moves across the p-well junction still enters, so the ratio is taken over the part of the pulse that happened; such a point fails shifter_switching.
 
-## Attempt 1: the default sizes
+The eight-cell figure C was compared with a second simulation. The study Standby leakage of the bitcell (`benches/studies/leakage/run.py --out /tmp/leak-now` on the schematic at commit 1b953e6) gives 37.56 pW per tied cell at tt, and eight of them are 300.5 pW, against 300.9 pW from the bench on the same schematic. `tests/test_shifter.py` also checks the energy on a synthetic waveform (268 fJ by hand), a charge just above and just below zero in each well, the budget at four hand cases, and every count and peak at the limit and in both orders.
 
-`signoff run signoff/dlc8x8.toml` at commit 1b953e6, on eight CPUs (the whole run 1 min 9 s). The table of the 30 points follows.
+## Runs
+
+Every 30-point table below was made by `benches/studies/driver-topologies/points.py --drivers NETLIST --folder F` on the schematic tile cells/dlc6t_tile.spice, so C is the schematic's. The netlists were cells/dlc_welldrv.spice of commit f2ffd4c (attempt 1), the output of `benches/studies/driver-topologies/replica_cascode.py` (attempt B) and cells/dlc_welldrv.spice of commit 2ccff3e (present sizes). `signoff run signoff/dlc8x8.toml` at commit 2ccff3e, on the extracted tile, gave the same count of points outside shifter_switching (20 of 30) and a selected bias from 0.514 to 2.625.
+
+| Topology | Points switched both ways of 30 | Edges missed of 120 | Dormant power within budget, barred corners of 4 | Selected bias within one pulse, corners of 5 | Peak oxide at nominal (V) |
+|---|---|---|---|---|---|
+| current-mode, attempt 1 sizes | 6 | 45 | 0 | 3 | 1.69 |
+| replica-biased cascode (attempt B) | 2 | 45 | 4 | 5 | 1.56 |
+| current-mode, present sizes | 10 | 37 | 4 | 3 | 1.59 |
+
+## Current-mode topology
+
+The core decodes sel = RS and not RBBALL with a NAND and two inverters. Each well has one shifter and one output stage.
+
+| Device | Type | W/L (um), present | Drain, gate, source, body | Role |
+|---|---|---|---|---|
+| NSINK | nfet | 0.84/1.0 | nx, sel, VSS, VSS | core current while selected |
+| NCAS | nfet | 0.84/0.15 | nd, VDD, nx, VSS | cascode that keeps nx below VDD |
+| NDIODE | pfet | 8.0/0.5 | nd, nd, VNWELL, VNWELL | diode of the n-domain |
+| NLOAD | pfet | 0.42/8.0 | nd, VDD, VNWELL, VNWELL | always-on return of nd |
+| NMIRROR | pfet | 16.0/0.5 | ne, nd, VNWELL, VNWELL | mirror of the diode |
+| NRESET | nfet | 0.42/8.0 | ne, nd, VDD, VDD | holds ne at VDD while nd is high |
+| NB1, NB2 | inverters | 0.84, 0.42 over 0.15 and 2.0/0.5, 1.0/0.15 | VNWELL to VDD | buffer ne to ng |
+| NPULL | pfet | 10/0.15 | NW, ng, VNWELL, VNWELL | dormant level |
+| NPUSH | nfet | 10/0.25 | NW, ng, VDD, VDD | selected level |
+
+The p-well side mirrors it between VPWELL and VSS: PSOURCE (pfet 4.0/0.25, gate selb) and PCAS (pfet 4.0/0.15, gate VSS) feed the diode PDIODE (nfet 1.0/0.5), PLOAD (nfet 0.42/16) returns it, PMIRROR (nfet 4.0/0.5) and PRESET (pfet 0.42/8) form the first stage, PB1 (pfet 0.84/0.5, nfet 0.42/0.15) and PB2 buffer it, and PPULL (nfet 5/0.15) and PPUSH (pfet 20/0.25) drive PW. The select inverter's pfet is 0.84/0.25. Every device of a driver domain has its body at a rail of that domain, and every device carries the drain and source areas of a single-contact finger (0.29 um of diffusion).
+
+The topology has no latch. With the row dormant no core current flows, the diode nodes sit at their domain's outer rail, and every always-on load has no voltage across it, so the dormant state costs no standing current and is set by the levels of RS and RBBALL alone. With the row selected the core current flows as long as RS stays high, which is the selected row's bias.
+
+### Attempt 1: the first sizes
+
+The sizes of commit f2ffd4c (NDIODE 2.0/0.5, NMIRROR 4.0/0.5, PSOURCE 2.0/0.5, every inverter pfet 0.15 um long) switch both ways at 6 points: tt, ss_hot and ff_hot at 1.0 V with a 1.0 V pulse, ss_hot and ff_hot at 1.0 V with 2.0 V, and ff_hot at 0.8 V with 1.0 V.
+
+| Corner | Drivers dormant (pW) | Cells tied C (pW) | Budget (pW) | Over budget | Selected power (uW) | Pulse energy (fJ) | Selected bias ratio |
+|---|---|---|---|---|---|---|---|
+| tt | 108.2 | 300.9 | 100.3 | 1.079 | 21.07 | 679.6 | 0.31 |
+| ss_cold | 0.03382 | 0.4559 | -1.287 | 1e+12 | 14.59 | 3.0e-06 | 4.8e+07 |
+| ss_hot | 2063 | 5674 | 1891 | 1.091 | 22.47 | 815.5 | 0.2755 |
+| ff_cold | 4.059 | 10.87 | 3.623 | 1.12 | 24.77 | 1.3e-05 | 1.9e+07 |
+| ff_hot | 4.67e+04 | 1.162e+05 | 3.873e+04 | 1.206 | 33.19 | 561 | 0.5915 |
+
+The dormant power is 1.08 to 1.21 times the budget at the four barred corners. An operating point with each device's drain current (`@m.xd.x<name>...[id]` of ngspice) shows where it goes: at tt, 1.0 V and a 1.0 V pulse, the pfets that are off while the row is dormant and 0.15 um long, NB2P (2.0 um), PB1P and the select inverter's SLP (0.84 um each), carry 42.6, 32.2 and 32.2 pA of the 108 pA, and at ff and 100 C 24.0, 11.5 and 11.5 nA. The nfets that are off at the same time, such as NPUSH at 10 um, carry under 1 pA at tt. At -40 C with a 1.0 V pulse (ss and ff) the n-well reaches VDD but does not return and the p-well is never selected, so the pulse energy there is nearly zero.
+
+### Present sizes
+
+Three changes lead from attempt 1 to the present sizes. The pfets that are off while dormant became longer (NB2P and PB1P 0.5 um, SLP 0.25 um): at 0.5 um the same devices leak about a hundredth as much, and the dormant power fell to 0.008 to 0.09 of the budget. PSOURCE became 4.0/0.25 um, so that the p-side source, whose cascode PCAS has its gate at VSS and conducts only while px lies a pfet threshold above VSS, still selects the p-well at -40 C. NDIODE and NMIRROR became 8.0/0.5 and 16.0/0.5 um, so that the diode carries the sink current with less gate voltage. A coordinate search over twelve sizes of this topology (sink, diode, mirror, loads, resets and sources, one size at a time over two to four values each, 11 evaluations of the 30 points) starting from attempt 1's sizes with NB2P and PB1P at 0.5 um, found no size step that lowered the edges missed below 41; the three changes above were found by reading the waveforms of the failing points. The runs of the search are not kept.
 
 | Corner | VDD (V) | Pulse (V) | NW selected (V) | PW selected (V) | NW dormant (V) | PW dormant (V) | Edges missed | Peak oxide (V) | Device |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.8 | 0.5 | 0.994 | -0.523 | 0.801 | -0.715 | 4 | 1.043 | XNDIODE |
-| tt | 0.8 | 1.0 | 0.800 | -0.997 | 1.800 | -1.000 | 1 | 1.467 | XNB1P |
-| tt | 0.8 | 2.0 | 2.800 | -1.995 | 2.800 | -1.995 | 2 | 2.050 | XNB1P |
-| tt | 1.0 | 0.5 | 1.184 | -0.461 | 1.000 | -0.646 | 4 | 1.197 | XNDIODE |
-| tt | 1.0 | 1.0 | 1.000 | -0.000 | 2.000 | -1.000 | 0 | 1.623 | XNB1P |
-| tt | 1.0 | 2.0 | 1.000 | -2.002 | 3.000 | -2.001 | 1 | 2.318 | XNB1P |
-| ss_cold | 0.8 | 0.5 | 1.291 | -0.068 | 1.291 | -0.067 | 3 | 1.111 | XNDIODE |
-| ss_cold | 0.8 | 1.0 | 0.800 | -0.999 | 0.800 | -0.999 | 2 | 1.482 | XNB1P |
-| ss_cold | 0.8 | 2.0 | 2.800 | -1.999 | 2.800 | -1.999 | 2 | 2.009 | XNB1P |
-| ss_cold | 1.0 | 0.5 | 1.502 | -0.001 | 1.502 | -0.001 | 2 | 1.270 | XNDIODE |
-| ss_cold | 1.0 | 1.0 | 1.000 | -0.998 | 1.000 | -0.998 | 2 | 1.669 | XNB1P |
-| ss_cold | 1.0 | 2.0 | 1.000 | -2.003 | 3.000 | -1.999 | 1 | 2.274 | XNB1P |
-| ss_hot | 0.8 | 0.5 | 0.801 | -0.912 | 0.801 | -0.912 | 3 | 0.938 | XNDIODE |
-| ss_hot | 0.8 | 1.0 | 0.800 | -0.999 | 1.800 | -0.999 | 1 | 1.396 | XNB1P |
-| ss_hot | 0.8 | 2.0 | 0.800 | -1.999 | 2.800 | -1.999 | 1 | 2.071 | XNB1P |
-| ss_hot | 1.0 | 0.5 | 1.000 | -0.933 | 1.000 | -0.933 | 3 | 1.089 | XNDIODE |
-| ss_hot | 1.0 | 1.0 | 1.000 | -0.000 | 2.000 | -1.001 | 0 | 1.536 | XNB1P |
-| ss_hot | 1.0 | 2.0 | 1.000 | -0.000 | 3.000 | -2.002 | 0 | 2.309 | XNB1P |
-| ff_cold | 0.8 | 0.5 | 1.306 | -0.088 | 1.310 | -0.085 | 3 | 1.129 | XNDIODE |
-| ff_cold | 0.8 | 1.0 | 0.800 | -1.000 | 0.800 | -1.000 | 2 | 1.532 | XNB1P |
-| ff_cold | 0.8 | 2.0 | 2.800 | -2.000 | 2.800 | -2.000 | 2 | 2.031 | XNB1P |
-| ff_cold | 1.0 | 0.5 | 1.493 | -0.236 | 1.498 | -0.231 | 3 | 1.286 | XNDIODE |
-| ff_cold | 1.0 | 1.0 | 1.000 | -0.999 | 1.000 | -0.999 | 2 | 1.692 | XNB1P |
-| ff_cold | 1.0 | 2.0 | 1.000 | -2.000 | 3.000 | -2.001 | 1 | 2.328 | XNB1P |
-| ff_hot | 0.8 | 0.5 | 0.802 | -0.906 | 0.802 | -0.906 | 3 | 1.015 | XPSOURCE |
-| ff_hot | 0.8 | 1.0 | 0.800 | -0.000 | 1.800 | -0.999 | 0 | 1.421 | XNB1P |
-| ff_hot | 0.8 | 2.0 | 0.800 | -2.000 | 2.800 | -1.999 | 1 | 2.100 | XNB1P |
-| ff_hot | 1.0 | 0.5 | 1.001 | -0.892 | 1.001 | -0.892 | 3 | 1.196 | XPSOURCE |
-| ff_hot | 1.0 | 1.0 | 1.000 | -0.000 | 2.001 | -1.003 | 0 | 1.553 | XNB1P |
-| ff_hot | 1.0 | 2.0 | 1.000 | -0.000 | 3.000 | -1.998 | 0 | 2.340 | XNB1P |
+| tt | 0.8 | 0.5 | 1.300 | -0.500 | 1.300 | -0.500 | 2 | 0.981 | XNDIODE |
+| tt | 0.8 | 1.0 | 0.800 | -1.000 | 1.800 | -1.000 | 1 | 1.357 | XNB1P |
+| tt | 0.8 | 2.0 | 2.800 | -2.000 | 2.800 | -2.000 | 2 | 2.032 | XNB1P |
+| tt | 1.0 | 0.5 | 1.500 | -0.500 | 1.500 | -0.500 | 2 | 1.093 | XPSOURCE |
+| tt | 1.0 | 1.0 | 1.000 | -0.000 | 2.000 | -1.000 | 0 | 1.508 | XNB1P |
+| tt | 1.0 | 2.0 | 1.000 | -0.000 | 3.000 | -2.000 | 0 | 2.290 | XPB1N |
+| ss_cold | 0.8 | 0.5 | 1.300 | -0.500 | 1.300 | -0.500 | 2 | 1.075 | XNDIODE |
+| ss_cold | 0.8 | 1.0 | 0.800 | -1.000 | 0.800 | -1.000 | 2 | 1.320 | XNB1P |
+| ss_cold | 0.8 | 2.0 | 2.800 | -2.000 | 2.800 | -2.000 | 2 | 2.002 | XNB1P |
+| ss_cold | 1.0 | 0.5 | 1.500 | -0.500 | 1.500 | -0.500 | 2 | 1.187 | XNDIODE |
+| ss_cold | 1.0 | 1.0 | 1.000 | -0.000 | 1.000 | -1.000 | 1 | 1.548 | XNB1P |
+| ss_cold | 1.0 | 2.0 | 1.000 | -2.000 | 3.000 | -2.000 | 1 | 2.197 | XNB1P |
+| ss_hot | 0.8 | 0.5 | 1.300 | -0.504 | 1.300 | -0.000 | 3 | 0.858 | XNDIODE |
+| ss_hot | 0.8 | 1.0 | 0.800 | -0.000 | 1.800 | -1.000 | 0 | 1.321 | XPB1P |
+| ss_hot | 0.8 | 2.0 | 0.800 | -0.000 | 2.800 | -2.000 | 0 | 2.129 | XNPULL |
+| ss_hot | 1.0 | 0.5 | 1.500 | -0.505 | 1.500 | -0.000 | 3 | 1.054 | XSLN |
+| ss_hot | 1.0 | 1.0 | 1.000 | -0.000 | 2.000 | -1.000 | 0 | 1.425 | XNB1P |
+| ss_hot | 1.0 | 2.0 | 1.000 | -0.000 | 3.000 | -2.000 | 0 | 2.443 | XPB1P |
+| ff_cold | 0.8 | 0.5 | 1.300 | -0.500 | 1.300 | -0.500 | 2 | 1.088 | XNDIODE |
+| ff_cold | 0.8 | 1.0 | 0.800 | -1.000 | 0.800 | -1.000 | 2 | 1.388 | XNB1P |
+| ff_cold | 0.8 | 2.0 | 2.800 | -2.000 | 2.800 | -2.000 | 2 | 2.016 | XNB1P |
+| ff_cold | 1.0 | 0.5 | 1.500 | -0.500 | 1.500 | -0.500 | 2 | 1.187 | XNDIODE |
+| ff_cold | 1.0 | 1.0 | 1.000 | -0.000 | 1.000 | -1.000 | 1 | 1.588 | XNB1P |
+| ff_cold | 1.0 | 2.0 | 1.000 | -2.000 | 3.000 | -2.000 | 1 | 2.244 | XNB1P |
+| ff_hot | 0.8 | 0.5 | 1.300 | -0.000 | 1.262 | -0.001 | 2 | 0.995 | XPSOURCE |
+| ff_hot | 0.8 | 1.0 | 0.800 | -0.000 | 1.800 | -1.000 | 0 | 1.353 | XPB1P |
+| ff_hot | 0.8 | 2.0 | 0.800 | -0.000 | 2.800 | -2.000 | 0 | 2.223 | XPB1N |
+| ff_hot | 1.0 | 0.5 | 1.500 | -0.000 | 1.460 | -0.001 | 2 | 1.176 | XPSOURCE |
+| ff_hot | 1.0 | 1.0 | 1.000 | -0.000 | 2.000 | -1.000 | 0 | 1.445 | XNB1P |
+| ff_hot | 1.0 | 2.0 | 1.000 | -0.000 | 3.000 | -2.000 | 0 | 2.464 | XPB1N |
 
 At the specification's nominal point (VDD 1.0 V, pulse 1.0 V) the figures of each corner are as below.
 
-| Corner | Drivers dormant (pW) | Cells tied C (pW) | Cells reverse-biased (pW) | Budget (pW) | Over budget | Selected power (uW) | Pulse energy (fJ) | Selected bias ratio |
-|---|---|---|---|---|---|---|---|---|
-| tt | 108.2 | 300.5 | 2.095 | 100.2 | 1.08 | 21.07 | 273.1 | 0.7714 |
-| ss_cold | 0.03382 | 0.05597 | 0.2299 | -0.1926 | 1e+12 | 14.59 | -536.8 | 1e+12 |
-| ss_hot | 2063 | 5746 | 261.2 | 1915 | 1.077 | 22.47 | -327.5 | 1e+12 |
-| ff_cold | 4.059 | 10.47 | 0.2734 | 3.49 | 1.163 | 24.77 | -232.5 | 1e+12 |
-| ff_hot | 4.67e+04 | 1.163e+05 | 6689 | 3.876e+04 | 1.205 | 33.19 | 704.6 | 0.471 |
+| Corner | Drivers dormant (pW) | Cells tied C (pW) | Budget (pW) | Over budget | Selected power (uW) | Pulse energy (fJ) | Selected bias ratio |
+|---|---|---|---|---|---|---|---|
+| tt | 1.142 | 300.9 | 100.3 | 0.01139 | 34.95 | 679.6 | 0.5143 |
+| ss_cold | 0.02884 | 0.4559 | -1.287 | 1e+12 | 15.78 | 166.9 | 0.9453 |
+| ss_hot | 166.7 | 5674 | 1891 | 0.08815 | 53.25 | 815.5 | 0.653 |
+| ff_cold | 0.04132 | 10.87 | 3.623 | 0.0114 | 28.52 | 108.6 | 2.625 |
+| ff_hot | 322 | 1.162e+05 | 3.873e+04 | 0.008312 | 87.36 | 561 | 1.557 |
 
-Of 120 edges, 52 end outside their band, and both wells switch both ways at 6 of the 30 points. The failures fall into three groups.
+The points that fail, by group:
 
-- At 0.5 V pulses no point switches. Every device of a driver domain then has at most 0.5 V of drive, below threshold at every corner, and the output stages do not move the well load within 1 us.
-- At -40 C with a 1.0 V pulse (ss and ff) the n-well reaches VDD but does not return, and the p-well does not leave VPWELL. NLOAD and PLOAD, 0.42/8 and 0.42/16 um, are too weak at -40 C to return the diode nodes within the hold, and at ss the p-well core source does not lift the diode node far enough.
-- The peak oxide voltage at the nominal point is 1.54 to 1.69 V, in the first inverter of the n-domain (NB1) at 20 of the 30 points, in NDIODE at 8 and in PSOURCE at 2. When the row is selected, nd falls below VDD (0.79 V at tt), and its fall couples into ne through the mirror's gate, so ne dips to 0.38 V for a few nanoseconds. The diode then also carries more than 1.05 V.
+- Every 0.5 V point (10 of 10) misses two or three edges: the n-well does not leave VNWELL within the hold at any of them, and the p-well is selected only at ff, 100 C and reaches VSS at ss, 100 C only after RS has fallen, so it is not back at VPWELL at the end of the run. The reach of these points is under Reach of a 0.5 V pulse.
+- At -40 C with VDD 1.0 V and a 1.0 or 2.0 V pulse (ss and ff, 4 points) the n-well reaches VDD and does not return within the hold. After the sink stops, nd rises only as fast as the diode charges its own gate and NLOAD, 0.42/8 um at a gate voltage of one pfet threshold, adds to it, and NRESET (gate nd) stays below its threshold for the whole hold (at ss, -40 C, nd is 1.33 V 1 us after RS falls). The ss_cold selected bias of 0.95 is taken over this incomplete pulse.
+- At VDD 0.8 V the p-side source is too weak: its cascode PCAS has its gate at VSS and conducts only while px lies a pfet threshold above VSS, and with 0.8 V of supply px reaches 0.55 V (tt, 1.0 V pulse), so pd rises only to -0.81 V and the p-well is never selected at tt and at -40 C with a 1.0 V pulse (3 points); at -40 C the n-well also does not return there. With a 2.0 V pulse at tt and -40 C (3 points) neither well is selected: NLOAD, with 2.0 V of gate drive, and the diode take the sink's current with nd at 1.88 V (tt), NRESET, whose gate drive is nd - VDD = 1.08 V, holds ne at 1.76 V, the middle of the 0.8 to 2.8 V domain, and pd rises only to -1.94 V.
+- The peak oxide voltage at the nominal point is 1.43 to 1.59 V, in NB1's pfet at every corner. When the row is selected, nd falls from VNWELL in a few nanoseconds, and its fall couples into ne through NMIRROR's gate-to-drain capacitance while NRESET is turning off, so ne dips below VDD. Keepers from VDD to ne and from VSS to pe, gated by the next stage, were tried (0.42/2 um, on a variant with a 0.42/0.5 um sink and a 0.84/0.25 um select pfet): they moved the peak to the p-side buffer at 1.22 to 1.32 V and raised the edges missed to 47 of 120, so they are not in the cell.
+- The selected bias exceeds one well pulse at ff, -40 C (2.63, over an n-well that does not return) and at ff, 100 C (1.56), where the selected power is 28.5 and 87.4 uW.
 
-The dormant power is 1.08 to 1.21 times the budget at the four barred corners, so the dormant currents are of the right order and a few of the widest off devices decide them. At ss, 100 C and at -40 C the pulse energy comes out negative, because the shifter's own bias is still settling 50 ns after the edge, and the selected bias ratio is then printed as failed. At tt and at ff, 100 C the selected bias is 0.77 and 0.47 of one well pulse.
+## Replica-biased cascode (attempt B)
 
-## Attempt 2: a weaker sink and a wider diode
+`benches/studies/driver-topologies/replica_cascode.py` writes the second topology. The sink pulls the n-domain node nd through an nfet cascode and a pfet cascode NPCAS whose gate vb is set, while the row is selected, one pfet gate-source voltage below VDD by a diode NBIAS (pfet 4.0/0.5 um from VDD) and its own small sink (nfet 0.42/1.0 um), so that NPCAS stops nd at VDD. While the row is dormant vb is reset to VDD and no current flows. NPCAS has its body on nd and NBIAS on VDD, so that both have no body bias. nd drives three inverters and the output stage of the current-mode topology. The p side is its mirror image with an nfet cascode whose gate vbp sits one nfet gate-source voltage above VSS.
 
-With NSINK at 0.42/1.0 um, NDIODE at 4.0/0.5 um and NMIRROR at 6.0/0.5 um, the bench at VDD 1.0 V and a 1.0 V pulse (run by hand from a netlist written with these sizes, on the schematic tile) gave the following.
+| Corner | Drivers dormant (pW) | Cells tied C (pW) | Budget (pW) | Over budget | Selected power (uW) | Pulse energy (fJ) | Selected bias ratio |
+|---|---|---|---|---|---|---|---|
+| tt | 1.413 | 300.9 | 100.3 | 0.01409 | 3.283 | 536.7 | 0.06116 |
+| ss_cold | 0.03088 | 0.4559 | -1.287 | 1e+12 | 0.2667 | 615.5 | 0.004333 |
+| ss_hot | 135.3 | 5674 | 1891 | 0.07154 | 6.632 | 815.5 | 0.08132 |
+| ff_cold | 0.05434 | 10.87 | 3.623 | 0.015 | 0.5274 | 429.2 | 0.01229 |
+| ff_hot | 387.8 | 1.162e+05 | 3.873e+04 | 0.01001 | 10.05 | 561 | 0.1791 |
 
-| Corner | Edges missed | Peak oxide (V) | Device | Dormant over budget | Selected bias ratio |
-|---|---|---|---|---|---|
-| tt | 0 | 1.518 | XNB1P | 1.08 | 0.56 |
-| ss, -40 C | 2 | 1.562 | XNB1P | budget below zero | 1e12 |
-| ff, 100 C | 0 | 1.459 | XNB1P | 1.21 | 0.35 |
+It switches both ways at 2 of 30 points, ss and ff at 100 C with VDD 1.0 V and a 1.0 V pulse, and misses 45 edges. The bias fails for a reason of the kit: the pfet's threshold is close to VDD (0.955 V at ss and -40 C in the calibration tables, study Bitcell sizing, Skewed sections and 0.8 V), so VDD less a pfet gate-source voltage lies near VSS and the sink pulls vb to 28 mV at tt (operating point with RS high). NPCAS's source nd then sits a pfet gate-source voltage above VSS, below VDD, which is the overstress that the cascode was meant to prevent (peak 1.56 V at nominal) and leaves the n-domain inverter's input below its rail. A replica bias of this kind needs a supply well above the pfet threshold. Its dormant power and selected bias are the lowest of the three because its currents are set by small bias devices; at -40 C its n-well switches both ways with VDD 1.0 V, but its p-well is never selected.
 
-The smaller current lowers the peak by about 0.1 V, but the dip of ne remains and the return at -40 C still fails. These sizes are not committed.
+## Reach of a 0.5 V pulse
+
+`benches/studies/driver-topologies/drive.py` gives the current of a 1/0.15 um kit device with the gate drive of a driver domain and half of it across the channel.
+
+| Corner | nfet 0.5 V (nA/um) | pfet 0.5 V (nA/um) | nfet 1.0 V (uA/um) | pfet 1.0 V (uA/um) |
+|---|---|---|---|---|
+| tt | 15 | 29.5 | 54.6 | 15.1 |
+| ss_cold | 0.333 | 0.258 | 35.7 | 3 |
+| ss_hot | 41.8 | 220 | 44.7 | 19.7 |
+| ff_cold | 5.12 | 2.42 | 71.1 | 10.8 |
+| ff_hot | 152 | 1.21e+03 | 72.3 | 33.5 |
+
+With a 0.5 V pulse every device of a driver domain has at most 0.5 V of gate drive, unless its gate comes from another domain, which at the nominal pulse would put more than 1.05 V across its oxide. The n-well's charge over half the nominal swing is about half of the 295 fC above, some 150 fC. Moving it in the bench's 1 us needs 150 nA, which at ss and -40 C takes 450 um of nfet or 580 um of pfet in the output stage alone, and every stage before it shrinks its load by the same current density. At ff and -40 C the same charge needs 30 to 60 um, and at the other corners 1 to 10 um. The 0.5 V points at ss and -40 C are therefore out of reach of a driver whose devices keep within one domain's drive at the size of a row's periphery; at ff and -40 C and at the warm corners they are not, and the present sizes miss them because the shifter's own stages, sized for the nominal pulse, do not switch (nd is held by a diode that needs about a pfet threshold, more than the 0.5 V domain, to carry the sink current). This analysis rests on the table above and on the bench's well charge at tt; no driver sized for 0.5 V was run.
 
 ## Power-up
 
-`benches/powerup_run.py` (reusablewellsizer.powerup) is the command of the bench powerup. It holds RS low and ramps the rails from 0 V in three orders, each with RBBALL low and with RBBALL ramped with VDD: the allowed order (VDD, VNWELL and VPWELL together over 1 us to 1.0, 2.0 and -1.0 V), wells first (VNWELL and VPWELL over 1 us, then VDD) and VDD first. Every run then settles for 2 us. The deck loads the wells with the tub diodes above and with eight dlc6t_tile netlists in standby, whose pull-up sources sit at VDD. The topology has no latch, so there is no latch state to start from, and the transient starts from 0 V on every node (uic).
+`benches/powerup_run.py` (reusablewellsizer.powerup) is the command of the bench powerup. It holds RS low and ramps the rails from 0 V in three orders: the allowed order (VDD, VNWELL and VPWELL together to 1.0, 2.0 and -1.0 V) over 0.1, 1 and 10 us, and the two wrong orders, wells first (VNWELL and VPWELL, then VDD) and VDD first, over 1 us each; every order runs with RBBALL low and with RBBALL ramped with VDD, and every run then settles for 2 us with a step of at most 1 ns. The deck loads the wells with the tub diodes above and with eight dlc6t_tile netlists in standby, whose pull-up sources sit at VDD. The topology has no latch, so there is no latch state to start from, and the transient starts from 0 V on every node (uic).
 
 | Figure | Definition |
 |---|---|
-| peak_oxide_v | largest \|VGS\| or \|VGD\| of any driver device, over both runs of the allowed order |
-| peak_forward_v | largest forward bias over both runs of the allowed order, of every source and drain junction of the drivers and of the row's junctions (p-well to n-well, substrate to n-well, VDD to n-well through the cells' pull-up sources, p-well to VSS) |
-| wrong_wells | wells that lie more than 10% of the pulse from their dormant rail at any time after VDD first reaches 0.8 V, summed over both runs of the allowed order |
+| peak_oxide_v | largest \|VGS\| or \|VGD\| of any driver device, over the six runs of the allowed order |
+| peak_forward_v | largest forward bias over the six runs of the allowed order, of every source and drain junction of the drivers and of the row's junctions (p-well to n-well, substrate to n-well, VDD to n-well through the cells' pull-up sources, p-well to VSS) |
+| wrong_wells | wells that lie more than 10% of the pulse from their dormant rail at any time after VDD first reaches 0.8 V, summed over the six runs; each ramp's own figures carry the suffix _ramp_0p1us, _ramp_1us or _ramp_10us |
 
-`signoff sim signoff/dlc8x8.toml powerup` at the five corners, on the tree of commit 34634e1 with the bench added, gave the following for the allowed order.
+`signoff sim -j 5 signoff/dlc8x8.toml powerup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on the tree of commit 2ccff3e (extracted tile, 30 s on five CPUs) gave the following for the allowed order, as peak oxide (V), peak forward bias (V) and wrong wells of the two runs at each ramp.
 
-| Corner | Peak oxide (V) | Peak forward bias (V) | Wrong wells of 4 |
+| Corner | 0.1 us | 1 us | 10 us |
 |---|---|---|---|
-| tt | 1.066 | 0.337 | 4 |
-| ss, -40 C | 1.143 | 0.399 | 4 |
-| ss, 100 C | 1.021 | 0.274 | 4 |
-| ff, -40 C | 1.125 | 0.379 | 4 |
-| ff, 100 C | 1.150 | 0.179 | 4 |
+| tt | 1.193, 0.410, 4 | 1.015, 0.330, 4 | 1.000, 0.257, 2 |
+| ss, -40 C | 1.208, 0.465, 4 | 1.107, 0.399, 4 | 1.004, 0.342, 4 |
+| ss, 100 C | 1.123, 0.372, 4 | 1.008, 0.270, 4 | 1.000, 0.175, 2 |
+| ff, -40 C | 1.185, 0.434, 4 | 1.081, 0.371, 4 | 1.001, 0.316, 2 |
+| ff, 100 C | 1.143, 0.281, 4 | 1.144, 0.158, 2 | 1.150, 0.155, 0 |
 
-With RS low the drivers come up selected. The diode node nd starts at 0 V and follows VNWELL only through the diode and NLOAD, so the mirror holds ne high and the chain drives NW to VDD and PW to VSS until the ramp ends. At tt NW sits at VDD until 1.0 us and reaches VNWELL by 1.5 us. RBBALL changes nothing, because it acts through the same core current. In the wrong orders the peak oxide voltage at tt is 2.0 V (wells first) and 1.09 V (VDD first), and the peak forward bias is 0.53 and 0.57 V. A shifter whose dormant state must hold from VDD 0.8 V needs a DC path that pulls its diode node to VNWELL while the rails ramp.
+The faster the ramp, the more wells are wrong and the higher the peaks: at 0.1 and 1 us both wells are wrong in both runs at every corner but ff and 100 C at 1 us. At 10 us and tt the n-well follows VNWELL from VDD 0.8 V, but the p-well stays at VSS until VDD nears 1.0 V: PRESET, whose gate drive is the p-well rail's depth, only 0.8 V at that moment and below the pfet's threshold at that length, cannot lift pe to VSS, so the chain holds the p-well selected. At ff and 100 C, where the pfet is strongest, the 10 us ramp comes up dormant, but its oxide peak of 1.15 V lies over the limit. RBBALL changes nothing, because it acts through the same core current. In the wrong orders the peak oxide voltage at tt is 2.0 V (wells first) and 1.06 V (VDD first), and the peak forward bias 0.45 and 0.57 V.
+
+## What would be needed
+
+- A p-side return that does not rest on a pfet gated by the p-domain node, whose threshold lies near the domain's span at 1.0 V and above it at 0.8 V: the same holds for PRESET during a power-up and for the p-side source PCAS at -40 C.
+- An n-side return whose strength does not depend on the pulse: NRESET and NLOAD are gated by nd and VDD, so a size that returns the n-well at a 1.0 V pulse at -40 C is overpowered by the load at 2.0 V and VDD 0.8 V. A second, selb-driven current path that turns itself off once the dormant state is reached would do it, but every way of cutting it that was worked through needs either a pfet conducting with its gate at VDD (which stops a node a pfet threshold, about 1 V, above VDD) or a signal of the n-domain in the core domain, which an nfet cascode delivers only up to VDD less an nfet threshold. No such circuit was simulated.
+- A way to stop the mirror's edge from pulling ne below VDD without a keeper that fights the mirror.
 
 ## Stand-in topologies
 
@@ -141,11 +192,3 @@ The study Second review cases ran two other topologies as stand-ins of kit devic
 | cascoded cross-coupled shifter, PMOS cascodes with their gates at VDD | flipped at no pulse at ss and -40 C, and at tt only from 1.5 V, because the cascode stops its node 0.32 to 1.14 V above VDD |
 | coupling capacitor with a keeper latch | flipped at 0.5 and 1.0 V pulses and at none from 1.5 V; its power-up state followed the core drive and the ramp, not RS |
 | both combined | flipped at 0.5 V pulses only at ss and -40 C, and powered up selected with RS low when VNWELL led |
-
-## Open points
-
-- The ne dip and the diode's gate voltage: the mirror needs a clamp or a smaller coupling to ne, and the diode must carry the sink current with less than 1.05 V.
-- The return at -40 C: stronger loads on the diode nodes raise the selected bias, which is at 0.47 to 0.77 of its bound where it is measured.
-- The 0.5 V pulses need output stages that move the well below threshold within the hold, or a hold that the disturb bench can afford.
-- The power-up: the diode nodes lag the ramp, so the drivers start selected with RS low.
-- The pulse energy window of 50 ns is shorter than the shifter's settling at three corners.
