@@ -29,6 +29,26 @@ def deck(corner):
             + "\n".join(prints) + "\n.endc\n.end\n")
 
 
+NAMES = ("i(vdn5)", "i(vsp5)", "i(vdn10)", "i(vsp10)")
+
+
+def currents(text):
+    """The four drive currents in A, as magnitudes, from ngspice's printed lines; every one must be there
+    once and be a number."""
+    found = {}
+    for name, value in re.findall(r"^(i\(v\w+\)) = (\S+)$", text, re.M):
+        if name in found:
+            raise ValueError(f"{name} is printed twice")
+        try:
+            found[name] = abs(float(value))
+        except ValueError:
+            raise ValueError(f"{name} = {value} is not a number") from None
+    missing = [name for name in NAMES if name not in found]
+    if missing:
+        raise ValueError(f"no {', '.join(missing)} in the output")
+    return tuple(found[name] for name in NAMES)
+
+
 def main():
     print("| Corner | nfet 0.5 V (nA/um) | pfet 0.5 V (nA/um) | nfet 1.0 V (uA/um) | pfet 1.0 V (uA/um) |")
     print("|---|---|---|---|---|")
@@ -38,11 +58,12 @@ def main():
             path.write_text(deck(corner))
             done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder,
                                   timeout=300)
-            found = dict(re.findall(r"^(i\(v\w+\)) = (\S+)$", done.stdout, re.M))
-            names = ["i(vdn5)", "i(vsp5)", "i(vdn10)", "i(vsp10)"]
-            if done.returncode or any(name not in found for name in names):
-                sys.exit(f"error: the deck of {corner.name} gave no currents (see {path})")
-            n5, p5, n10, p10 = (abs(float(found[name])) for name in names)
+            if done.returncode:
+                sys.exit(f"error: ngspice failed on the deck of {corner.name}")
+            try:
+                n5, p5, n10, p10 = currents(done.stdout)
+            except ValueError as error:
+                sys.exit(f"error: {corner.name}: {error}")
             print(f"| {corner.name} | {n5 * 1e9:.3g} | {p5 * 1e9:.3g} | {n10 * 1e6:.3g} | {p10 * 1e6:.3g} |")
 
 

@@ -53,43 +53,46 @@ def main():
         results = list(pool.map(lambda point: run(point, Path(arguments.drivers), Path(arguments.tile), folder,
                                                   headers), points))
 
-    print("| Corner | VDD (V) | Pulse (V) | NW selected (V) | PW selected (V) | NW dormant (V) | PW dormant (V) "
-          "| Edges missed | Peak oxide (V) | Device |")
-    print("|---|---|---|---|---|---|---|---|---|---|")
+    for line in tables(points, results, [corner.name for corner in corners]):
+        print(line)
+
+
+def tables(points, results, corners):
+    """The two markdown tables and the summary line. results[i] is (figures, device) of points[i], with
+    figures None where the bench failed; such a point counts as four edges missed."""
+    lines = ["| Corner | VDD (V) | Pulse (V) | NW selected (V) | PW selected (V) | NW dormant (V) | PW dormant (V) "
+             "| Edges missed | Peak oxide (V) | Device |", "|---|---|---|---|---|---|---|---|---|---|"]
     switched = missed = 0
     for (corner, vdd, pulse), (values, device) in zip(points, results):
         if values is None:
-            print(f"| {corner} | {vdd} | {pulse} | bench failed | | | | 4 | | |")
+            lines.append(f"| {corner} | {vdd} | {pulse} | bench failed | | | | 4 | | |")
             missed += 4
             continue
         edges = int(values["unswitched"])
         missed += edges
         switched += edges == 0
-        print(f"| {corner} | {vdd} | {pulse} | {values['nw_selected_v']:.3f} | {values['pw_selected_v']:.3f} "
-              f"| {values['nw_dormant_v']:.3f} | {values['pw_dormant_v']:.3f} | {edges} "
-              f"| {values['peak_oxide_v']:.3f} | {device} |")
-    print()
-    print("| Corner | Drivers dormant (pW) | Cells tied C (pW) | Budget (pW) | Over budget | Selected power (uW) "
-          "| Pulse energy (fJ) | Selected bias ratio |")
-    print("|---|---|---|---|---|---|---|---|")
+        lines.append(f"| {corner} | {vdd} | {pulse} | {values['nw_selected_v']:.3f} | {values['pw_selected_v']:.3f} "
+                     f"| {values['nw_dormant_v']:.3f} | {values['pw_dormant_v']:.3f} | {edges} "
+                     f"| {values['peak_oxide_v']:.3f} | {device} |")
+    lines += ["", "| Corner | Drivers dormant (pW) | Cells tied C (pW) | Budget (pW) | Over budget | Selected power (uW) "
+              "| Pulse energy (fJ) | Selected bias ratio |", "|---|---|---|---|---|---|---|---|"]
     dormant = selected = 0
     for (corner, vdd, pulse), (values, _) in zip(points, results):
         if vdd != "1.0" or pulse != "1.0":
             continue
         if values is None:
-            print(f"| {corner} | bench failed | | | | | | |")
+            lines.append(f"| {corner} | bench failed | | | | | | |")
             continue
         dormant += corner in BARRED and values["dormant_over_budget"] <= 1
         selected += values["selected_bias_ratio"] <= 1
-        print(f"| {corner} | {values['dormant_power_pw']:.4g} | {values['cells_tied_pw']:.4g} "
-              f"| {values['dormant_budget_pw']:.4g} | {values['dormant_over_budget']:.4g} "
-              f"| {values['selected_power_uw']:.4g} | {values['pulse_energy_fj']:.4g} "
-              f"| {values['selected_bias_ratio']:.4g} |")
-    print()
-    print(f"points switched both ways {switched} of {len(points)}, edges missed {missed} of {4 * len(points)}, "
-          f"dormant power within budget at {dormant} of {len(BARRED)} barred corners, selected bias within "
-          f"one pulse at {selected} of {len(corners)} corners")
-
+        lines.append(f"| {corner} | {values['dormant_power_pw']:.4g} | {values['cells_tied_pw']:.4g} "
+                     f"| {values['dormant_budget_pw']:.4g} | {values['dormant_over_budget']:.4g} "
+                     f"| {values['selected_power_uw']:.4g} | {values['pulse_energy_fj']:.4g} "
+                     f"| {values['selected_bias_ratio']:.4g} |")
+    lines += ["", f"points switched both ways {switched} of {len(points)}, edges missed {missed} of {4 * len(points)}, "
+              f"dormant power within budget at {dormant} of {len(BARRED)} barred corners, selected bias within "
+              f"one pulse at {selected} of {len(corners)} corners"]
+    return lines
 
 if __name__ == "__main__":
     main()

@@ -1,0 +1,69 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from reusablewellsizer import shifter
+
+FOLDER = Path(__file__).resolve().parents[1] / "benches" / "studies" / "driver-topologies"
+
+
+def _load(name):
+    spec = importlib.util.spec_from_file_location(name.replace("-", "_"), FOLDER / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+drive = _load("drive")
+points = _load("points")
+replica = _load("replica_cascode")
+
+PRINTED = "i(vdn5) = 1.5e-08\ni(vsp5) = -2.95e-08\ni(vdn10) = -5.46e-05\ni(vsp10) = 1.51e-05\n"
+
+
+def test_drive_currents_read():
+    assert drive.currents(PRINTED) == pytest.approx((1.5e-8, 2.95e-8, 5.46e-5, 1.51e-5), rel=1e-12)
+
+
+@pytest.mark.parametrize("text", [PRINTED.replace("i(vsp10) = 1.51e-05\n", ""),
+                                  PRINTED.replace("1.51e-05", "nan-ish"),
+                                  PRINTED + "i(vdn5) = 1e-08\n", ""])
+def test_drive_currents_refused(text):
+    with pytest.raises(ValueError):
+        drive.currents(text)
+
+
+def _figures(unswitched=0, dormant=0.5, selected=0.5):
+    return {"unswitched": unswitched, "nw_selected_v": 1.0, "pw_selected_v": 0.0, "nw_dormant_v": 2.0,
+            "pw_dormant_v": -1.0, "peak_oxide_v": 1.0, "dormant_power_pw": 1.0, "cells_tied_pw": 300.0,
+            "dormant_budget_pw": 100.0, "dormant_over_budget": dormant, "selected_power_uw": 30.0,
+            "pulse_energy_fj": 600.0, "selected_bias_ratio": selected}
+
+
+def _summary(points_, results):
+    return points.tables(points_, results, ["tt", "ss_cold", "ff_hot"])[-1]
+
+
+def test_failed_bench_counts_four_edges():
+    line = _summary([("tt", "1.0", "1.0"), ("ff_hot", "1.0", "1.0")], [(None, ""), (_figures(), "X")])
+    assert line.startswith("points switched both ways 1 of 2, edges missed 4 of 8,")
+
+
+def test_limits_are_inclusive_and_just_past_fails():
+    at = _summary([("tt", "1.0", "1.0"), ("ff_hot", "1.0", "1.0")],
+                  [(_figures(dormant=1.0, selected=1.0), "X"), (_figures(dormant=1.0001, selected=1.0001), "X")])
+    assert "dormant power within budget at 1 of 4" in at and "selected bias within one pulse at 1 of 3" in at
+
+
+def test_unbarred_corner_and_other_points_not_counted():
+    line = _summary([("ss_cold", "1.0", "1.0"), ("tt", "0.8", "0.5")],
+                    [(_figures(dormant=0.1), "X"), (_figures(unswitched=3, dormant=0.1), "X")])
+    assert "edges missed 3 of 8" in line and "dormant power within budget at 0 of 4" in line
+    assert "points switched both ways 1 of 2" in line
+
+
+def test_replica_cascode_netlist_parses():
+    devices = shifter.driver_devices(replica.drivers().netlist())
+    names = {device.name for device in devices}
+    assert {"XNPCAS", "XNBIAS", "XPNCAS", "XPBIAS", "XNPULL", "XPPUSH"} <= names
