@@ -130,10 +130,13 @@ def test_wave_refused(tmp_path, rows, header):
 
 def test_committed_drivers():
     devices = shifter.driver_devices((ROOT / "cells" / "dlc_welldrv.spice").read_text())
-    assert len(devices) == 32
+    assert len(devices) == 35
     assert all(device.drain and device.gate and device.source for device in devices)
     assert Terminals("XNPULL", "NW", "ng", "VNWELL", "VNWELL") in devices
     assert Terminals("XPPULL", "PW", "pg", "VPWELL", "VPWELL") in devices
+    # the p-side source mirrors the reference that flows only while the row is selected
+    assert Terminals("XPSOURCE", "px", "pm", "VDD", "VDD") in devices
+    assert Terminals("XPREF", "pm", "pm", "VDD", "VDD") in devices
 
 
 def test_other_subcircuit_skipped():

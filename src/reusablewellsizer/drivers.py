@@ -15,18 +15,23 @@ class DriverSizes:
 
     sink_w: float = 0.84
     sink_l: float = 1.0
-    diode_w: float = 8.0
-    diode_l: float = 0.5
-    mirror_w: float = 16.0
+    diode_w: float = 4.0
+    diode_l: float = 0.25
+    mirror_w: float = 8.0
     load_w: float = 0.42
     load_l: float = 8.0
     reset_w: float = 0.42
-    reset_l: float = 8.0
+    reset_l: float = 2.0
     out_pull_w: float = 10.0
     out_push_w: float = 10.0
     out_push_l: float = 0.25
-    source_w: float = 4.0
+    source_w: float = 16.0
     source_l: float = 0.25
+    # the p-side source mirrors a reference current that flows only while the row is selected
+    p_ref_w: float = 4.0
+    p_ref_l: float = 0.25
+    p_ref_sink_w: float = 0.42
+    p_ref_sink_l: float = 4.0
     p_diode_w: float = 1.0
     p_diode_l: float = 0.5
     p_mirror_w: float = 4.0
@@ -84,7 +89,12 @@ def well_drivers(sizes: DriverSizes | None = None) -> Circuit:
                 _device("NPUSH", "nfet", "NW", "ng", "VDD", "VDD", s.out_push_w, s.out_push_l)]
 
     # p-well shifter and driver, domain VPWELL to VSS
-    devices += [_device("PSOURCE", "pfet", "px", "selb", "VDD", "VDD", s.source_w, s.source_l),
+    # the core's reference current sets the p-side source current; with the row dormant PREFRESET holds
+    # the mirror's gate at VDD
+    devices += [_device("PREF", "pfet", "pm", "pm", "VDD", "VDD", s.p_ref_w, s.p_ref_l),
+                _device("PREFSINK", "nfet", "pm", "sel", "VSS", "VSS", s.p_ref_sink_w, s.p_ref_sink_l),
+                _device("PREFRESET", "pfet", "pm", "sel", "VDD", "VDD", 0.42)]
+    devices += [_device("PSOURCE", "pfet", "px", "pm", "VDD", "VDD", s.source_w, s.source_l),
                 _device("PCAS", "pfet", "pd", "VSS", "px", "VDD", s.source_w),
                 _device("PDIODE", "nfet", "pd", "pd", "VPWELL", "VPWELL", s.p_diode_w, s.p_diode_l),
                 _device("PLOAD", "nfet", "pd", "VSS", "VPWELL", "VPWELL", s.p_load_w, s.p_load_l),
