@@ -41,9 +41,9 @@ The figures below come from `.ci/run` on a clean clone of commit ac375ed, run on
 | sizer_vth_shift_error | met at all five corners | worst 13.8 % at ff and -40 C (limit 25 %) |
 | faults dnw_enclosure_missing, pwell_strap_open | caught by drc and lvs | |
 | oxide_stress, well_settling, split_speedup, leakage_ratio, disturb_flips, pattern_errors, sizer_settling_error | open, not built | |
-| the project's own row shifter_dormant_power (Design notes) | met at the four barred corners by the schematic drivers of cells/dlc_welldrv.spice (`signoff run` at commit 2ccff3e, study Level shifters and well drivers) | 0.008 to 0.09 of the budget |
-| the project's own rows shifter_switching, selected_bias (Design notes) | open, unmet by the same drivers and run | 20 of 30 points outside shifter_switching (37 of 120 well edges missed); selected bias 0.51 to 2.63 of a well pulse, over 1 at ff and -40 C and at ff and 100 C |
-| the project's own rows powerup_oxide, powerup_forward, powerup_state (Design notes) | open, unmet (`signoff sim signoff/dlc8x8.toml powerup` on the tree of commit 2ccff3e, study Level shifters and well drivers) | a well is wrong after VDD reaches 0.8 V at every corner over ramps of 0.1, 1 and 10 us; peak oxide 1.12 to 1.21 V, peak forward bias 0.28 to 0.47 V |
+| the project's own rows shifter_dormant_power, selected_bias (Design notes) | met by the schematic drivers of cells/dlc_welldrv.spice (`signoff run` at commit 04fc697, study Level shifters and well drivers) | dormant power at most 0.123 of the budget at the four barred corners; selected bias at most 0.701 of a well pulse |
+| the project's own row shifter_switching (Design notes) | open, unmet by the same drivers and run | 19 of 30 points outside (36 of 120 well edges missed) |
+| the project's own rows powerup_oxide, powerup_forward, powerup_state (Design notes) | open, unmet (`signoff sim signoff/dlc8x8.toml powerup` at commit 04fc697, study Level shifters and well drivers) | a well is wrong after VDD reaches 0.8 V at every corner over ramps of 0.1, 1 and 10 us; peak oxide 1.11 to 1.21 V, peak forward bias 0.28 to 0.47 V |
 | the project's own row standby_ratio (Design notes) | open, not built | |
 | faults driver_shrunk_4x, driver_gate_on_nwell_rail | open, their patches come with the drivers | |
 | the tile's own rows at the skewed sections and 0.8 V (signoff/dlc6t_skew.toml) | met but for read_snm_every_sample, open (one of 300 samples at sf and -40 C reads 0.6 mV) | least read 140.1 mV at sf and -40 C and 0.8 V, least write 22.1 mV less 3 sigma at fs and 100 C and 0.8 V |

@@ -1,6 +1,6 @@
 # Level shifters and well drivers
 
-The cell dlc_welldrv holds a row's n-well and p-well drivers with their level shifters. Its netlist, cells/dlc_welldrv.spice, is written by `wellsizer netlist` from reusablewellsizer.drivers, at the default sizes of `DriverSizes`. This study records two topologies on the shifter bench at its 30 points, the present sizes of the first of them, its power-up, and the reach of a 0.5 V pulse. The cell carries the current-mode topology at the sizes under Present sizes, the better of the two on this bench. It meets the dormant power budget at every barred corner, but it switches both ways at only 10 of the 30 points, exceeds one well pulse of selected bias at two corners and does not come up dormant. The Design notes (Well drivers and level shifters) choose no topology before one switches both ways at every point, so none is chosen yet, and the rows shifter_switching, selected_bias and powerup_* stay on signoff/pending.
+The cell dlc_welldrv holds a row's n-well and p-well drivers with their level shifters. Its netlist, cells/dlc_welldrv.spice, is written by `wellsizer netlist` from reusablewellsizer.drivers, at the default sizes of `DriverSizes`. This study records two topologies on the shifter bench at its 30 points, three sets of sizes of the first of them, its power-up, and the reach of a 0.5 V pulse. The cell carries the current-mode topology at the sizes under Present sizes, the best of those studied on this bench. It meets the dormant power budget at every barred corner and the row selected_bias at every corner, but it switches both ways at only 11 of the 30 points and does not come up dormant. The Design notes (Well drivers and level shifters) choose no topology before one switches both ways at every point, so none is chosen yet, and the rows shifter_switching and powerup_* stay on signoff/pending.
 
 ## Bench
 
@@ -30,13 +30,14 @@ The eight-cell figure C was compared with a second simulation. The study Standby
 
 ## Runs
 
-Every 30-point table below was made by `benches/studies/driver-topologies/points.py --drivers NETLIST --folder F` on the schematic tile cells/dlc6t_tile.spice, so C is the schematic's. The netlists were cells/dlc_welldrv.spice of commit f2ffd4c (attempt 1), the output of `benches/studies/driver-topologies/replica_cascode.py` (attempt B) and cells/dlc_welldrv.spice of commit 2ccff3e (present sizes). `signoff run signoff/dlc8x8.toml` at commit 2ccff3e, on the extracted tile, gave the same count of points outside shifter_switching (20 of 30) and a selected bias from 0.514 to 2.625.
+Every 30-point table below was made by `benches/studies/driver-topologies/points.py --drivers NETLIST --folder F` on the schematic tile cells/dlc6t_tile.spice, so C is the schematic's. The netlists were cells/dlc_welldrv.spice of commits f2ffd4c (attempt 1), 2ccff3e (attempt 2) and 04fc697 (present sizes), and the output of `benches/studies/driver-topologies/replica_cascode.py` (attempt B). `signoff run signoff/dlc8x8.toml` at commit 04fc697, on the extracted tile, gave the same 19 points outside shifter_switching, a selected bias of at most 0.701 and a dormant power of at most 0.123 of the budget.
 
 | Topology | Points switched both ways of 30 | Edges missed of 120 | Dormant power within budget, barred corners of 4 | Selected bias within one pulse, corners of 5 | Peak oxide at nominal (V) |
 |---|---|---|---|---|---|
-| current-mode, attempt 1 sizes | 6 | 45 | 0 | 3 | 1.69 |
+| current-mode, attempt 1 | 6 | 45 | 0 | 3 | 1.69 |
+| current-mode, attempt 2 | 10 | 37 | 4 | 3 | 1.59 |
+| current-mode, present sizes | 11 | 36 | 4 | 5 | 1.35 |
 | replica-biased cascode (attempt B) | 2 | 45 | 4 | 5 | 1.56 |
-| current-mode, present sizes | 10 | 37 | 4 | 3 | 1.59 |
 
 ## Current-mode topology
 
@@ -46,21 +47,21 @@ The core decodes sel = RS and not RBBALL with a NAND and two inverters. Each wel
 |---|---|---|---|---|
 | NSINK | nfet | 0.84/1.0 | nx, sel, VSS, VSS | core current while selected |
 | NCAS | nfet | 0.84/0.15 | nd, VDD, nx, VSS | cascode that keeps nx below VDD |
-| NDIODE | pfet | 8.0/0.5 | nd, nd, VNWELL, VNWELL | diode of the n-domain |
+| NDIODE | pfet | 4.0/0.25 | nd, nd, VNWELL, VNWELL | diode of the n-domain |
 | NLOAD | pfet | 0.42/8.0 | nd, VDD, VNWELL, VNWELL | always-on return of nd |
-| NMIRROR | pfet | 16.0/0.5 | ne, nd, VNWELL, VNWELL | mirror of the diode |
-| NRESET | nfet | 0.42/8.0 | ne, nd, VDD, VDD | holds ne at VDD while nd is high |
+| NMIRROR | pfet | 8.0/0.25 | ne, nd, VNWELL, VNWELL | mirror of the diode |
+| NRESET | nfet | 0.42/2.0 | ne, nd, VDD, VDD | holds ne at VDD while nd is high |
 | NB1, NB2 | inverters | 0.84, 0.42 over 0.15 and 2.0/0.5, 1.0/0.15 | VNWELL to VDD | buffer ne to ng |
 | NPULL | pfet | 10/0.15 | NW, ng, VNWELL, VNWELL | dormant level |
 | NPUSH | nfet | 10/0.25 | NW, ng, VDD, VDD | selected level |
 
-The p-well side mirrors it between VPWELL and VSS: PSOURCE (pfet 4.0/0.25, gate selb) and PCAS (pfet 4.0/0.15, gate VSS) feed the diode PDIODE (nfet 1.0/0.5), PLOAD (nfet 0.42/16) returns it, PMIRROR (nfet 4.0/0.5) and PRESET (pfet 0.42/8) form the first stage, PB1 (pfet 0.84/0.5, nfet 0.42/0.15) and PB2 buffer it, and PPULL (nfet 5/0.15) and PPUSH (pfet 20/0.25) drive PW. The select inverter's pfet is 0.84/0.25. Every device of a driver domain has its body at a rail of that domain, and every device carries the drain and source areas of a single-contact finger (0.29 um of diffusion).
+The p-well side mirrors it between VPWELL and VSS. Its source is a core mirror: PREFSINK (nfet 0.42/4.0, gate sel) draws a reference current through the diode PREF (pfet 4.0/0.25 from VDD), and PSOURCE (pfet 16/0.25, gate pm, the diode's node) and PCAS (pfet 16/0.15, gate VSS) carry its copy into the diode PDIODE (nfet 1.0/0.5); PREFRESET (pfet 0.42/0.15, gate sel) holds pm at VDD while the row is dormant. PLOAD (nfet 0.42/16) returns the diode, PMIRROR (nfet 4.0/0.5) and PRESET (pfet 0.42/8) form the first stage, PB1 (pfet 0.84/0.5, nfet 0.42/0.15) and PB2 buffer it, and PPULL (nfet 5/0.15) and PPUSH (pfet 20/0.25) drive PW. The select inverter's pfet is 0.84/0.25. Every device of a driver domain has its body at a rail of that domain, and every device carries the drain and source areas of a single-contact finger (0.29 um of diffusion).
 
-The topology has no latch. With the row dormant no core current flows, the diode nodes sit at their domain's outer rail, and every always-on load has no voltage across it, so the dormant state costs no standing current and is set by the levels of RS and RBBALL alone. With the row selected the core current flows as long as RS stays high, which is the selected row's bias.
+The topology has no latch. With the row dormant no core current flows, the diode nodes sit at their domain's outer rail, and every always-on load has no voltage across it, so the dormant state costs no standing current and is set by the levels of RS and RBBALL alone. With the row selected the core currents flow as long as RS stays high, which is the selected row's bias.
 
 ### Attempt 1: the first sizes
 
-The sizes of commit f2ffd4c (NDIODE 2.0/0.5, NMIRROR 4.0/0.5, PSOURCE 2.0/0.5, every inverter pfet 0.15 um long) switch both ways at 6 points: tt, ss_hot and ff_hot at 1.0 V with a 1.0 V pulse, ss_hot and ff_hot at 1.0 V with 2.0 V, and ff_hot at 0.8 V with 1.0 V.
+The sizes of commit f2ffd4c (NDIODE 2.0/0.5, NMIRROR 4.0/0.5, NRESET 0.42/8, PSOURCE 2.0/0.5 with its gate on selb, every inverter pfet 0.15 um long) switch both ways at 6 points: tt, ss_hot and ff_hot at 1.0 V with a 1.0 V pulse, ss_hot and ff_hot at 1.0 V with 2.0 V, and ff_hot at 0.8 V with 1.0 V.
 
 | Corner | Drivers dormant (pW) | Cells tied C (pW) | Budget (pW) | Over budget | Selected power (uW) | Pulse energy (fJ) | Selected bias ratio |
 |---|---|---|---|---|---|---|---|
@@ -72,60 +73,65 @@ The sizes of commit f2ffd4c (NDIODE 2.0/0.5, NMIRROR 4.0/0.5, PSOURCE 2.0/0.5, e
 
 The dormant power is 1.08 to 1.21 times the budget at the four barred corners. An operating point with each device's drain current (`@m.xd.x<name>...[id]` of ngspice) shows where it goes: at tt, 1.0 V and a 1.0 V pulse, the pfets that are off while the row is dormant and 0.15 um long, NB2P (2.0 um), PB1P and the select inverter's SLP (0.84 um each), carry 42.6, 32.2 and 32.2 pA of the 108 pA, and at ff and 100 C 24.0, 11.5 and 11.5 nA. The nfets that are off at the same time, such as NPUSH at 10 um, carry under 1 pA at tt. At -40 C with a 1.0 V pulse (ss and ff) the n-well reaches VDD but does not return and the p-well is never selected, so the pulse energy there is nearly zero.
 
+### Attempt 2
+
+Three changes led from attempt 1 to attempt 2 (commit 2ccff3e). The pfets that are off while dormant became longer (NB2P and PB1P 0.5 um, SLP 0.25 um): at 0.5 um the same devices leak about a hundredth as much, and the dormant power fell to 0.008 to 0.09 of the budget. PSOURCE became 4.0/0.25 um, so that the p-side source, whose cascode PCAS has its gate at VSS and conducts only while px lies a pfet threshold above VSS, still selects the p-well at -40 C. NDIODE and NMIRROR became 8.0/0.5 and 16.0/0.5 um. A coordinate search over twelve sizes of this topology (sink, diode, mirror, loads, resets and sources, one size at a time over two to four values each, 11 evaluations of the 30 points), starting from attempt 1's sizes with NB2P and PB1P at 0.5 um, found no size step that lowered the edges missed below 41; these changes were found by reading the waveforms of the failing points. The runs of the search are not kept.
+
+Attempt 2 switched both ways at 10 points. Its n-well did not return at -40 C with VDD 1.0 V: after the sink stops, nd rises only as fast as the diode charges its own gate, about 100 fF for the 8 and 16 um devices at 0.5 um, and NLOAD adds to it, so NRESET (gate nd) stayed below its threshold for the whole hold (at ss, -40 C, nd was 1.33 V 1 us after RS fell). Its selected bias was 2.63 of a well pulse at ff, -40 C (over that incomplete pulse) and 1.56 at ff, 100 C, where the p-side source alone drew 31.5 uA (operating point with RS high).
+
 ### Present sizes
 
-Three changes lead from attempt 1 to the present sizes. The pfets that are off while dormant became longer (NB2P and PB1P 0.5 um, SLP 0.25 um): at 0.5 um the same devices leak about a hundredth as much, and the dormant power fell to 0.008 to 0.09 of the budget. PSOURCE became 4.0/0.25 um, so that the p-side source, whose cascode PCAS has its gate at VSS and conducts only while px lies a pfet threshold above VSS, still selects the p-well at -40 C. NDIODE and NMIRROR became 8.0/0.5 and 16.0/0.5 um, so that the diode carries the sink current with less gate voltage. A coordinate search over twelve sizes of this topology (sink, diode, mirror, loads, resets and sources, one size at a time over two to four values each, 11 evaluations of the 30 points) starting from attempt 1's sizes with NB2P and PB1P at 0.5 um, found no size step that lowered the edges missed below 41; the three changes above were found by reading the waveforms of the failing points. The runs of the search are not kept.
+Attempt 3 (commit 04fc697) is the present cell. A grid over the n side at the 12 points of tt, ss and ff at -40 C with VDD 0.8 and 1.0 V and pulses of 1.0 and 2.0 V (36 sets: NLOAD 0.42/8, 0.42/2 and 1.0/1.0 um; NRESET 0.42/8 and 0.42/2 um; diode and mirror 8/16 at 0.5, 4/8 at 0.5 and 4/8 at 0.25 um; sink 0.84/1.0 and 0.84/0.5 um) gave the fewest edges missed, 11 against 15 for attempt 2, with NRESET at 0.42/2 and the diode and mirror at 4.0/0.25 and 8.0/0.25 um: the lighter diode node and the stronger reset return the n-well at -40 C. The p-side source became a mirror of a core reference that flows only while the row is selected, so that its current no longer follows the pfet's drive at ff and 100 C (6.2 uA there against 31.5 uA, operating point with RS high) while a 16 um PSOURCE and PCAS still select the p-well at VDD 0.8 V at tt. Two further probes of the present cell are not taken: a sink of 1.68 um switched 12 points but drew 1.11 and 1.14 well pulses of selected bias at ff, and a mirror of 16 um switched 9.
 
 | Corner | VDD (V) | Pulse (V) | NW selected (V) | PW selected (V) | NW dormant (V) | PW dormant (V) | Edges missed | Peak oxide (V) | Device |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.8 | 0.5 | 1.300 | -0.500 | 1.300 | -0.500 | 2 | 0.981 | XNDIODE |
-| tt | 0.8 | 1.0 | 0.800 | -1.000 | 1.800 | -1.000 | 1 | 1.357 | XNB1P |
-| tt | 0.8 | 2.0 | 2.800 | -2.000 | 2.800 | -2.000 | 2 | 2.032 | XNB1P |
-| tt | 1.0 | 0.5 | 1.500 | -0.500 | 1.500 | -0.500 | 2 | 1.093 | XPSOURCE |
-| tt | 1.0 | 1.0 | 1.000 | -0.000 | 2.000 | -1.000 | 0 | 1.508 | XNB1P |
-| tt | 1.0 | 2.0 | 1.000 | -0.000 | 3.000 | -2.000 | 0 | 2.290 | XPB1N |
-| ss_cold | 0.8 | 0.5 | 1.300 | -0.500 | 1.300 | -0.500 | 2 | 1.075 | XNDIODE |
-| ss_cold | 0.8 | 1.0 | 0.800 | -1.000 | 0.800 | -1.000 | 2 | 1.320 | XNB1P |
-| ss_cold | 0.8 | 2.0 | 2.800 | -2.000 | 2.800 | -2.000 | 2 | 2.002 | XNB1P |
-| ss_cold | 1.0 | 0.5 | 1.500 | -0.500 | 1.500 | -0.500 | 2 | 1.187 | XNDIODE |
-| ss_cold | 1.0 | 1.0 | 1.000 | -0.000 | 1.000 | -1.000 | 1 | 1.548 | XNB1P |
-| ss_cold | 1.0 | 2.0 | 1.000 | -2.000 | 3.000 | -2.000 | 1 | 2.197 | XNB1P |
-| ss_hot | 0.8 | 0.5 | 1.300 | -0.504 | 1.300 | -0.000 | 3 | 0.858 | XNDIODE |
-| ss_hot | 0.8 | 1.0 | 0.800 | -0.000 | 1.800 | -1.000 | 0 | 1.321 | XPB1P |
-| ss_hot | 0.8 | 2.0 | 0.800 | -0.000 | 2.800 | -2.000 | 0 | 2.129 | XNPULL |
-| ss_hot | 1.0 | 0.5 | 1.500 | -0.505 | 1.500 | -0.000 | 3 | 1.054 | XSLN |
-| ss_hot | 1.0 | 1.0 | 1.000 | -0.000 | 2.000 | -1.000 | 0 | 1.425 | XNB1P |
-| ss_hot | 1.0 | 2.0 | 1.000 | -0.000 | 3.000 | -2.000 | 0 | 2.443 | XPB1P |
-| ff_cold | 0.8 | 0.5 | 1.300 | -0.500 | 1.300 | -0.500 | 2 | 1.088 | XNDIODE |
-| ff_cold | 0.8 | 1.0 | 0.800 | -1.000 | 0.800 | -1.000 | 2 | 1.388 | XNB1P |
-| ff_cold | 0.8 | 2.0 | 2.800 | -2.000 | 2.800 | -2.000 | 2 | 2.016 | XNB1P |
-| ff_cold | 1.0 | 0.5 | 1.500 | -0.500 | 1.500 | -0.500 | 2 | 1.187 | XNDIODE |
-| ff_cold | 1.0 | 1.0 | 1.000 | -0.000 | 1.000 | -1.000 | 1 | 1.588 | XNB1P |
-| ff_cold | 1.0 | 2.0 | 1.000 | -2.000 | 3.000 | -2.000 | 1 | 2.244 | XNB1P |
-| ff_hot | 0.8 | 0.5 | 1.300 | -0.000 | 1.262 | -0.001 | 2 | 0.995 | XPSOURCE |
-| ff_hot | 0.8 | 1.0 | 0.800 | -0.000 | 1.800 | -1.000 | 0 | 1.353 | XPB1P |
-| ff_hot | 0.8 | 2.0 | 0.800 | -0.000 | 2.800 | -2.000 | 0 | 2.223 | XPB1N |
-| ff_hot | 1.0 | 0.5 | 1.500 | -0.000 | 1.460 | -0.001 | 2 | 1.176 | XPSOURCE |
-| ff_hot | 1.0 | 1.0 | 1.000 | -0.000 | 2.000 | -1.000 | 0 | 1.445 | XNB1P |
-| ff_hot | 1.0 | 2.0 | 1.000 | -0.000 | 3.000 | -2.000 | 0 | 2.464 | XPB1N |
+| tt | 0.8 | 0.5 | 1.300 | -0.500 | 1.300 | -0.500 | 2 | 0.892 | XSLN |
+| tt | 0.8 | 1.0 | 0.800 | -0.000 | 1.800 | -1.000 | 0 | 1.204 | XPB1N |
+| tt | 0.8 | 2.0 | 2.800 | -2.000 | 2.800 | -2.000 | 2 | 2.016 | XPB1P |
+| tt | 1.0 | 0.5 | 1.500 | -0.500 | 1.500 | -0.500 | 2 | 1.100 | XSLN |
+| tt | 1.0 | 1.0 | 1.000 | -0.000 | 2.000 | -1.000 | 0 | 1.346 | XPB1N |
+| tt | 1.0 | 2.0 | 1.000 | 0.000 | 3.000 | -2.000 | 0 | 2.110 | XPB1P |
+| ss_cold | 0.8 | 0.5 | 1.300 | -0.500 | 1.300 | -0.500 | 2 | 0.948 | XNDIODE |
+| ss_cold | 0.8 | 1.0 | 1.800 | -1.000 | 1.800 | -1.000 | 2 | 1.103 | XNB1P |
+| ss_cold | 0.8 | 2.0 | 2.800 | -2.000 | 2.800 | -2.000 | 2 | 2.000 | XNB1P |
+| ss_cold | 1.0 | 0.5 | 1.500 | -0.500 | 1.500 | -0.500 | 2 | 1.117 | XNDIODE |
+| ss_cold | 1.0 | 1.0 | 1.000 | -0.000 | 2.000 | -1.000 | 0 | 1.304 | XPB1N |
+| ss_cold | 1.0 | 2.0 | 1.000 | -2.000 | 3.000 | -2.000 | 1 | 2.052 | XNPUSH |
+| ss_hot | 0.8 | 0.5 | 1.300 | -0.503 | 1.300 | -0.000 | 3 | 0.897 | XSLN |
+| ss_hot | 0.8 | 1.0 | 0.800 | -0.000 | 1.800 | -1.000 | 0 | 1.261 | XPB1N |
+| ss_hot | 0.8 | 2.0 | 2.800 | -2.000 | 2.800 | -2.000 | 2 | 2.048 | XPB1N |
+| ss_hot | 1.0 | 0.5 | 1.500 | -0.504 | 1.500 | -0.000 | 3 | 1.099 | XSLN |
+| ss_hot | 1.0 | 1.0 | 1.000 | -0.000 | 2.000 | -1.000 | 0 | 1.338 | XPB1N |
+| ss_hot | 1.0 | 2.0 | 1.000 | -0.000 | 3.000 | -2.000 | 0 | 2.186 | XPB1N |
+| ff_cold | 0.8 | 0.5 | 1.300 | -0.500 | 1.300 | -0.500 | 2 | 0.992 | XNDIODE |
+| ff_cold | 0.8 | 1.0 | 0.800 | -1.000 | 1.800 | -1.000 | 1 | 1.123 | XNB1P |
+| ff_cold | 0.8 | 2.0 | 2.800 | -2.000 | 2.800 | -2.000 | 2 | 2.004 | XPB1P |
+| ff_cold | 1.0 | 0.5 | 1.500 | -0.500 | 1.500 | -0.500 | 2 | 1.098 | XSLN |
+| ff_cold | 1.0 | 1.0 | 1.000 | -0.000 | 2.000 | -1.000 | 0 | 1.323 | XPB1N |
+| ff_cold | 1.0 | 2.0 | 1.000 | -2.000 | 3.000 | -2.000 | 1 | 2.046 | XPB1P |
+| ff_hot | 0.8 | 0.5 | 1.300 | -0.000 | 1.262 | -0.001 | 2 | 0.989 | XPSOURCE |
+| ff_hot | 0.8 | 1.0 | 0.800 | -0.000 | 1.800 | -1.000 | 0 | 1.285 | XPB1P |
+| ff_hot | 0.8 | 2.0 | 2.800 | -0.000 | 2.800 | -2.000 | 1 | 2.086 | XPB1N |
+| ff_hot | 1.0 | 0.5 | 1.500 | -0.000 | 1.461 | -0.001 | 2 | 1.192 | XPSOURCE |
+| ff_hot | 1.0 | 1.0 | 1.000 | -0.000 | 2.000 | -1.000 | 0 | 1.352 | XPB1N |
+| ff_hot | 1.0 | 2.0 | 1.000 | -0.000 | 3.000 | -2.000 | 0 | 2.244 | XPB1N |
 
 At the specification's nominal point (VDD 1.0 V, pulse 1.0 V) the figures of each corner are as below.
 
 | Corner | Drivers dormant (pW) | Cells tied C (pW) | Budget (pW) | Over budget | Selected power (uW) | Pulse energy (fJ) | Selected bias ratio |
 |---|---|---|---|---|---|---|---|
-| tt | 1.142 | 300.9 | 100.3 | 0.01139 | 34.95 | 679.6 | 0.5143 |
-| ss_cold | 0.02884 | 0.4559 | -1.287 | 1e+12 | 15.78 | 166.9 | 0.9453 |
-| ss_hot | 166.7 | 5674 | 1891 | 0.08815 | 53.25 | 815.5 | 0.653 |
-| ff_cold | 0.04132 | 10.87 | 3.623 | 0.0114 | 28.52 | 108.6 | 2.625 |
-| ff_hot | 322 | 1.162e+05 | 3.873e+04 | 0.008312 | 87.36 | 561 | 1.557 |
+| tt | 1.203 | 300.9 | 100.3 | 0.01199 | 27.64 | 679.6 | 0.4067 |
+| ss_cold | 0.03112 | 0.4559 | -1.287 | 1e+12 | 16.93 | 782.3 | 0.2164 |
+| ss_hot | 236.2 | 5674 | 1891 | 0.1249 | 25.59 | 815.5 | 0.3138 |
+| ff_cold | 0.04042 | 10.87 | 3.623 | 0.01116 | 30.16 | 537.8 | 0.5608 |
+| ff_hot | 409.7 | 1.162e+05 | 3.873e+04 | 0.01058 | 39.35 | 561 | 0.7013 |
 
 The points that fail, by group:
 
 - Every 0.5 V point (10 of 10) misses two or three edges: the n-well does not leave VNWELL within the hold at any of them, and the p-well is selected only at ff, 100 C and reaches VSS at ss, 100 C only after RS has fallen, so it is not back at VPWELL at the end of the run. The reach of these points is under Reach of a 0.5 V pulse.
-- At -40 C with VDD 1.0 V and a 1.0 or 2.0 V pulse (ss and ff, 4 points) the n-well reaches VDD and does not return within the hold. After the sink stops, nd rises only as fast as the diode charges its own gate and NLOAD, 0.42/8 um at a gate voltage of one pfet threshold, adds to it, and NRESET (gate nd) stays below its threshold for the whole hold (at ss, -40 C, nd is 1.33 V 1 us after RS falls). The ss_cold selected bias of 0.95 is taken over this incomplete pulse.
-- At VDD 0.8 V the p-side source is too weak: its cascode PCAS has its gate at VSS and conducts only while px lies a pfet threshold above VSS, and with 0.8 V of supply px reaches 0.55 V (tt, 1.0 V pulse), so pd rises only to -0.81 V and the p-well is never selected at tt and at -40 C with a 1.0 V pulse (3 points); at -40 C the n-well also does not return there. With a 2.0 V pulse at tt and -40 C (3 points) neither well is selected: NLOAD, with 2.0 V of gate drive, and the diode take the sink's current with nd at 1.88 V (tt), NRESET, whose gate drive is nd - VDD = 1.08 V, holds ne at 1.76 V, the middle of the 0.8 to 2.8 V domain, and pd rises only to -1.94 V.
-- The peak oxide voltage at the nominal point is 1.43 to 1.59 V, in NB1's pfet at every corner. When the row is selected, nd falls from VNWELL in a few nanoseconds, and its fall couples into ne through NMIRROR's gate-to-drain capacitance while NRESET is turning off, so ne dips below VDD. Keepers from VDD to ne and from VSS to pe, gated by the next stage, were tried (0.42/2 um, on a variant with a 0.42/0.5 um sink and a 0.84/0.25 um select pfet): they moved the peak to the p-side buffer at 1.22 to 1.32 V and raised the edges missed to 47 of 120, so they are not in the cell.
-- The selected bias exceeds one well pulse at ff, -40 C (2.63, over an n-well that does not return) and at ff, 100 C (1.56), where the selected power is 28.5 and 87.4 uW.
+- At VDD 0.8 V with a 2.0 V pulse (all five corners) the n-well is never selected: NLOAD, with 2.0 V of gate drive, and the diode take the sink's current with nd well above VDD, and NRESET, whose gate drive is nd - VDD, holds ne below the first inverter's threshold (at tt nd is 1.97 V and ne 0.89 V at the end of the hold). At four of these corners the p-well is not selected either. At ss, -40 C with VDD 0.8 V and a 1.0 V pulse neither well is selected, the n-well for the same reason and the p-well because its source's pfets have at most 0.8 V of gate drive.
+- At -40 C with VDD 1.0 V and a 2.0 V pulse (ss and ff) and at ff, -40 C with VDD 0.8 V and a 1.0 V pulse the p-well is not selected.
+- The peak oxide voltage at the nominal point is 1.30 to 1.35 V, in PB1's nfet at every corner: when the row is selected pd rises from VPWELL in a few nanoseconds, and its rise couples into pe through PMIRROR's gate-to-drain capacitance while PRESET turns off, so pe rises above VSS. In attempt 2 the same dip of ne in the n-domain gave 1.43 to 1.59 V in NB1's pfet. Keepers from VDD to ne and from VSS to pe, gated by the next stage (0.42/2 um, tried on a variant of attempt 2 with a 0.42/0.5 um sink), moved the peak to the p-side buffer at 1.22 to 1.32 V but raised the edges missed to 47 of 120, so they are not in the cell.
 
 ## Replica-biased cascode (attempt B)
 
@@ -165,23 +171,24 @@ With a 0.5 V pulse every device of a driver domain has at most 0.5 V of gate dri
 | peak_forward_v | largest forward bias over the six runs of the allowed order, of every source and drain junction of the drivers and of the row's junctions (p-well to n-well, substrate to n-well, VDD to n-well through the cells' pull-up sources, p-well to VSS) |
 | wrong_wells | wells that lie more than 10% of the pulse from their dormant rail at any time after VDD first reaches 0.8 V, summed over the six runs; each ramp's own figures carry the suffix _ramp_0p1us, _ramp_1us or _ramp_10us |
 
-`signoff sim -j 5 signoff/dlc8x8.toml powerup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on the tree of commit 2ccff3e (extracted tile, 30 s on five CPUs) gave the following for the allowed order, as peak oxide (V), peak forward bias (V) and wrong wells of the two runs at each ramp.
+`signoff sim -j 5 signoff/dlc8x8.toml powerup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` at commit 04fc697 (extracted tile, about 30 s on seven CPUs) gave the following for the allowed order, as peak oxide (V), peak forward bias (V) and wrong wells of the two runs at each ramp.
 
 | Corner | 0.1 us | 1 us | 10 us |
 |---|---|---|---|
-| tt | 1.193, 0.410, 4 | 1.015, 0.330, 4 | 1.000, 0.257, 2 |
-| ss, -40 C | 1.208, 0.465, 4 | 1.107, 0.399, 4 | 1.004, 0.342, 4 |
-| ss, 100 C | 1.123, 0.372, 4 | 1.008, 0.270, 4 | 1.000, 0.175, 2 |
-| ff, -40 C | 1.185, 0.434, 4 | 1.081, 0.371, 4 | 1.001, 0.316, 2 |
-| ff, 100 C | 1.143, 0.281, 4 | 1.144, 0.158, 2 | 1.150, 0.155, 0 |
+| tt | 1.190, 0.410, 4 | 1.033, 0.330, 4 | 1.000, 0.257, 2 |
+| ss, -40 C | 1.207, 0.465, 4 | 1.121, 0.399, 4 | 1.004, 0.342, 4 |
+| ss, 100 C | 1.113, 0.372, 4 | 1.008, 0.270, 2 | 1.000, 0.175, 2 |
+| ff, -40 C | 1.209, 0.434, 4 | 1.093, 0.371, 4 | 1.002, 0.316, 2 |
+| ff, 100 C | 1.146, 0.281, 4 | 1.147, 0.158, 2 | 1.153, 0.155, 0 |
 
-The faster the ramp, the more wells are wrong and the higher the peaks: at 0.1 and 1 us both wells are wrong in both runs at every corner but ff and 100 C at 1 us. At 10 us and tt the n-well follows VNWELL from VDD 0.8 V, but the p-well stays at VSS until VDD nears 1.0 V: PRESET, whose gate drive is the p-well rail's depth, only 0.8 V at that moment and below the pfet's threshold at that length, cannot lift pe to VSS, so the chain holds the p-well selected. At ff and 100 C, where the pfet is strongest, the 10 us ramp comes up dormant, but its oxide peak of 1.15 V lies over the limit. RBBALL changes nothing, because it acts through the same core current. In the wrong orders the peak oxide voltage at tt is 2.0 V (wells first) and 1.06 V (VDD first), and the peak forward bias 0.45 and 0.57 V.
+The faster the ramp, the more wells are wrong and the higher the peaks: at 0.1 us both wells are wrong in both runs at every corner, and at 1 us at every corner but the two at 100 C. At 10 us and tt the n-well follows VNWELL from VDD 0.8 V, but the p-well stays at VSS until VDD nears 1.0 V: PRESET, whose gate drive is the p-well rail's depth, only 0.8 V at that moment and below the pfet's threshold at that length, cannot lift pe to VSS (pe is -0.79 V at VDD 0.8 V and -0.38 V at 0.9 V), so the chain holds the p-well selected. At ff and 100 C, where the pfet is strongest, the 10 us ramp comes up dormant, but its oxide peak of 1.15 V lies over the limit. RBBALL changes nothing, because it acts through the same core current. In the wrong orders the peak oxide voltage at tt is 2.0 V (wells first) and 1.02 V (VDD first), and the peak forward bias 0.41 and 0.57 V. The earlier sizes of attempt 2 (commit 2ccff3e) gave the same picture within 0.03 V.
 
 ## What would be needed
 
 - A p-side return that does not rest on a pfet gated by the p-domain node, whose threshold lies near the domain's span at 1.0 V and above it at 0.8 V: the same holds for PRESET during a power-up and for the p-side source PCAS at -40 C.
 - An n-side return whose strength does not depend on the pulse: NRESET and NLOAD are gated by nd and VDD, so a size that returns the n-well at a 1.0 V pulse at -40 C is overpowered by the load at 2.0 V and VDD 0.8 V. A second, selb-driven current path that turns itself off once the dormant state is reached would do it, but every way of cutting it that was worked through needs either a pfet conducting with its gate at VDD (which stops a node a pfet threshold, about 1 V, above VDD) or a signal of the n-domain in the core domain, which an nfet cascode delivers only up to VDD less an nfet threshold. No such circuit was simulated.
-- A way to stop the mirror's edge from pulling ne below VDD without a keeper that fights the mirror.
+- A way to stop the mirror's edge from pushing the first stage's output past its rail (ne below VDD in attempt 2, pe above VSS now) without a keeper that fights the mirror.
+- A sink strong enough to select the n-well at VDD 0.8 V against NLOAD and NRESET with a 2.0 V pulse, without a selected bias over one well pulse at ff: a 1.68 um sink did the first at one more point and failed the second.
 
 ## Stand-in topologies
 
