@@ -73,6 +73,7 @@ signoff/pending lists what is not met or not built, and CI prints it after every
 | 2026-12-24 | ac375ed | two CPUs (`taskset -c 0,1`) | 9 min 46 s, with the set-up of build/venv | spec checks 59 s (dlc8x8) and 372 s (dlc6t_skew: 390 snm and 540 write runs) |
 | 2026-12-24 | fb43409 | two CPUs (`taskset -c 0,1`) | 12 min 55 s, with the set-up of build/venv | spec checks 76 s (dlc8x8) and 542 s (dlc6t_skew: 690 snm and 540 write runs) |
 | 2026-12-24 | cfe4c7a | two CPUs (`taskset -c 2,3`) | 14 min 48 s, with the set-up of build/venv | spec checks 216 s (dlc8x8, with 39 shifter and 5 power-up runs) and 535 s (dlc6t_skew) |
+| 2026-12-24 | 74f806c | two CPUs (`taskset -c 0,1`) | 18 min 55 s, with the set-up of build/venv | spec checks 301 s (dlc8x8, with 39 shifter and 5 power-up runs of 10 ngspice runs each) and 650 s (dlc6t_skew) |
 
 The budget is 45 minutes on two CPUs, with 60 minutes allowed.
 

@@ -81,7 +81,7 @@ Attempt 2 switched both ways at 10 points. Its n-well did not return at -40 C wi
 
 ### Present sizes
 
-Attempt 3 (commit 04fc697) is the present cell. A grid over the n side at the 12 points of tt, ss and ff at -40 C with VDD 0.8 and 1.0 V and pulses of 1.0 and 2.0 V (36 sets: NLOAD 0.42/8, 0.42/2 and 1.0/1.0 um; NRESET 0.42/8 and 0.42/2 um; diode and mirror 8/16 at 0.5, 4/8 at 0.5 and 4/8 at 0.25 um; sink 0.84/1.0 and 0.84/0.5 um) gave the fewest edges missed, 11 against 15 for attempt 2, with NRESET at 0.42/2 and the diode and mirror at 4.0/0.25 and 8.0/0.25 um: the lighter diode node and the stronger reset return the n-well at -40 C. The p-side source became a mirror of a core reference that flows only while the row is selected, so that its current no longer follows the pfet's drive at ff and 100 C (6.2 uA there against 31.5 uA, operating point with RS high) while a 16 um PSOURCE and PCAS still select the p-well at VDD 0.8 V at tt. Two further probes of the present cell are not taken: a sink of 1.68 um switched 12 points but drew 1.11 and 1.14 well pulses of selected bias at ff, and a mirror of 16 um switched 9.
+Attempt 3 (commit 04fc697) is the present cell. A grid over the n side at the 12 points of tt, ss and ff at -40 C with VDD 0.8 and 1.0 V and pulses of 1.0 and 2.0 V (36 sets: NLOAD 0.42/8, 0.42/2 and 1.0/1.0 um; NRESET 0.42/8 and 0.42/2 um; diode and mirror 8/16 at 0.5, 4/8 at 0.5 and 4/8 at 0.25 um; sink 0.84/1.0 and 0.84/0.5 um) gave the fewest edges missed, 11 against 15 for attempt 2, with NRESET at 0.42/2 and the diode and mirror at 4.0/0.25 and 8.0/0.25 um: the lighter diode node and the stronger reset return the n-well at -40 C. The p-side source became a mirror of a core reference that flows only while the row is selected, so that its current no longer follows the pfet's drive at ff and 100 C (6.2 uA there against 31.5 uA, operating point with RS high) while a 16 um PSOURCE and PCAS still select the p-well at VDD 0.8 V at tt. Five further probes of the present cell (`points.py` on netlists with one or two sizes changed, not kept) are not taken: a sink of 1.68 um switched 12 points but drew 1.11 and 1.14 well pulses of selected bias at ff; a mirror of 16 um switched 9; NLOAD at 0.42/16 um switched 9, with NRESET at 0.42/4 um as well 10, and NRESET at 0.42/4 um alone 11 with 37 edges missed and 1.01 well pulses of selected bias at ss, -40 C.
 
 | Corner | VDD (V) | Pulse (V) | NW selected (V) | PW selected (V) | NW dormant (V) | PW dormant (V) | Edges missed | Peak oxide (V) | Device |
 |---|---|---|---|---|---|---|---|---|---|
