@@ -291,3 +291,19 @@ def test_card_as_a_load_element():
     assert element.capacitance(0.0) == pytest.approx(25.71e-15, rel=1e-3, abs=0)
     assert element.magic_capacitance == pytest.approx(3.84e-15, rel=1e-9, abs=0)
     assert element.capacitance(1.0) == pytest.approx(card.capacitance(32.0, 36.0, 1.0), rel=1e-12, abs=0)
+
+
+def test_parasitic_model_of_the_kit():
+    path = kit.parasitic_model("sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor")
+    assert path.is_file() and path.parent.name == "parasitics"
+
+
+def test_parasitic_model_missing_raises():
+    with pytest.raises(kit.KitError):
+        kit.parasitic_model("nokit_diode")
+
+
+def test_parasitic_model_under_a_missing_root_raises(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(kit.KitError):
+        kit.parasitic_model("sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor")

@@ -43,7 +43,7 @@ class DriverSizes:
     p_out_push_w: float = 20.0
     p_out_push_l: float = 0.25
     # pfets that are off while the row is dormant: at 0.15 um they leak a dormant row's budget away
-    # (study Level shifters and well drivers, Chosen sizes), so they are longer
+    # (study Level shifters and well drivers, Attempt 2), so they are longer
     select_pull_up_l: float = 0.25
     n_buffer_pull_up_l: float = 0.5
     p_buffer_pull_up_l: float = 0.5
