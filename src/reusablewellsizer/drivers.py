@@ -58,6 +58,17 @@ def _inverter(prefix, inp, out, high, low, pbody, nbody, pw=0.84, nw=0.42, pl=0.
             _device(f"{prefix}N", "nfet", out, inp, low, nbody, nw)]
 
 
+def core_select(select_pull_up_l: float) -> list:
+    """The core decode sel = RS and not RBBALL, with selb, as a NAND and two inverters."""
+    devices = _inverter("RB", "RBBALL", "rbn", "VDD", "VSS", "VDD", "VSS")
+    devices += [_device("SAP", "pfet", "selb", "RS", "VDD", "VDD", 0.84),
+                _device("SBP", "pfet", "selb", "rbn", "VDD", "VDD", 0.84),
+                _device("SAN", "nfet", "selb", "RS", "sm", "VSS", 0.84),
+                _device("SBN", "nfet", "sm", "rbn", "VSS", "VSS", 0.84)]
+    devices += _inverter("SL", "selb", "sel", "VDD", "VSS", "VDD", "VSS", pl=select_pull_up_l)
+    return devices
+
+
 def well_drivers(sizes: DriverSizes | None = None) -> Circuit:
     """A row's n-well and p-well drivers with their shifters. sel = RS and not RBBALL selects the row.
 
@@ -66,15 +77,7 @@ def well_drivers(sizes: DriverSizes | None = None) -> Circuit:
     drives the well. With the row dormant no core current flows, every always-on load has no voltage
     across it, and the chain holds the dormant levels with no standing current."""
     s = sizes or DriverSizes()
-    devices = []
-
-    # core select
-    devices += _inverter("RB", "RBBALL", "rbn", "VDD", "VSS", "VDD", "VSS")
-    devices += [_device("SAP", "pfet", "selb", "RS", "VDD", "VDD", 0.84),
-                _device("SBP", "pfet", "selb", "rbn", "VDD", "VDD", 0.84),
-                _device("SAN", "nfet", "selb", "RS", "sm", "VSS", 0.84),
-                _device("SBN", "nfet", "sm", "rbn", "VSS", "VSS", 0.84)]
-    devices += _inverter("SL", "selb", "sel", "VDD", "VSS", "VDD", "VSS", pl=s.select_pull_up_l)
+    devices = core_select(s.select_pull_up_l)
 
     # n-well shifter and driver, domain VDD to VNWELL
     devices += [_device("NSINK", "nfet", "nx", "sel", "VSS", "VSS", s.sink_w, s.sink_l),

@@ -8,29 +8,19 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[3] / "src"))
 
-from reusablewellsizer.circuit import Circuit, Device  # noqa: E402
-from reusablewellsizer.drivers import DIFFUSION, PORTS  # noqa: E402
-
-
-def _device(name, kind, drain, gate, source, body, width, length=0.15):
-    return Device(name, kind, drain, gate, source, body, width=width, length=length, diffusion=DIFFUSION)
+from reusablewellsizer.circuit import Circuit  # noqa: E402
+from reusablewellsizer.drivers import PORTS, _device, core_select  # noqa: E402
+from reusablewellsizer.drivers import _inverter as _domain_inverter  # noqa: E402
 
 
 def _inverter(prefix, inp, out, high, low, pw, nw, pl=0.15):
-    return [_device(f"{prefix}P", "pfet", out, inp, high, high, pw, pl),
-            _device(f"{prefix}N", "nfet", out, inp, low, low, nw)]
+    """An inverter between two rails of one domain, each device's body on its own rail."""
+    return _domain_inverter(prefix, inp, out, high, low, high, low, pw, nw, pl)
 
 
 def drivers() -> Circuit:
-    d = []
-    # core select, as in reusablewellsizer.drivers
-    d += [_device("RBP", "pfet", "rbn", "RBBALL", "VDD", "VDD", 0.84),
-          _device("RBN", "nfet", "rbn", "RBBALL", "VSS", "VSS", 0.42),
-          _device("SAP", "pfet", "selb", "RS", "VDD", "VDD", 0.84),
-          _device("SBP", "pfet", "selb", "rbn", "VDD", "VDD", 0.84),
-          _device("SAN", "nfet", "selb", "RS", "sm", "VSS", 0.84),
-          _device("SBN", "nfet", "sm", "rbn", "VSS", "VSS", 0.84)]
-    d += _inverter("SL", "selb", "sel", "VDD", "VSS", 0.84, 0.42, pl=0.5)
+    # core select, as in reusablewellsizer.drivers, with a 0.5 um select pfet
+    d = core_select(0.5)
     # n side: the sink pulls nd through NCAS and the cascode NPCAS, whose gate vb sits one pfet
     # gate-source voltage below VDD while the row is selected and at VDD while it is dormant
     d += [_device("NSINK", "nfet", "nx", "sel", "VSS", "VSS", 0.84),
