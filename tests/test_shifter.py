@@ -145,11 +145,21 @@ def test_other_subcircuit_skipped():
     assert shifter.driver_devices(text) == [Terminals("XN1", "NW", "RS", "VSS", "VSS")]
 
 
+def test_metal_capacitor_passed_by():
+    text = (f".subckt dlc_welldrv {PORTS}\nXC1 ng sel sky130_fd_pr__cap_mim_m3_1 w=5 l=5\n"
+            "XN1 NW ng VDD VDD sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
+    assert shifter.driver_devices(text) == [Terminals("XN1", "NW", "ng", "VDD", "VDD")]
+
+
 @pytest.mark.parametrize("text", [
     ".subckt dlc_welldrv RS NW PW VDD VSS\nXN1 NW RS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n",
     f".subckt dlc_welldrv {PORTS}\nXN1 NW RS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nR1 NW PW 1k\n.ends\n",
     f".subckt dlc_welldrv {PORTS}\nXN1 NW RS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.param w=1\n.ends\n",
     ".subckt other a b\nXN1 a b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n",
+    # a capacitor with one terminal, and a subcircuit with capacitors only
+    f".subckt dlc_welldrv {PORTS}\nXN1 NW RS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+    "XC1 ng sky130_fd_pr__cap_mim_m3_1 w=5 l=5\n.ends\n",
+    f".subckt dlc_welldrv {PORTS}\nXC1 ng sel sky130_fd_pr__cap_mim_m3_1 w=5 l=5\n.ends\n",
     "",
 ])
 def test_drivers_refused(text):

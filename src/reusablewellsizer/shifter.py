@@ -17,6 +17,8 @@ ACCESS = 10e-9
 BAND = 0.1
 DRIVER_PORTS = ("RS", "RBBALL", "NW", "PW", "VDD", "VSS", "VNWELL", "VPWELL")
 RAILS = ("vdd", "vnwell", "vpwell")
+# metal capacitors of the kit have no gate oxide, so the oxide and junction checks pass them by
+CAPACITORS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
 
 
 class ShifterError(ValueError):
@@ -33,7 +35,7 @@ class Terminals:
 
 
 def driver_devices(text: str, cell: str = "dlc_welldrv") -> list[Terminals]:
-    """Devices of the driver subcircuit with their drain, gate and source nets."""
+    """MOS devices of the driver subcircuit with their drain, gate and source nets."""
     inside, found = False, []
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
@@ -47,6 +49,8 @@ def driver_devices(text: str, cell: str = "dlc_welldrv") -> list[Terminals]:
         elif head == ".ends":
             inside = False
         elif inside:
+            if head.startswith("x") and len(words) >= 4 and words[3] in CAPACITORS:
+                continue
             if not head.startswith("x") or len(words) < 6 or not words[5].startswith("sky130_fd_pr__"):
                 raise ShifterError(f"line {number}: {line.strip()!r} is no kit device line")
             found.append(Terminals(words[0], words[1], words[2], words[3], words[4]))
