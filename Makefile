@@ -1,7 +1,6 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SETUP := $(VENV)/installed
-export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 # the tree's own sources, so that a copy with a planted fault builds from its patched code
 WELLSIZER ?= PYTHONPATH=src $(PYTHON) -m reusablewellsizer.cli
@@ -15,8 +14,9 @@ CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 all: size netlist layout
 
 # the stamp has no prerequisites, so a copy of the tree with its build folder never installs again
+# an existing venv keeps its own interpreter, whichever python3 is on PATH
 $(SETUP):
-	python3 -m venv $(VENV)
+	test -x $(PYTHON) || python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -e ".[test]"
 	touch $@
 

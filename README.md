@@ -19,7 +19,7 @@ Every command ends a bad path, option or input with one line on stderr that name
 
 - `signoff`, the project's sign-off tool. Only a run of `signoff run signoff/dlc8x8.toml` whose last line is SIGNOFF PASS is signed off. signoff/dlc6t_skew.toml holds the bitcell tile to the project's own rows at the kit's skewed sections and at 0.8 V. SIGNOFF OPEN means that every failing item is on signoff/pending.
 - The sky130A kit under `$PDK_ROOT`, ngspice 45, Magic, Netgen and KLayout, which signoff runs.
-- Python 3.11 or later with its venv module (Debian's python3-venv). The first `make` creates a virtual environment in build/venv and installs the package into it with numpy, scipy, klayout and pytest. `make setup` installs again after a change of the dependencies in pyproject.toml.
+- Python 3.11 or later with its venv module (Debian's python3-venv). The first `make` creates a virtual environment in build/venv and installs the package into it with numpy, scipy, klayout and pytest. `make setup` installs again after a change of the dependencies in pyproject.toml. signoff runs every bench command and post script of signoff/*.toml with build/venv/bin/python, so `make` must have been run once before `signoff run`, and PATH need not hold build/venv/bin.
 
 ## Use
 

@@ -54,7 +54,7 @@ The read SNM and write-trip estimates are numeric: `reusablewellsizer.cellmodel`
 
 `wellsizer size` writes build/sizing/vth_prediction.json during the build. For the cell's pull-down, access and pull-up at each corner it fits VTH = VTH0 + gamma (sqrt(2phiF + VSB) - sqrt(2phiF)) exactly through the table's thresholds at VSB of 0, 0.25 and 0.5 V, interpolated to the device's width, and predicts the shift at 1.0 V.
 
-The vth testbench (benches/vth.sp, run by signoff as the command `python3 benches/vth_run.py`) reads the three device sizes from the extracted netlist of dlc6t_tile, sweeps kit devices of those sizes at VSB of 0 and 1.0 V with |VDS| = 50 mV, and takes the constant-current threshold at 100 nA x W/L. It fails when the prediction file is missing, is for another corner or for other sizes, or when a measure fails.
+The vth testbench (benches/vth.sp, run by signoff as the command `build/venv/bin/python benches/vth_run.py`) reads the three device sizes from the extracted netlist of dlc6t_tile, sweeps kit devices of those sizes at VSB of 0 and 1.0 V with |VDS| = 50 mV, and takes the constant-current threshold at 100 nA x W/L. It fails when the prediction file is missing, is for another corner or for other sizes, or when a measure fails.
 
 | Printed | Meaning |
 |---|---|
