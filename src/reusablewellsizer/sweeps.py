@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .arguments import Parser
+
 MINIMUM_ROWS = 4
 SPAN_TOLERANCE = 1e-6
 
@@ -66,8 +68,6 @@ def check_span(sweep: Sweep, first: float, last: float, path) -> None:
 
 def run(argv, prog, description, measure, figures) -> int:
     """Command line of a measurement: reads the run folder, prints each figure in mV as 'name = value'."""
-    from .cli import Parser
-
     parser = Parser(prog=prog, description=description)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder holding the sweeps (default $SIGNOFF_DIR)")
