@@ -37,13 +37,27 @@ def test_hierarchy_is_self_contained():
 
 
 @pytest.mark.parametrize("change", [
-    dict(kind="nokit"), dict(width=0), dict(width=-0.42), dict(width="0.42"), dict(length=None),
+    dict(kind="nokit"), dict(kind="pfet_hvt"), dict(width=0), dict(width=-0.42), dict(width="0.42"), dict(length=None),
     dict(drain="1Q"), dict(gate=""), dict(body="P W"), dict(name="X-1"), dict(fingers=0), dict(fingers=1.5),
 ])
 def test_garbled_device_raises(change):
     values = dict(name="M1", kind="nfet", drain="D", gate="G", source="S", body="B", width=0.42, length=0.15)
     with pytest.raises(ValueError):
         Device(**(values | change))
+
+
+@pytest.mark.parametrize("kind, length", [("nfet", 0.149), ("pfet", 0.149), ("nfet_lvt", 0.149), ("pfet_lvt", 0.349)])
+def test_shorter_than_the_kit_raises(kind, length):
+    with pytest.raises(ValueError, match="at the shortest"):
+        Device("M1", kind, "D", "G", "S", "B", 1.0, length)
+
+
+@pytest.mark.parametrize("kind, length, model", [
+    ("nfet_lvt", 0.15, "sky130_fd_pr__nfet_01v8_lvt"), ("pfet_lvt", 0.35, "sky130_fd_pr__pfet_01v8_lvt")])
+def test_low_threshold_kinds(kind, length, model):
+    device = Device("M1", kind, "D", "G", "S", "B", 1.0, length)
+    assert Circuit("one", ("D", "G", "S", "B"), (device,)).spice().splitlines()[1] == (
+        f"XM1 D G S B {model} w=1 l={length:g}")
 
 
 def test_garbled_circuit_raises():

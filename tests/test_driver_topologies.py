@@ -67,3 +67,17 @@ def test_replica_cascode_netlist_parses():
     devices = shifter.driver_devices(replica.drivers().netlist())
     names = {device.name for device in devices}
     assert {"XNPCAS", "XNBIAS", "XPNCAS", "XPBIAS", "XNPULL", "XPPUSH"} <= names
+
+
+ALL = [(corner, vdd, pulse) for corner in ("tt", "ff_hot") for vdd in points.VDDS for pulse in points.PULSES]
+
+
+def test_only_picks_named_points_in_order():
+    assert points.chosen(ALL, ["ff_hot/0.8/2.0", "tt/1.0/0.5"]) == [("tt", "1.0", "0.5"), ("ff_hot", "0.8", "2.0")]
+    assert points.chosen(ALL, []) == ALL
+
+
+@pytest.mark.parametrize("only", [["tt/1.0/3.0"], ["tt/1.0"], ["nokit/1.0/1.0"], ["tt/1.0/1.0", "tt 1.0 1.0"]])
+def test_only_refuses_unknown_points(only):
+    with pytest.raises(ValueError, match="no point"):
+        points.chosen(ALL, only)

@@ -2,6 +2,10 @@ import re
 from dataclasses import dataclass, field
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+# the kit's low-threshold devices, for the well drivers
+DRIVER_MODELS = {**MODELS, "nfet_lvt": "sky130_fd_pr__nfet_01v8_lvt", "pfet_lvt": "sky130_fd_pr__pfet_01v8_lvt"}
+# the shortest channel in um that the kit's model of each kind covers
+SHORTEST = {"nfet": 0.15, "pfet": 0.15, "nfet_lvt": 0.15, "pfet_lvt": 0.35}
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
@@ -34,12 +38,15 @@ class Device:
 
     def __post_init__(self):
         _check_name(self.name, "device name")
-        if self.kind not in MODELS:
-            raise ValueError(f"device {self.name}: kind {self.kind!r} is none of {sorted(MODELS)}")
+        if self.kind not in DRIVER_MODELS:
+            raise ValueError(f"device {self.name}: kind {self.kind!r} is none of {sorted(DRIVER_MODELS)}")
         for terminal in ("drain", "gate", "source", "body"):
             _check_name(getattr(self, terminal), f"device {self.name}: {terminal} net")
         object.__setattr__(self, "width", _size(self.width, f"device {self.name}: width"))
         object.__setattr__(self, "length", _size(self.length, f"device {self.name}: length"))
+        if self.length < SHORTEST[self.kind]:
+            raise ValueError(f"device {self.name}: a {self.kind} is {SHORTEST[self.kind]:g} um long at the shortest,"
+                             f" not {self.length:g}")
         if isinstance(self.fingers, bool) or not isinstance(self.fingers, int) or self.fingers < 1:
             raise ValueError(f"device {self.name}: fingers must be a positive integer, not {self.fingers!r}")
         if self.diffusion is not None:
@@ -47,7 +54,7 @@ class Device:
 
     @property
     def model(self):
-        return MODELS[self.kind]
+        return DRIVER_MODELS[self.kind]
 
     @property
     def finger_width(self):

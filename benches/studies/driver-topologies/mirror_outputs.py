@@ -26,26 +26,38 @@ class Sizes:
     delay_cap: float = 8.0
     # n side
     sink_w: float = 1.0
-    sink_l: float = 0.3
-    diode_w: float = 2.0
+    sink_l: float = 0.15
+    # the cascode at VDD sets the select current, so that the diode's gate-source voltage stays within
+    # the oxide limit at VDD 1.0 V; its gate never moves, so the sink's edges do not couple past a rail
+    cas_w: float = 0.42
+    cas_l: float = 4.0
+    diode_w: float = 8.0
     diode_l: float = 0.25
-    out_w: float = 20.0
+    out_w: float = 32.0
     out_l: float = 0.25
-    reset_w: float = 0.42
+    # 0 leaves NRESET out: the diode alone returns nd once the select current stops
+    reset_w: float = 0.0
     reset_l: float = 8.0
     hold_w: float = 0.42
     hold_l: float = 16.0
+    # devices in series in NHOLD, whose drive grows with the pulse and fights the select at 2.0 V
+    hold_stack: int = 1
     return_sink_w: float = 1.0
     return_sink_l: float = 0.3
     return_diode_w: float = 2.0
     return_diode_l: float = 0.15
     return_out_w: float = 20.0
     return_out_l: float = 0.15
+    return_reset_w: float = 0.42
     return_reset_l: float = 8.0
     clear_w: float = 1.0
     # p side
     # two in series, which leak a quarter of one while dormant
     p_source_w: float = 2.0
+    p_cas_w: float = 6.0
+    p_cas_l: float = 0.15
+    # pfet, or pfet_lvt for the kit's low-threshold pfet (0.35 um at the shortest)
+    p_cas_kind: str = "pfet"
     p_diode_w: float = 0.5
     p_diode_l: float = 0.15
     p_out_w: float = 10.0
@@ -54,10 +66,15 @@ class Sizes:
     p_return_diode_w: float = 0.5
     p_return_out_w: float = 10.0
     p_clear_w: float = 1.0
+    # the cascodes of the two clear paths, whose gate drive is the pulse: nfet or nfet_lvt, pfet or
+    # pfet_lvt
+    p_clear_cas_kind: str = "nfet"
+    n_clear_cas_kind: str = "pfet"
+    n_clear_cas_l: float = 0.15
 
 
 def core(s: Sizes) -> list:
-    """selb = not (RS and not RBBALL), and the one-shot retb = not (selb and hold). hold falls once the
+    """selb = not (RS and not RBBALL), sel = not selb, and the one-shot retb = not (selb and hold). hold falls once the
     slow rise of late follows RS down, so the one-shot lasts for that rise after the row falls dormant and
     after a power-up, where late starts low."""
     w, edge = s.core_p_w, s.edge_p_w
@@ -67,6 +84,10 @@ def core(s: Sizes) -> list:
             _device("SBP", "pfet", "selb", "rbn", "VDD", "VDD", w),
             _device("SAN", "nfet", "selb", "RS", "sm", "VSS", 0.84),
             _device("SBN", "nfet", "sm", "rbn", "VSS", "VSS", 0.84),
+            # sel = not selb, with two narrow pfets in series that leak little while dormant
+            _device("SLP", "pfet", "sel", "selb", "slm", "VDD", 0.42),
+            _device("SLPB", "pfet", "slm", "selb", "VDD", "VDD", 0.42),
+            _device("SLN", "nfet", "sel", "selb", "VSS", "VSS", 0.42),
             # late follows RS, slowly on its rise; a one-shot in the RBBALL mode only returns wells that
             # are dormant already
             _device("LP", "pfet", "late", "RS", "VDD", "VDD", edge),
@@ -83,34 +104,37 @@ def core(s: Sizes) -> list:
 def drivers(s: Sizes) -> Circuit:
     d = core(s)
 
-    # n-well to VDD: a diode from NW mirrored into a pfet from NW to VDD, fed from RS and not RBBALL.
+    # n-well to VDD: a diode from NW mirrored into a pfet from NW to VDD, fed while sel is high.
     # These three sit in the row's own n-well, so that their body follows their source and a wide pulse
     # does not raise their threshold
-    d += [_device("NSINK", "nfet", "nx", "RS", "ns", "VSS", s.sink_w, s.sink_l),
-          _device("NENABLE", "nfet", "ns", "rbn", "VSS", "VSS", s.sink_w, s.sink_l),
-          _device("NCAS", "nfet", "nd", "VDD", "nx", "VSS", s.sink_w),
+    d += [_device("NSINK", "nfet", "nx", "sel", "VSS", "VSS", s.sink_w, s.sink_l),
+          _device("NCAS", "nfet", "nd", "VDD", "nx", "VSS", s.cas_w, s.cas_l),
           _device("NDIODE", "pfet", "nd", "nd", "NW", "NW", s.diode_w, s.diode_l),
-          _device("NRESET", "pfet", "nd", "VDD", "NW", "NW", s.reset_w, s.reset_l),
           _device("NPUSH", "pfet", "VDD", "nd", "NW", "NW", s.out_w, s.out_l)]
+    if s.reset_w:
+        d.append(_device("NRESET", "pfet", "nd", "VDD", "NW", "NW", s.reset_w, s.reset_l))
     # n-well to VNWELL: a weak always-on pfet, and a diode from VNWELL mirrored into a pfet to NW, fed by
     # the one-shot through two nfets in series
-    d += [_device("NHOLD", "pfet", "NW", "VDD", "VNWELL", "VNWELL", s.hold_w, s.hold_l),
+    nodes = ["VNWELL"] + [f"nh{i}" for i in range(1, s.hold_stack)] + ["NW"]
+    d += [_device("NHOLD" + ("" if i == 0 else chr(ord("A") + i)), "pfet", nodes[i + 1], "VDD", nodes[i], "VNWELL",
+                  s.hold_w, s.hold_l) for i in range(s.hold_stack)]
+    d += [
           _device("NRSINK", "nfet", "nxr", "selb", "nyr", "VSS", s.return_sink_w, s.return_sink_l),
           _device("NRGATE", "nfet", "nyr", "hold", "VSS", "VSS", s.return_sink_w, s.return_sink_l),
           _device("NRCAS", "nfet", "nr", "VDD", "nxr", "VSS", s.return_sink_w),
           _device("NRDIODE", "pfet", "nr", "nr", "VNWELL", "VNWELL", s.return_diode_w, s.return_diode_l),
-          _device("NRRESET", "pfet", "nr", "VDD", "VNWELL", "VNWELL", s.reset_w, s.return_reset_l),
+          _device("NRRESET", "pfet", "nr", "VDD", "VNWELL", "VNWELL", s.return_reset_w, s.return_reset_l),
           _device("NPULL", "pfet", "NW", "nr", "VNWELL", "VNWELL", s.return_out_w, s.return_out_l)]
     # the one-shot also lifts nd above NW through a cascode at VDD, which turns NPUSH off while its diode
     # relaxes, however small the pulse
     d += [_device("NCLEAR", "pfet", "nc", "nr", "VNWELL", "VNWELL", s.clear_w, s.return_diode_l),
-          _device("NCLEARCAS", "pfet", "nd", "VDD", "nc", "VNWELL", s.clear_w)]
+          _device("NCLEARCAS", s.n_clear_cas_kind, "nd", "VDD", "nc", "VNWELL", s.clear_w, s.n_clear_cas_l)]
 
     # p-well to VSS: a core pfet feeds a diode from PW through a cascode, mirrored into an nfet from PW to
     # VSS; the diode and the mirror sit in the row's own p-well
     d += [_device("PSOURCE", "pfet", "px", "selb", "pxs", "VDD", s.p_source_w),
           _device("PSOURCEB", "pfet", "pxs", "selb", "VDD", "VDD", s.p_source_w),
-          _device("PCAS", "pfet", "pd", "VSS", "px", "VDD", s.p_source_w),
+          _device("PCAS", s.p_cas_kind, "pd", "VSS", "px", "VDD", s.p_cas_w, s.p_cas_l),
           _device("PDIODE", "nfet", "pd", "pd", "PW", "PW", s.p_diode_w, s.p_diode_l),
           _device("PPUSH", "nfet", "VSS", "pd", "PW", "PW", s.p_out_w, s.p_out_l)]
     # p-well to VPWELL: the one-shot's source into a diode from VPWELL mirrored into an nfet from PW to
@@ -120,11 +144,11 @@ def drivers(s: Sizes) -> Circuit:
     # wide as the diode, holds pd below the leakage that the select path brings
     d += [_device("PRSOURCE", "pfet", "pxr", "retb", "pxrs", "VDD", s.p_return_source_w),
           _device("PRSOURCEB", "pfet", "pxrs", "retb", "VDD", "VDD", s.p_return_source_w),
-          _device("PRCAS", "pfet", "pr", "VSS", "pxr", "VDD", s.p_return_source_w),
+          _device("PRCAS", s.p_cas_kind, "pr", "VSS", "pxr", "VDD", s.p_cas_w, s.p_cas_l),
           _device("PRDIODE", "nfet", "pr", "pr", "VPWELL", "VPWELL", s.p_return_diode_w, s.p_diode_l),
           _device("PPULL", "nfet", "PW", "pr", "VPWELL", "VPWELL", s.p_return_out_w, s.p_out_l),
           _device("PCLEAR", "nfet", "pc", "pr", "VPWELL", "VPWELL", s.p_clear_w, s.p_diode_l),
-          _device("PCLEARCAS", "nfet", "pd", "VSS", "pc", "VPWELL", s.p_clear_w)]
+          _device("PCLEARCAS", s.p_clear_cas_kind, "pd", "VSS", "pc", "VPWELL", s.p_clear_w)]
     return Circuit("dlc_welldrv", PORTS, tuple(d))
 
 
@@ -140,7 +164,8 @@ def main():
         name, _, value = item.partition("=")
         if name not in kinds:
             parser.error(f"no size {name!r}")
-        changes[name] = int(value) if kinds[name] in (int, "int") else float(value)
+        kind = kinds[name]
+        changes[name] = int(value) if kind in (int, "int") else value if kind in (str, "str") else float(value)
     sizes = Sizes(**changes)
     text = "* generated by benches/studies/driver-topologies/mirror_outputs.py, do not edit\n"
     text += "* " + " ".join(f"{k}={v}" for k, v in asdict(sizes).items() if v != getattr(Sizes(), k)) + "\n"

@@ -34,12 +34,23 @@ def run(point, drivers, tile, folder, headers):
     return values if done.returncode == 0 else None, device[0] if device else ""
 
 
+def chosen(points, only):
+    """The points named CORNER/VDD/PULSE in only, in the order of points; all of them when only is empty."""
+    wanted = [tuple(item.split("/")) for item in only]
+    unknown = [item for item in only if tuple(item.split("/")) not in points]
+    if unknown:
+        raise ValueError(f"no point {unknown[0]!r} among the {len(points)}")
+    return [point for point in points if not only or point in wanted]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--drivers", required=True)
     parser.add_argument("--tile", default=str(project / "cells" / "dlc6t_tile.spice"))
     parser.add_argument("--folder", required=True)
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--only", action="append", default=[], metavar="CORNER/VDD/PULSE",
+                        help="run this point only, for a probe of a few points; repeat for more")
     arguments = parser.parse_args()
     folder = Path(arguments.folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -49,6 +60,10 @@ def main():
         headers[corner.name] = folder / f"header_{corner.name}.spice"
         headers[corner.name].write_text(kit.model_section(corner))
     points = [(corner.name, vdd, pulse) for corner in corners for vdd in VDDS for pulse in PULSES]
+    try:
+        points = chosen(points, arguments.only)
+    except ValueError as error:
+        parser.error(str(error))
     with ThreadPoolExecutor(arguments.workers) as pool:
         results = list(pool.map(lambda point: run(point, Path(arguments.drivers), Path(arguments.tile), folder,
                                                   headers), points))
