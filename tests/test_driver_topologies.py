@@ -18,6 +18,8 @@ def _load(name):
 drive = _load("drive")
 points = _load("points")
 replica = _load("replica_cascode")
+mirror = _load("mirror_outputs")
+current = _load("current_mode")
 
 PRINTED = "i(vdn5) = 1.5e-08\ni(vsp5) = -2.95e-08\ni(vdn10) = -5.46e-05\ni(vsp10) = 1.51e-05\n"
 
@@ -81,3 +83,19 @@ def test_only_picks_named_points_in_order():
 def test_only_refuses_unknown_points(only):
     with pytest.raises(ValueError, match="no point"):
         points.chosen(ALL, only)
+
+
+def test_mirror_outputs_sets_sizes_of_each_type():
+    sizes = mirror.changed(["out_w=12", "hold_stack=2", "p_cas_kind=pfet", "p_cas_l=0.15"])
+    assert (sizes.out_w, sizes.hold_stack, sizes.p_cas_kind, sizes.p_cas_l) == (12.0, 2, "pfet", 0.15)
+
+
+@pytest.mark.parametrize("settings", [["nosize=1"], ["out_w"], ["out_w=wide"], ["hold_stack=1.5"]])
+def test_mirror_outputs_refuses_garbled_sizes(settings):
+    with pytest.raises(ValueError):
+        mirror.changed(settings)
+
+
+def test_current_mode_netlist_parses():
+    names = {device.name for device in shifter.driver_devices(current.drivers().netlist())}
+    assert {"XNMIRROR", "XNB1P", "XPREF", "XPB2N", "XNPULL", "XPPUSH"} <= names

@@ -129,14 +129,20 @@ def test_wave_refused(tmp_path, rows, header):
 # driver netlist
 
 def test_committed_drivers():
-    devices = shifter.driver_devices((ROOT / "cells" / "dlc_welldrv.spice").read_text())
-    assert len(devices) == 35
+    text = (ROOT / "cells" / "dlc_welldrv.spice").read_text()
+    devices = shifter.driver_devices(text)
+    assert len(devices) == 44
     assert all(device.drain and device.gate and device.source for device in devices)
-    assert Terminals("XNPULL", "NW", "ng", "VNWELL", "VNWELL") in devices
-    assert Terminals("XPPULL", "PW", "pg", "VPWELL", "VPWELL") in devices
-    # the p-side source mirrors the reference that flows only while the row is selected
-    assert Terminals("XPSOURCE", "px", "pm", "VDD", "VDD") in devices
-    assert Terminals("XPREF", "pm", "pm", "VDD", "VDD") in devices
+    # output devices mirror diodes in the row's own wells
+    assert Terminals("XNPUSH", "VDD", "nd", "NW", "NW") in devices
+    assert Terminals("XNDIODE", "nd", "nd", "NW", "NW") in devices
+    assert Terminals("XPPUSH", "VSS", "pd", "PW", "PW") in devices
+    assert Terminals("XPDIODE", "pd", "pd", "PW", "PW") in devices
+    assert Terminals("XNPULL", "NW", "nr", "VNWELL", "VNWELL") in devices
+    assert Terminals("XPPULL", "PW", "pr", "VPWELL", "VPWELL") in devices
+    # low-threshold cascodes on the p side
+    assert "XPCAS pd VSS px VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35" in text
+    assert "XPCLEARCAS pd VSS pc VPWELL sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15" in text
 
 
 def test_other_subcircuit_skipped():

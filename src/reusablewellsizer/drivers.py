@@ -10,43 +10,57 @@ DIFFUSION = 0.29
 
 @dataclass(frozen=True)
 class DriverSizes:
-    """Widths and lengths in um of a row's well drivers and level shifters (study Level shifters and well
-    drivers). The names follow the devices of `well_drivers`."""
+    """Widths and lengths in um of a row's well drivers and level shifters, the mirror-outputs topology of
+    the study Level shifters and well drivers at its chosen sizes (attempt a21). The names follow the
+    devices of `well_drivers`."""
 
-    sink_w: float = 0.84
-    sink_l: float = 1.0
-    diode_w: float = 4.0
+    # core
+    core_p_w: float = 2.0
+    edge_p_w: float = 0.42
+    delay_cap: float = 8.0
+    # n side
+    sink_w: float = 1.0
+    sink_l: float = 0.15
+    # the cascode limits the select current and with it the diode's gate-source voltage
+    cas_w: float = 1.0
+    cas_l: float = 0.5
+    diode_w: float = 2.0
     diode_l: float = 0.25
-    mirror_w: float = 8.0
-    load_w: float = 0.42
-    load_l: float = 8.0
+    out_w: float = 20.0
+    out_l: float = 0.25
+    # 0 leaves NRESET out
     reset_w: float = 0.42
-    reset_l: float = 2.0
-    out_pull_w: float = 10.0
-    out_push_w: float = 10.0
-    out_push_l: float = 0.25
-    source_w: float = 16.0
-    source_l: float = 0.25
-    # the p-side source mirrors a reference current that flows only while the row is selected
-    p_ref_w: float = 4.0
-    p_ref_l: float = 0.25
-    p_ref_sink_w: float = 0.42
-    p_ref_sink_l: float = 4.0
-    p_diode_w: float = 1.0
-    p_diode_l: float = 0.5
-    p_mirror_w: float = 4.0
-    p_load_w: float = 0.42
-    p_load_l: float = 16.0
-    p_reset_w: float = 0.42
-    p_reset_l: float = 8.0
-    p_out_pull_w: float = 5.0
-    p_out_push_w: float = 20.0
-    p_out_push_l: float = 0.25
-    # pfets that are off while the row is dormant: at 0.15 um they leak a dormant row's budget away
-    # (study Level shifters and well drivers, Attempt 2), so they are longer
-    select_pull_up_l: float = 0.25
-    n_buffer_pull_up_l: float = 0.5
-    p_buffer_pull_up_l: float = 0.5
+    reset_l: float = 8.0
+    hold_w: float = 0.42
+    hold_l: float = 16.0
+    # devices in series in NHOLD
+    hold_stack: int = 1
+    return_sink_w: float = 1.0
+    return_sink_l: float = 0.3
+    return_diode_w: float = 2.0
+    return_diode_l: float = 0.15
+    return_out_w: float = 20.0
+    return_out_l: float = 0.15
+    return_reset_w: float = 0.42
+    return_reset_l: float = 8.0
+    clear_w: float = 1.0
+    # p side
+    p_source_w: float = 4.0
+    p_cas_w: float = 8.0
+    p_cas_l: float = 0.35
+    p_cas_kind: str = "pfet_lvt"
+    p_diode_w: float = 0.5
+    p_diode_l: float = 0.15
+    p_out_w: float = 20.0
+    p_out_l: float = 0.15
+    p_return_source_w: float = 4.0
+    p_return_diode_w: float = 0.5
+    p_return_out_w: float = 10.0
+    p_clear_w: float = 2.0
+    # cascodes of the clear paths, whose gate drive is the pulse
+    p_clear_cas_kind: str = "nfet_lvt"
+    n_clear_cas_kind: str = "pfet"
+    n_clear_cas_l: float = 0.15
 
 
 def _device(name, kind, drain, gate, source, body, width, length=0.15):
@@ -59,7 +73,8 @@ def _inverter(prefix, inp, out, high, low, pbody, nbody, pw=0.84, nw=0.42, pl=0.
 
 
 def core_select(select_pull_up_l: float) -> list:
-    """The core decode sel = RS and not RBBALL, with selb, as a NAND and two inverters."""
+    """The core decode sel = RS and not RBBALL, with selb, as a NAND and two inverters, of the earlier
+    topologies of the study Level shifters and well drivers."""
     devices = _inverter("RB", "RBBALL", "rbn", "VDD", "VSS", "VDD", "VSS")
     devices += [_device("SAP", "pfet", "selb", "RS", "VDD", "VDD", 0.84),
                 _device("SBP", "pfet", "selb", "rbn", "VDD", "VDD", 0.84),
@@ -69,45 +84,84 @@ def core_select(select_pull_up_l: float) -> list:
     return devices
 
 
+def select_core(s: DriverSizes) -> list:
+    """selb = not (RS and not RBBALL), sel = not selb, and the one-shot retb = not (selb and hold). hold
+    falls once late has risen slowly after RS fell, so the one-shot follows every fall of the row to
+    dormant and every power-up, where late starts low."""
+    w, edge = s.core_p_w, s.edge_p_w
+    return [_device("RBP", "pfet", "rbn", "RBBALL", "VDD", "VDD", 0.84),
+            _device("RBN", "nfet", "rbn", "RBBALL", "VSS", "VSS", 0.42),
+            _device("SAP", "pfet", "selb", "RS", "VDD", "VDD", w),
+            _device("SBP", "pfet", "selb", "rbn", "VDD", "VDD", w),
+            _device("SAN", "nfet", "selb", "RS", "sm", "VSS", 0.84),
+            _device("SBN", "nfet", "sm", "rbn", "VSS", "VSS", 0.84),
+            # two narrow pfets in series, for leakage while dormant
+            _device("SLP", "pfet", "sel", "selb", "slm", "VDD", 0.42),
+            _device("SLPB", "pfet", "slm", "selb", "VDD", "VDD", 0.42),
+            _device("SLN", "nfet", "sel", "selb", "VSS", "VSS", 0.42),
+            # delay of the one-shot
+            _device("LP", "pfet", "late", "RS", "VDD", "VDD", edge),
+            _device("LN", "nfet", "late", "RS", "VSS", "VSS", 0.42),
+            _device("LC", "nfet", "VSS", "late", "VSS", "VSS", s.delay_cap, s.delay_cap),
+            # one-shot
+            _device("HP", "pfet", "hold", "late", "VDD", "VDD", edge),
+            _device("HN", "nfet", "hold", "late", "VSS", "VSS", 0.42),
+            _device("RTP1", "pfet", "retb", "selb", "VDD", "VDD", w),
+            _device("RTP2", "pfet", "retb", "hold", "VDD", "VDD", 0.84),
+            _device("RTN1", "nfet", "retb", "selb", "rtm", "VSS", 0.84),
+            _device("RTN2", "nfet", "rtm", "hold", "VSS", "VSS", 0.84)]
+
+
 def well_drivers(sizes: DriverSizes | None = None) -> Circuit:
-    """A row's n-well and p-well drivers with their shifters. sel = RS and not RBBALL selects the row.
-
-    Each shifter is current-mode: while the row is selected a core device draws a current through a
-    cascode from a diode in the driver domain, and a mirror of that diode flips an inverter chain that
-    drives the well. With the row dormant no core current flows, every always-on load has no voltage
-    across it, and the chain holds the dormant levels with no standing current."""
+    """A row's n-well and p-well drivers with their shifters, the mirror-outputs topology: every output
+    device mirrors a diode in its own well's frame, so that its drive is set by a core current and not by
+    the pulse. sel = RS and not RBBALL selects the row; the selected level is held by a core current that
+    flows while the row is selected, the dormant level by a weak always-on device in each driver domain, sped
+    up by a one-shot core current after the row falls dormant. There is no latch."""
     s = sizes or DriverSizes()
-    devices = core_select(s.select_pull_up_l)
+    d = select_core(s)
 
-    # n-well shifter and driver, domain VDD to VNWELL
-    devices += [_device("NSINK", "nfet", "nx", "sel", "VSS", "VSS", s.sink_w, s.sink_l),
-                _device("NCAS", "nfet", "nd", "VDD", "nx", "VSS", s.sink_w),
-                _device("NDIODE", "pfet", "nd", "nd", "VNWELL", "VNWELL", s.diode_w, s.diode_l),
-                _device("NLOAD", "pfet", "nd", "VDD", "VNWELL", "VNWELL", s.load_w, s.load_l),
-                _device("NMIRROR", "pfet", "ne", "nd", "VNWELL", "VNWELL", s.mirror_w, s.diode_l),
-                _device("NRESET", "nfet", "ne", "nd", "VDD", "VDD", s.reset_w, s.reset_l)]
-    devices += _inverter("NB1", "ne", "nf", "VNWELL", "VDD", "VNWELL", "VDD")
-    devices += _inverter("NB2", "nf", "ng", "VNWELL", "VDD", "VNWELL", "VDD", pw=2.0, nw=1.0, pl=s.n_buffer_pull_up_l)
-    devices += [_device("NPULL", "pfet", "NW", "ng", "VNWELL", "VNWELL", s.out_pull_w),
-                _device("NPUSH", "nfet", "NW", "ng", "VDD", "VDD", s.out_push_w, s.out_push_l)]
+    # n-well to VDD while selected
+    # the diode, its mirror and the reset sit in the row's own n-well, so that a wide pulse does not
+    # raise their threshold
+    d += [_device("NSINK", "nfet", "nx", "sel", "VSS", "VSS", s.sink_w, s.sink_l),
+          _device("NCAS", "nfet", "nd", "VDD", "nx", "VSS", s.cas_w, s.cas_l),
+          _device("NDIODE", "pfet", "nd", "nd", "NW", "NW", s.diode_w, s.diode_l),
+          _device("NPUSH", "pfet", "VDD", "nd", "NW", "NW", s.out_w, s.out_l)]
+    if s.reset_w:
+        d.append(_device("NRESET", "pfet", "nd", "VDD", "NW", "NW", s.reset_w, s.reset_l))
+    # n-well to VNWELL, a weak hold and the one-shot's mirror
+    nodes = ["VNWELL"] + [f"nh{i}" for i in range(1, s.hold_stack)] + ["NW"]
+    d += [_device("NHOLD" + ("" if i == 0 else chr(ord("A") + i)), "pfet", nodes[i + 1], "VDD", nodes[i], "VNWELL",
+                  s.hold_w, s.hold_l) for i in range(s.hold_stack)]
+    d += [_device("NRSINK", "nfet", "nxr", "selb", "nyr", "VSS", s.return_sink_w, s.return_sink_l),
+          _device("NRGATE", "nfet", "nyr", "hold", "VSS", "VSS", s.return_sink_w, s.return_sink_l),
+          _device("NRCAS", "nfet", "nr", "VDD", "nxr", "VSS", s.return_sink_w),
+          _device("NRDIODE", "pfet", "nr", "nr", "VNWELL", "VNWELL", s.return_diode_w, s.return_diode_l),
+          _device("NRRESET", "pfet", "nr", "VDD", "VNWELL", "VNWELL", s.return_reset_w, s.return_reset_l),
+          _device("NPULL", "pfet", "NW", "nr", "VNWELL", "VNWELL", s.return_out_w, s.return_out_l)]
+    # the one-shot also lifts nd to NW, which turns NPUSH off however small the pulse
+    d += [_device("NCLEAR", "pfet", "nc", "nr", "VNWELL", "VNWELL", s.clear_w, s.return_diode_l),
+          _device("NCLEARCAS", s.n_clear_cas_kind, "nd", "VDD", "nc", "VNWELL", s.clear_w, s.n_clear_cas_l)]
 
-    # p-well shifter and driver, domain VPWELL to VSS
-    # the core's reference current sets the p-side source current; with the row dormant PREFRESET holds
-    # the mirror's gate at VDD
-    devices += [_device("PREF", "pfet", "pm", "pm", "VDD", "VDD", s.p_ref_w, s.p_ref_l),
-                _device("PREFSINK", "nfet", "pm", "sel", "VSS", "VSS", s.p_ref_sink_w, s.p_ref_sink_l),
-                _device("PREFRESET", "pfet", "pm", "sel", "VDD", "VDD", 0.42)]
-    devices += [_device("PSOURCE", "pfet", "px", "pm", "VDD", "VDD", s.source_w, s.source_l),
-                _device("PCAS", "pfet", "pd", "VSS", "px", "VDD", s.source_w),
-                _device("PDIODE", "nfet", "pd", "pd", "VPWELL", "VPWELL", s.p_diode_w, s.p_diode_l),
-                _device("PLOAD", "nfet", "pd", "VSS", "VPWELL", "VPWELL", s.p_load_w, s.p_load_l),
-                _device("PMIRROR", "nfet", "pe", "pd", "VPWELL", "VPWELL", s.p_mirror_w, s.p_diode_l),
-                _device("PRESET", "pfet", "pe", "pd", "VSS", "VSS", s.p_reset_w, s.p_reset_l)]
-    devices += _inverter("PB1", "pe", "pf", "VSS", "VPWELL", "VSS", "VPWELL", pl=s.p_buffer_pull_up_l)
-    devices += _inverter("PB2", "pf", "pg", "VSS", "VPWELL", "VSS", "VPWELL", pw=2.0, nw=1.0)
-    devices += [_device("PPULL", "nfet", "PW", "pg", "VPWELL", "VPWELL", s.p_out_pull_w),
-                _device("PPUSH", "pfet", "PW", "pg", "VSS", "VSS", s.p_out_push_w, s.p_out_push_l)]
-    return Circuit("dlc_welldrv", PORTS, tuple(devices))
+    # p-well to VSS while selected, the diode and its mirror in the row's own p-well
+    d += [_device("PSOURCE", "pfet", "px", "selb", "pxs", "VDD", s.p_source_w),
+          _device("PSOURCEB", "pfet", "pxs", "selb", "VDD", "VDD", s.p_source_w),
+          _device("PCAS", s.p_cas_kind, "pd", "VSS", "px", "VDD", s.p_cas_w, s.p_cas_l),
+          _device("PDIODE", "nfet", "pd", "pd", "PW", "PW", s.p_diode_w, s.p_diode_l),
+          _device("PPUSH", "nfet", "VSS", "pd", "PW", "PW", s.p_out_w, s.p_out_l)]
+    # p-well to VPWELL from the one-shot, which also pulls pd to PW
+    # no p-side gate sits on a rail, because at a 2 V pulse such a device outdrives a core pfet at VDD
+    # 0.8 V. While dormant the leakage of PRSOURCE biases PRDIODE, which holds PW and keeps pd below the
+    # leakage of the select path
+    d += [_device("PRSOURCE", "pfet", "pxr", "retb", "pxrs", "VDD", s.p_return_source_w),
+          _device("PRSOURCEB", "pfet", "pxrs", "retb", "VDD", "VDD", s.p_return_source_w),
+          _device("PRCAS", s.p_cas_kind, "pr", "VSS", "pxr", "VDD", s.p_cas_w, s.p_cas_l),
+          _device("PRDIODE", "nfet", "pr", "pr", "VPWELL", "VPWELL", s.p_return_diode_w, s.p_diode_l),
+          _device("PPULL", "nfet", "PW", "pr", "VPWELL", "VPWELL", s.p_return_out_w, s.p_out_l),
+          _device("PCLEAR", "nfet", "pc", "pr", "VPWELL", "VPWELL", s.p_clear_w, s.p_diode_l),
+          _device("PCLEARCAS", s.p_clear_cas_kind, "pd", "VSS", "pc", "VPWELL", s.p_clear_w)]
+    return Circuit("dlc_welldrv", PORTS, tuple(d))
 
 
 def sizes_table(sizes: DriverSizes | None = None) -> dict:
