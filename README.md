@@ -41,9 +41,8 @@ The figures below come from `.ci/run` on a clean clone of commit ac375ed, run on
 | sizer_vth_shift_error | met at all five corners | worst 13.8 % at ff and -40 C (limit 25 %) |
 | faults dnw_enclosure_missing, pwell_strap_open | caught by drc and lvs | |
 | oxide_stress, well_settling, split_speedup, leakage_ratio, disturb_flips, pattern_errors, sizer_settling_error | open, not built | |
-| the project's own rows shifter_dormant_power, selected_bias (Design notes) | met by the schematic drivers of cells/dlc_welldrv.spice (`signoff run` at commit 04fc697, study Level shifters and well drivers) | dormant power at most 0.123 of the budget at the four barred corners; selected bias at most 0.701 of a well pulse |
-| the project's own row shifter_switching (Design notes) | open, unmet by the same drivers and run | 19 of 30 points outside (36 of 120 well edges missed) |
-| the project's own rows powerup_oxide, powerup_forward, powerup_state (Design notes) | open, unmet (`signoff sim signoff/dlc8x8.toml powerup` at commit 04fc697, study Level shifters and well drivers) | a well is wrong after VDD reaches 0.8 V at every corner over ramps of 0.1, 1 and 10 us; peak oxide 1.11 to 1.21 V, peak forward bias 0.28 to 0.47 V |
+| the project's own rows shifter_switching, shifter_dormant_power, selected_bias (Design notes) | met by the schematic mirror-outputs drivers of cells/dlc_welldrv.spice (`signoff run signoff/dlc8x8.toml --only spec` at commit b5e9b67, study Level shifters and well drivers) | all 30 points switched; dormant power at most 0.538 of the budget at the four barred corners; selected bias at most 0.573 of a well pulse |
+| the project's own rows powerup_oxide, powerup_forward, powerup_state (Design notes) | open, unmet by the same drivers and run | the n-well is wrong after VDD reaches 0.8 V at every corner over ramps of 0.1, 1 and 10 us; peak oxide 1.09 to 1.46 V, peak forward bias 0.29 to 0.80 V |
 | the project's own row standby_ratio (Design notes) | open, not built | |
 | faults driver_shrunk_4x, driver_gate_on_nwell_rail | open, their patches come with the drivers | |
 | the tile's own rows at the skewed sections and 0.8 V (signoff/dlc6t_skew.toml) | met but for read_snm_every_sample, open (one of 300 samples at sf and -40 C reads 0.6 mV) | least read 140.1 mV at sf and -40 C and 0.8 V, least write 22.1 mV less 3 sigma at fs and 100 C and 0.8 V |
@@ -74,6 +73,7 @@ signoff/pending lists what is not met or not built, and CI prints it after every
 | 2026-12-24 | fb43409 | two CPUs (`taskset -c 0,1`) | 12 min 55 s, with the set-up of build/venv | spec checks 76 s (dlc8x8) and 542 s (dlc6t_skew: 690 snm and 540 write runs) |
 | 2026-12-24 | cfe4c7a | two CPUs (`taskset -c 2,3`) | 14 min 48 s, with the set-up of build/venv | spec checks 216 s (dlc8x8, with 39 shifter and 5 power-up runs) and 535 s (dlc6t_skew) |
 | 2026-12-24 | 74f806c | two CPUs (`taskset -c 0,1`) | 18 min 55 s, with the set-up of build/venv | spec checks 301 s (dlc8x8, with 39 shifter and 5 power-up runs of 10 ngspice runs each) and 650 s (dlc6t_skew) |
+| 2026-12-24 | c1a4c44 | two CPUs (`taskset -c 0,1`), while ngspice runs held the machine's other six | 13 min 13 s, with the set-up of build/venv | spec checks 198 s (dlc8x8) and 472 s (dlc6t_skew) |
 
 The budget is 45 minutes on two CPUs, with 60 minutes allowed.
 

@@ -29,7 +29,11 @@ The tile is 6.57 um by 6.45 um, with a deep n-well of 28.88 um2 (21.55 um of per
 
 ## Well drivers and level shifters
 
-The drivers and shifters of a row are the cell dlc_welldrv (cells/dlc_welldrv.spice, written by `wellsizer netlist` from reusablewellsizer.drivers), so far as a schematic. Each shifter is current-mode. While the row is selected a core device draws a current through a cascode from a diode-connected device in the driver domain, and a mirror of that diode flips an inverter chain that drives the well. While the row is dormant no core current flows, the always-on loads have no voltage across them, and the chain holds the dormant levels; the pfets that are off in that state are longer than the minimum, which keeps their leakage within the dormant budget. The cell has no layout yet. It meets the dormant budget and the selected bias at every corner where they are barred but switches both ways at 11 of the shifter bench's 30 points, and a replica-biased cascode did worse (study Level shifters and well drivers), so under the rule below no topology is chosen yet, and every row that the benches judge and the cell misses stays on signoff/pending.
+The drivers and shifters of a row are the cell dlc_welldrv (cells/dlc_welldrv.spice, written by `wellsizer netlist` from reusablewellsizer.drivers), so far as a schematic. The cell has no layout yet.
+
+Each output device mirrors a diode-connected device in its own well's frame, so its drive is set by a core current and not by the pulse. While the row is selected, a core sink draws a current through a limiting cascode from a pfet diode whose source is NW, and a wide pfet mirror pulls NW to VDD. The p side is the mirror image, with a core pfet source and a low-threshold pfet cascode feeding an nfet diode on PW, mirrored by a wide nfet that pulls PW to VSS. The diode and its mirror sit in the row's own well, so their body follows their source. While the row is dormant, a weak long pfet with its gate at VDD holds NW at VNWELL, and on the p side the leakage of the one-shot's core source biases a diode that holds PW at VPWELL through its mirror. After every fall of the row to dormant, and at power-up, a one-shot core current drives mirrors that return both wells and clear the select diodes. No gate of the p side sits on a rail. There is no latch.
+
+The shifter bench (study Level shifters and well drivers, Mirror-outputs topology) finds the cell switching both ways at all 30 points, within the dormant budget at every barred corner and within one well pulse of selected bias at every corner, so the topology is chosen under the first rule of the table below. Its peak oxide voltage at the nominal point is 1.11 to 1.21 V, and it does not come up dormant in the allowed power-up order, so those rows stay on signoff/pending.
 
 A row's well state follows the levels of RS and RBBALL alone. While RS is low or RBBALL is high, a DC path brings the row to its dormant state, whatever the power-up and whatever state any internal latch holds. While RS is high and RBBALL is low, the row stays selected for as long as RS stays high. No edge is needed to reach or hold either state.
 

@@ -1,6 +1,6 @@
 # Level shifters and well drivers
 
-The cell dlc_welldrv holds a row's n-well and p-well drivers with their level shifters. Its netlist, cells/dlc_welldrv.spice, is written by `wellsizer netlist` from reusablewellsizer.drivers, at the default sizes of `DriverSizes`. This study records two topologies on the shifter bench at its 30 points, three sets of sizes of the first of them, its power-up, and the reach of a 0.5 V pulse. The cell carries the current-mode topology at the sizes under Present sizes, the best of those studied on this bench. It meets the dormant power budget at every barred corner and the row selected_bias at every corner, but it switches both ways at only 11 of the 30 points and does not come up dormant. The Design notes (Well drivers and level shifters) choose no topology before one switches both ways at every point, so none is chosen yet, and the rows shifter_switching and powerup_* stay on signoff/pending.
+The cell dlc_welldrv holds a row's n-well and p-well drivers with their level shifters. Its netlist, cells/dlc_welldrv.spice, is written by `wellsizer netlist` from reusablewellsizer.drivers, at the default sizes of `DriverSizes`. This study records three topologies on the shifter bench at its 30 points, with their power-up and the reach of a 0.5 V pulse. The cell carries the mirror-outputs topology at the sizes of attempt a21. It switches both ways at all 30 points, meets the dormant power budget at every barred corner and the row's selected_bias at every corner. Its peak oxide voltage at the nominal point is 1.11 to 1.21 V, over the limit of 1.05 V, and it does not come up dormant in the allowed power-up order, so the rows powerup_* stay on signoff/pending with the stress row, whose bench is not built.
 
 ## Bench
 
@@ -30,7 +30,7 @@ The eight-cell figure C was compared with a second simulation. The study Standby
 
 ## Runs
 
-Every 30-point table below was made by `benches/studies/driver-topologies/points.py --drivers NETLIST --folder F` on the schematic tile cells/dlc6t_tile.spice, so C is the schematic's. The netlists were cells/dlc_welldrv.spice of commits f2ffd4c (attempt 1), 2ccff3e (attempt 2) and 04fc697 (present sizes), and the output of `benches/studies/driver-topologies/replica_cascode.py` (attempt B). `signoff run signoff/dlc8x8.toml` at commit 04fc697, on the extracted tile, gave the same 19 points outside shifter_switching, a selected bias of at most 0.701 and a dormant power of at most 0.123 of the budget.
+Every 30-point table below was made by `benches/studies/driver-topologies/points.py --drivers NETLIST --folder F` on the schematic tile cells/dlc6t_tile.spice, so C is the schematic's. The netlists of the current-mode topology were cells/dlc_welldrv.spice of commits f2ffd4c (attempt 1), 2ccff3e (attempt 2) and 04fc697 (present sizes), which `benches/studies/driver-topologies/current_mode.py` writes again. Attempt B is the output of `benches/studies/driver-topologies/replica_cascode.py`, and the mirror-outputs rows are listed under Attempts below. `signoff run signoff/dlc8x8.toml` at commit 04fc697, on the extracted tile, gave the same 19 points outside shifter_switching, a selected bias of at most 0.701 and a dormant power of at most 0.123 of the budget.
 
 | Topology | Points switched both ways of 30 | Edges missed of 120 | Dormant power within budget, barred corners of 4 | Selected bias within one pulse, corners of 5 | Peak oxide at nominal (V) |
 |---|---|---|---|---|---|
@@ -38,6 +38,130 @@ Every 30-point table below was made by `benches/studies/driver-topologies/points
 | current-mode, attempt 2 | 10 | 37 | 4 | 3 | 1.59 |
 | current-mode, present sizes | 11 | 36 | 4 | 5 | 1.35 |
 | replica-biased cascode (attempt B) | 2 | 45 | 4 | 5 | 1.56 |
+| mirror outputs, a9 | 29 | 1 | 4 | 5 | 1.16 |
+| mirror outputs, a21 (the cell) | 30 | 0 | 4 | 5 | 1.21 |
+
+## Mirror-outputs topology
+
+The cell carries this topology at the sizes of attempt a21, the defaults of `DriverSizes` in reusablewellsizer.drivers. `benches/studies/driver-topologies/mirror_outputs.py OUT --set NAME=VALUE` writes a variant with any size changed.
+
+Every output device is the mirror of a diode in its own well's frame, so its drive is set by a core current and not by the pulse. The diode and the output device that pull a well towards the core rail sit in the row's own well (body NW or PW), so their source follows the well and a wide pulse does not raise their threshold. The selected level is held by a core current that flows for as long as the row is selected. The dormant level is held by a weak device in each driver domain and is reached quickly through a one-shot core current after the row falls dormant. There is no latch, so both states are set by the levels of RS and RBBALL.
+
+| Device | Type | W/L (um) | Drain, gate, source, body | Role |
+|---|---|---|---|---|
+| SAP, SBP, SAN, SBN, RBP, RBN | core | 2.0, 2.0, 0.84, 0.84, 0.84, 0.42 over 0.15 | | NAND decode selb = not (RS and not RBBALL) |
+| SLP, SLPB, SLN | core | 0.42/0.15 each | sel, selb | sel = not selb, with two pfets in series for leakage |
+| LP, LN, LC, HP, HN | core | 0.42/0.15, LC nfet 8/8 as a capacitor | late, hold | late charges slowly after RS falls, and hold = not late |
+| RTP1, RTP2, RTN1, RTN2 | core | 2.0, 0.84, 0.84, 0.84 over 0.15 | retb | one-shot retb = not (selb and hold), low after each fall to dormant and at power-up |
+| NSINK | nfet | 1.0/0.15 | nx, sel, VSS, VSS | n-side select current |
+| NCAS | nfet | 1.0/0.5 | nd, VDD, nx, VSS | cascode that limits the select current |
+| NDIODE | pfet | 2.0/0.25 | nd, nd, NW, NW | diode in the row's n-well |
+| NPUSH | pfet | 20/0.25 | VDD, nd, NW, NW | pulls NW to VDD while selected |
+| NRESET | pfet | 0.42/8 | nd, VDD, NW, NW | returns nd to NW |
+| NHOLD | pfet | 0.42/16 | NW, VDD, VNWELL, VNWELL | holds NW at VNWELL while dormant |
+| NRSINK, NRGATE, NRCAS | nfet | 1.0/0.3, 1.0/0.3, 1.0/0.15 | nr, selb and hold, VSS | one-shot current of the n side |
+| NRDIODE, NPULL | pfet | 2.0/0.15, 20/0.15 | nr and NW, nr, VNWELL | mirror that returns NW to VNWELL |
+| NRRESET | pfet | 0.42/8 | nr, VDD, VNWELL, VNWELL | returns nr to VNWELL |
+| NCLEAR, NCLEARCAS | pfet | 1.0/0.15 each | nd, nr and VDD, VNWELL | lift nd to NW during the one-shot |
+| PSOURCE, PSOURCEB | pfet | 4.0/0.15 each | px, selb, VDD, VDD | p-side select current |
+| PCAS | pfet_lvt | 8.0/0.35 | pd, VSS, px, VDD | cascode into the p domain |
+| PDIODE, PPUSH | nfet | 0.5/0.15, 20/0.15 | pd and VSS, pd, PW, PW | diode in the row's p-well and its mirror to VSS |
+| PRSOURCE, PRSOURCEB, PRCAS | pfet, pfet_lvt | 4.0/0.15, 4.0/0.15, 8.0/0.35 | pr, retb, VDD | one-shot current of the p side |
+| PRDIODE, PPULL | nfet | 0.5/0.15, 10/0.15 | pr and PW, pr, VPWELL | mirror that returns PW to VPWELL and holds it while dormant |
+| PCLEAR, PCLEARCAS | nfet, nfet_lvt | 2.0/0.15 each | pd, pr and VSS, VPWELL | pull pd to PW during the one-shot and while dormant |
+
+No gate of the p side sits on a rail, because at a 2.0 V pulse a device with its gate at VDD or VSS outdrives a core pfet at VDD 0.8 V. While dormant, the leakage of PRSOURCE biases PRDIODE, so PPULL holds PW and PCLEAR keeps pd below the leakage of the select path. The p-side cascodes are the kit's low-threshold pfet (sky130_fd_pr__pfet_01v8_lvt, 0.35 um at the shortest): at ss and -40 C with VDD 0.8 V and a 2.0 V pulse the standard pfet, with its body at VDD and its source near VSS, did not carry the select current. PCLEARCAS is the low-threshold nfet because its gate drive is the pulse, and at ss and -40 C with a 0.5 V pulse the standard nfet left pd uncleared. An lvt pfet 1/0.35 um with 0.8 V of gate drive carries 7.5 uA at ss and -40 C against 0.158 uA for a standard 1/0.15 um pfet, and leaks 302 nA/um at ff and 100 C against 9.8 nA/um (operating points of single devices, not kept).
+
+### Attempts
+
+Attempts a1 to a9 were made with `mirror_outputs.py` as committed at c1a4c44 and its earlier states, and a10 to a22 with that generator at 9ef09d6, whose defaults were those of a9. Only a9, a21 and a22 can be written again from a commit (a9 from c1a4c44, a21 and a22 from `DriverSizes` at b5e9b67). The size lists of the others are not kept. Each row is `points.py` over the 30 points unless it names a subset.
+
+| Attempt | Change | Points switched of 30 | Edges missed | Note |
+|---|---|---|---|---|
+| a1 to a8 | first sizes of the topology | 15, 6, 14, 16, 7, 19, 22, 23 | 27, 44, 27, 22, 30, 11, 10, 7 | |
+| a9 | commit c1a4c44 | 29 | 1 | PW selected at -0.472 V at ss, -40 C, VDD 0.8 V, 2.0 V pulse, where the core pfets are in weak inversion. Dormant power at most 0.38 of the budget, selected bias at most 0.38. Peak oxide at nominal 1.062 to 1.161 V |
+| a10 | sink of two 0.42/2 um devices in series, diode 8, NPUSH 32, PCAS 6 um | 12-point subset | | NW not selected at VDD 0.8 V, 2.0 V pulse, where NRESET outdrives the weak sink. The sink's enable device peaked at 1.2 V from the RS edge |
+| a11 | sink gated by sel with the limiter NCAS 0.42/4, no NRESET | 10 of a 12-point subset | | the peak moved to NHOLD at 1.08 to 1.15 V: PW leads at select and couples NW up to 2.14 V through the p-well junction |
+| a12, a13 | NHOLD as two devices in series | subset | | the n-well does not return without NRESET, and the one-shot at ff, -40 C is too short |
+| a14, a15 | p-side sizes | subset | | PW selected at -0.200 V at ss, -40 C, VDD 0.8 V, 2.0 V pulse, exactly at the band; PW dormant -0.349 V at ff, -40 C, VDD 1.0 V, 0.5 V pulse |
+| a16, a17 | stronger PPULL or PCLEAR | subset | | weaker p-side select at ss, -40 C, VDD 0.8 V, 2.0 V pulse, where pr sits about 0.6 V above VPWELL from leakage |
+| a18 | PCAS and PRCAS lvt 8/0.35 um | subset | | fixes ss, -40 C, VDD 0.8 V, 2.0 V pulse |
+| a20 | a18 with PCLEAR 2.0 um | 29 | | PW dormant -0.436 V at ss, -40 C, VDD 1.0 V, 0.5 V pulse: PCLEARCAS, gate at VSS, has only the pulse as gate drive and does not clear pd |
+| a21 | a20 with PCLEARCAS lvt, NCAS 1.0/0.5, NRESET 0.42/8, diode 2, NPUSH 20, p-side sources 4, PCAS 8, PPUSH 20 um | 30 | 0 | chosen |
+| a22 | a21 with NCLEARCAS lvt 1.0/0.35 um | 30 | 0 | the same figures as a21 |
+
+### Figures of a21
+
+`points.py --drivers NETLIST --folder F --workers 4` on the output of `mirror_outputs.py` at commit 9ef09d6 with the --set list of a21, whose device lines are those of cells/dlc_welldrv.spice at commit b5e9b67, gave the following on the schematic tile.
+
+| Corner | VDD (V) | Pulse (V) | NW selected (V) | PW selected (V) | NW dormant (V) | PW dormant (V) | Edges missed | Peak oxide (V) | Device |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.8 | 0.5 | 0.793 | 0.001 | 1.305 | -0.500 | 0 | 0.941 | XNDIODE |
+| tt | 0.8 | 1.0 | 0.793 | 0.001 | 1.802 | -1.000 | 0 | 1.007 | XNPULL |
+| tt | 0.8 | 2.0 | 0.816 | 0.001 | 2.800 | -2.000 | 0 | 2.057 | XNRESET |
+| tt | 1.0 | 0.5 | 0.989 | 0.002 | 1.495 | -0.500 | 0 | 1.090 | XNDIODE |
+| tt | 1.0 | 1.0 | 0.989 | 0.002 | 2.002 | -1.000 | 0 | 1.112 | XNDIODE |
+| tt | 1.0 | 2.0 | 0.992 | 0.002 | 3.000 | -2.000 | 0 | 2.145 | XNRESET |
+| ss_cold | 0.8 | 0.5 | 0.798 | 0.000 | 1.300 | -0.500 | 0 | 1.016 | XNDIODE |
+| ss_cold | 0.8 | 1.0 | 0.805 | 0.000 | 1.800 | -1.000 | 0 | 1.020 | XNDIODE |
+| ss_cold | 0.8 | 2.0 | 0.968 | -0.167 | 2.758 | -2.000 | 0 | 2.002 | XNCLEARCAS |
+| ss_cold | 1.0 | 0.5 | 0.992 | 0.001 | 1.488 | -0.500 | 0 | 1.176 | XNDIODE |
+| ss_cold | 1.0 | 1.0 | 0.992 | 0.001 | 2.003 | -1.000 | 0 | 1.209 | XNDIODE |
+| ss_cold | 1.0 | 2.0 | 1.006 | 0.001 | 3.000 | -2.000 | 0 | 2.006 | XNCLEARCAS |
+| ss_hot | 0.8 | 0.5 | 0.792 | 0.001 | 1.300 | -0.500 | 0 | 0.876 | XNSINK |
+| ss_hot | 0.8 | 1.0 | 0.792 | 0.001 | 1.800 | -1.000 | 0 | 1.127 | XNRESET |
+| ss_hot | 0.8 | 2.0 | 0.798 | 0.001 | 2.800 | -2.000 | 0 | 2.230 | XNRESET |
+| ss_hot | 1.0 | 0.5 | 0.988 | 0.002 | 1.504 | -0.500 | 0 | 1.089 | XNSINK |
+| ss_hot | 1.0 | 1.0 | 0.988 | 0.002 | 2.000 | -1.000 | 0 | 1.124 | XNRESET |
+| ss_hot | 1.0 | 2.0 | 0.990 | 0.002 | 2.999 | -2.000 | 0 | 2.244 | XNRESET |
+| ff_cold | 0.8 | 0.5 | 0.791 | 0.001 | 1.297 | -0.500 | 0 | 1.013 | XNDIODE |
+| ff_cold | 0.8 | 1.0 | 0.792 | 0.001 | 1.803 | -1.000 | 0 | 1.024 | XNDIODE |
+| ff_cold | 0.8 | 2.0 | 0.913 | 0.000 | 2.800 | -2.000 | 0 | 2.002 | XNCAS |
+| ff_cold | 1.0 | 0.5 | 0.989 | 0.002 | 1.464 | -0.502 | 0 | 1.154 | XNDIODE |
+| ff_cold | 1.0 | 1.0 | 0.989 | 0.002 | 2.004 | -1.000 | 0 | 1.197 | XNDIODE |
+| ff_cold | 1.0 | 2.0 | 0.997 | 0.002 | 3.000 | -2.000 | 0 | 2.009 | XNRESET |
+| ff_hot | 0.8 | 0.5 | 0.790 | 0.003 | 1.299 | -0.500 | 0 | 0.938 | XPSOURCE |
+| ff_hot | 0.8 | 1.0 | 0.791 | 0.003 | 1.799 | -1.000 | 0 | 1.107 | XNRESET |
+| ff_hot | 0.8 | 2.0 | 0.802 | 0.002 | 2.800 | -2.000 | 0 | 2.183 | XNRESET |
+| ff_hot | 1.0 | 0.5 | 0.986 | 0.004 | 1.501 | -0.500 | 0 | 1.114 | XPSOURCE |
+| ff_hot | 1.0 | 1.0 | 0.986 | 0.004 | 1.999 | -1.000 | 0 | 1.135 | XPSOURCE |
+| ff_hot | 1.0 | 2.0 | 0.989 | 0.004 | 3.000 | -2.000 | 0 | 2.185 | XNRESET |
+
+At VDD 0.8 V with a 2.0 V pulse at ss and -40 C the selected levels are the tightest: NW 0.968 V and PW -0.167 V, each within 0.2 V of its target. At ff and -40 C with VDD 1.0 V and a 0.5 V pulse NW dormant is 1.464 V against a band edge of 1.45 V.
+
+| Corner | Drivers dormant (pW) | Cells tied C (pW) | Budget (pW) | Over budget | Selected power (uW) | Pulse energy (fJ) | Selected bias ratio |
+|---|---|---|---|---|---|---|---|
+| tt | 16.95 | 300.9 | 100.3 | 0.169 | 15.29 | 687.5 | 0.2223 |
+| ss_cold | 0.04383 | 0.4559 | -1.287 | 1e+12 | 2.421 | 789.6 | 0.03066 |
+| ss_hot | 895 | 5674 | 1891 | 0.4733 | 17.55 | 824.3 | 0.2129 |
+| ff_cold | 0.2806 | 10.87 | 3.623 | 0.07745 | 8.759 | 544.8 | 0.1608 |
+| ff_hot | 2.086e+04 | 1.162e+05 | 3.873e+04 | 0.5384 | 32.57 | 568.1 | 0.5733 |
+
+The dormant power is at most 0.54 of the budget (ff and 100 C) and the selected bias at most 0.57 of a well pulse (ff and 100 C). `signoff run signoff/dlc8x8.toml --only spec` at commit b5e9b67, whose shifter bench takes C from eight extracted tiles, gave no edge missed at the 30 points, 0.538 for the dormant power and 0.573 for the selected bias.
+
+### Oxide voltage
+
+The peak oxide voltage at the nominal point is 1.11 to 1.21 V, over the limit of 1.05 V at every corner, in NDIODE at tt, ss and -40 C and ff and -40 C, in NRESET at ss and 100 C and in PSOURCE at ff and 100 C. NRESET and NHOLD hold the full pulse across their oxide while the row is dormant, because their gate is at VDD and their source at NW, so any overshoot of NW above VNWELL adds to it. At select the p-side current starts before the n-side one, which is limited by NCAS, so PW falls first and couples NW upwards through the p-well junction. NDIODE peaks a few nanoseconds after select, when the sink pulls nd down while NW has not yet fallen. A fix needs sequencing, so that NW leads PW at select. Candidates are a p-side start gated by the n-side diode node through an nfet at VDD, a sink that tracks the p-side source, or a p-side source mirrored from an nfet reference. None of them was simulated. At 2.0 V pulses the peak is 2.0 to 2.25 V, in the devices with a gate on a rail of the other domain.
+
+### Power-up of a21
+
+`signoff run signoff/dlc8x8.toml --only spec` at commit b5e9b67, whose power-up bench loads the wells with eight extracted tiles, gave the following at VDD 1.0 V and a 1.0 V pulse as peak oxide (V), peak forward bias (V) and wrong wells over the two RBBALL levels.
+
+| Corner | 0.1 us | 1 us | 10 us | wells first, 1 us, RBBALL low | VDD first, 1 us, RBBALL low |
+|---|---|---|---|---|---|
+| tt | 1.124, 0.642, 2 | 1.000, 0.527, 2 | 1.000, 0.427, 2 | 2.000, 0.243, 0 | 1.349, 0.565, 2 |
+| ss, -40 C | 1.456, 0.801, 4 | 1.284, 0.698, 4 | 1.095, 0.611, 2 | 2.000, 0.286, 2 | 1.514, 0.692, 2 |
+| ss, 100 C | 1.054, 0.537, 2 | 1.006, 0.459, 2 | 1.174, 0.372, 2 | 2.000, 0.342, 0 | 1.125, 0.507, 2 |
+| ff, -40 C | 1.264, 0.692, 4 | 1.064, 0.595, 2 | 1.000, 0.495, 2 | 2.000, 0.161, 0 | 1.429, 0.630, 2 |
+| ff, 100 C | 1.089, 0.463, 2 | 1.089, 0.356, 2 | 1.089, 0.285, 2 | 2.000, 0.344, 0 | 1.089, 0.530, 2 |
+
+The same bench with the schematic tile (`benches/powerup_run.py --netlist cells/dlc6t_tile.spice` at each corner on the same drivers) gave lower peaks, a forward bias of 0.28 to 0.59 V and an oxide voltage of 1.00 to 1.17 V, with the same wrong wells but at ss and -40 C over 10 us.
+
+The n-well is wrong in every run of the allowed order. Until VDD reaches about 0.5 V nothing pulls NW up, because NHOLD's gate drive is VNWELL - VDD, which equals VDD during the ramp, so the cells' pull-up sources at VDD forward-bias their junction to the n-well. The one-shot then lifts NW, but after it ends NHOLD cannot supply the tens of nanoamperes that the ramp of VNWELL and the p-well's coupling draw. On the schematic tile at tt over 10 us, NW stalls near 1.35 V at VDD 0.7 V and is still 0.61 V below VNWELL at the end of the ramp. At ff and 100 C the one-shot does not fire at all, because late charges as fast as VDD rises. The p-well follows VPWELL within 15 mV over 10 us at tt (schematic tile), and is wrong at -40 C over the faster ramps, where it lags the ramp when VDD passes 0.8 V. A stronger n-side hold would cure the lag at the cost of selected power, which NPUSH must pay at every pulse. The forward bias below VDD 0.5 V needs a path from VNWELL to NW that conducts before any core device does.
+
+### Energy of the one-shot
+
+The one-shot's current is set only by the sizes of NRSINK and PRSOURCE, with no limiter, so its energy per fall to dormant may exceed a well pulse. It lasts about 60 ns at ff and -40 C with VDD 1.0 V and microseconds at ss and -40 C with VDD 0.8 V, the time that late takes to charge through LP. No bench measures this energy yet.
 
 ## Current-mode topology
 
