@@ -1,7 +1,7 @@
 Design review
 =============
 
-Every finding of the plan's design review (Design review of the DLC row segment plan, R1 to R20) every case of the second review (S1 to S4, in the study Second review cases) and every finding of the driver study (D1 and D2, in the study Level shifters and well drivers) has a row below. A row gives the failing case, its severity, the fix or the reason for none, and the test or run of this project that covers it, with whether that test or run has been run. Where the part that a finding concerns is not built, the row says so, and the finding stays open on signoff/pending under the row of the figure that it concerns.
+Every finding of the plan's design review (Design review of the DLC row segment plan, R1 to R20) every case of the second review (S1 to S4, in the study Second review cases) and every finding of the driver study (D1 to D3, in the study Level shifters and well drivers) has a row below. A row gives the failing case, its severity, the fix or the reason for none, and the test or run of this project that covers it, with whether that test or run has been run. Where the part that a finding concerns is not built, the row says so, and the finding stays open on signoff/pending under the row of the figure that it concerns.
 
 The well drivers and level shifters of a row are being built as the cell dlc_welldrv, at schematic level only and with no layout yet, in the mirror-outputs topology (study Level shifters and well drivers). Their findings are covered by two benches on that schematic, the shifter bench (``benches/shifter_run.py``, rows shifter_switching, shifter_dormant_power and selected_bias) and the power-up bench (rows powerup_oxide, powerup_forward and powerup_state). The shifter bench's three rows are met (``signoff run signoff/dlc8x8.toml --only spec`` at commit b5e9b67); the power-up rows stay on signoff/pending.
 
@@ -221,3 +221,9 @@ The study Level shifters and well drivers found the cases below on the chosen dr
      - None yet. The energy bench (stretch row pulse_energy) or a row of the project's own must integrate the rails over the one-shot.
      - None (pending row well_drivers).
      - No.
+   * - D3
+     - The plan names only sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8, but the p-side cascodes of the chosen drivers are the kit's low-threshold pfet and nfet. With the standard devices the p-well was not selected at ss and -40 C with VDD 0.8 V and a 2.0 V pulse, and not cleared at a 0.5 V pulse.
+     - major
+     - None: the low-threshold devices are kept and the departure from the plan is stated in the Design notes (Well drivers and level shifters). They share the standard devices' gate oxide, so the oxide limit is unchanged, and the layout must draw their implant layer. ``reusablewellsizer.circuit`` refuses a low-threshold pfet shorter than 0.35 um.
+     - ``tests/test_circuit.py::test_low_threshold_kinds`` and ``test_shorter_than_the_kit_raises``; the shifter bench at the 30 points.
+     - Tests: in ``make test``. Bench: yes.

@@ -116,8 +116,8 @@ def well_drivers(sizes: DriverSizes | None = None) -> Circuit:
     """A row's n-well and p-well drivers with their shifters, the mirror-outputs topology: every output
     device mirrors a diode in its own well's frame, so that its drive is set by a core current and not by
     the pulse. sel = RS and not RBBALL selects the row; the selected level is held by a core current that
-    flows while the row is selected, the dormant level by a weak always-on device in each driver domain, sped
-    up by a one-shot core current after the row falls dormant. There is no latch."""
+    flows while the row is selected, the dormant level by a weak pfet on the n side and a leakage-biased
+    mirror on the p side, sped up by a one-shot core current after the row falls dormant. There is no latch."""
     s = sizes or DriverSizes()
     d = select_core(s)
 

@@ -45,7 +45,7 @@ Every 30-point table below was made by `benches/studies/driver-topologies/points
 
 The cell carries this topology at the sizes of attempt a21, the defaults of `DriverSizes` in reusablewellsizer.drivers. `benches/studies/driver-topologies/mirror_outputs.py OUT --set NAME=VALUE` writes a variant with any size changed.
 
-Every output device is the mirror of a diode in its own well's frame, so its drive is set by a core current and not by the pulse. The diode and the output device that pull a well towards the core rail sit in the row's own well (body NW or PW), so their source follows the well and a wide pulse does not raise their threshold. The selected level is held by a core current that flows for as long as the row is selected. The dormant level is held by a weak device in each driver domain and is reached quickly through a one-shot core current after the row falls dormant. There is no latch, so both states are set by the levels of RS and RBBALL.
+Every output device is the mirror of a diode in its own well's frame, so its drive is set by a core current and not by the pulse. The diode and the output device that pull a well towards the core rail sit in the row's own well (body NW or PW), so their source follows the well and a wide pulse does not raise their threshold. The selected level is held by a core current that flows for as long as the row is selected. The dormant level is held by a weak pfet on the n side and by a mirror biased by a core device's leakage on the p side, and is reached quickly through a one-shot core current after the row falls dormant. There is no latch, so both states are set by the levels of RS and RBBALL.
 
 | Device | Type | W/L (um) | Drain, gate, source, body | Role |
 |---|---|---|---|---|
