@@ -20,6 +20,8 @@ points = _load("points")
 replica = _load("replica_cascode")
 mirror = _load("mirror_outputs")
 current = _load("current_mode")
+keeper = _load("coupled_keeper")
+hybrid = _load("bootstrap_hybrid")
 
 PRINTED = "i(vdn5) = 1.5e-08\ni(vsp5) = -2.95e-08\ni(vdn10) = -5.46e-05\ni(vsp10) = 1.51e-05\n"
 
@@ -99,3 +101,11 @@ def test_mirror_outputs_refuses_garbled_sizes(settings):
 def test_current_mode_netlist_parses():
     names = {device.name for device in shifter.driver_devices(current.drivers().netlist())}
     assert {"XNMIRROR", "XNB1P", "XPREF", "XPB2N", "XNPULL", "XPPUSH"} <= names
+
+
+def test_capacitor_topologies_parse():
+    names = {device.name for device in shifter.driver_devices(keeper.drivers(keeper.Sizes()))}
+    assert {"XNKPH", "XNKPL", "XPKNB", "XNPULL", "XPPUSH"} <= names
+    text = hybrid.netlist()
+    assert {"XNPUSHB", "XPPULLB", "XPPRE"} <= {device.name for device in shifter.driver_devices(text)}
+    assert "XCNGY ngy ku sky130_fd_pr__cap_mim_m3_1" in text

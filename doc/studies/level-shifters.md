@@ -1,6 +1,6 @@
 # Level shifters and well drivers
 
-The cell dlc_welldrv holds a row's n-well and p-well drivers with their level shifters. Its netlist, cells/dlc_welldrv.spice, is written by `wellsizer netlist` from reusablewellsizer.drivers, at the default sizes of `DriverSizes`. This study records three topologies on the shifter bench at its 30 points, with their power-up and the reach of a 0.5 V pulse. The cell carries the mirror-outputs topology at the sizes of attempt a21. It switches both ways at all 30 points, meets the dormant power budget at every barred corner and the row's selected_bias at every corner. Its peak oxide voltage at the nominal point is 1.11 to 1.21 V, over the limit of 1.05 V, and it does not come up dormant in the allowed power-up order, so the rows powerup_* stay on signoff/pending with the stress row, whose bench is not built.
+The cell dlc_welldrv holds a row's n-well and p-well drivers with their level shifters. Its netlist, cells/dlc_welldrv.spice, is written by `wellsizer netlist` from reusablewellsizer.drivers, at the default sizes of `DriverSizes`. This study records five topologies on the shifter bench at its 30 points, with their power-up and the reach of a 0.5 V pulse. The cell carries the mirror-outputs topology at the sizes of attempt a21. It switches both ways at all 30 points, meets the dormant power budget at every barred corner and the row's selected_bias at every corner. Its peak oxide voltage at the nominal point is 1.11 to 1.21 V, over the limit of 1.05 V, and it does not come up dormant in the allowed power-up order, so the rows powerup_* stay on signoff/pending with the stress row, whose bench is not built.
 
 ## Bench
 
@@ -270,6 +270,17 @@ The points that fail, by group:
 | ff_hot | 387.8 | 1.162e+05 | 3.873e+04 | 0.01001 | 10.05 | 561 | 0.1791 |
 
 It switches both ways at 2 of 30 points, ss and ff at 100 C with VDD 1.0 V and a 1.0 V pulse, and misses 45 edges. The bias fails for a reason of the kit: the pfet's threshold is close to VDD (0.955 V at ss and -40 C in the calibration tables, study Bitcell sizing, Skewed sections and 0.8 V), so VDD less a pfet gate-source voltage lies near VSS and the sink pulls vb to 28 mV at tt (operating point with RS high). NPCAS's source nd then sits a pfet gate-source voltage above VSS, below VDD, which is the overstress that the cascode was meant to prevent (peak 1.56 V at nominal) and leaves the n-domain inverter's input below its rail. A replica bias of this kind needs a supply well above the pfet threshold. Its dormant power and selected bias are the lowest of the three because its currents are set by small bias devices; at -40 C its n-well switches both ways with VDD 1.0 V, but its p-well is never selected.
+
+## Topologies with metal capacitors
+
+Two more topologies add the kit's metal capacitor (sky130_fd_pr__cap_mim_m3_1, taken at 2 fF/um2) to kick driver-domain nodes from core edges. `points.py` ran each once at the sizes of its generator, on the schematic tile, and neither was sized further.
+
+| Topology | Generator | Points switched of 30 | Edges missed | Dormant power, worst over budget | Selected bias, worst | Peak oxide at nominal (V) |
+|---|---|---|---|---|---|---|
+| coupled keeper | `coupled_keeper.py` | 7 | 32 | 0.504 (ff and 100 C) | 2.62 of a pulse (ff and -40 C), over at 3 corners | 1.08 to 1.16 |
+| bootstrapped current-mode | `bootstrap_hybrid.py` | 19 | 14 | 0.292 (ss and 100 C) | 0.671 (ff and 100 C) | 1.13 to 1.15 |
+
+The coupled keeper holds each domain's state in a weak latch, flipped by capacitors from the select edges and pulled by a current-mode level path. At tt and at -40 C its n-well does not return to VNWELL after a 1.0 V pulse (NW dormant 1.0 V at VDD 1.0 V), because the kick that returns the latch is smaller than the level path's pull, and at ss and -40 C it switches at no point. Its pulse energy is small wherever a well does not return, which is why its selected bias exceeds a pulse there. The bootstrapped current-mode topology adds to the current-mode shifters of the present cell a parallel output device for each well edge whose gate is bootstrapped past the rail by a capacitor, as in a DRAM word-line driver. It switches at 19 points against 11 for the current-mode cell, and misses at every 2.0 V pulse but the warm corners at VDD 1.0 V and at VDD 0.8 V with 0.5 and 1.0 V at ss and -40 C. Its bootstrapped gates reach 2.4 to 2.6 V of oxide voltage at 2.0 V pulses.
 
 ## Reach of a 0.5 V pulse
 
