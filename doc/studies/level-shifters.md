@@ -277,10 +277,10 @@ Two more topologies add the kit's metal capacitor (sky130_fd_pr__cap_mim_m3_1, t
 
 | Topology | Generator | Points switched of 30 | Edges missed | Dormant power, worst over budget | Selected bias, worst | Peak oxide at nominal (V) |
 |---|---|---|---|---|---|---|
-| coupled keeper | `coupled_keeper.py` | 7 | 32 | 0.504 (ff and 100 C) | 2.62 of a pulse (ff and -40 C), over at 3 corners | 1.08 to 1.16 |
+| coupled keeper | `coupled_keeper.py` | 7 | 32 | 0.504 (ff and 100 C) | 2.62 of a pulse (ff and -40 C), over at 3 corners | 1.07 to 1.16 |
 | bootstrapped current-mode | `bootstrap_hybrid.py` | 19 | 14 | 0.292 (ss and 100 C) | 0.671 (ff and 100 C) | 1.13 to 1.15 |
 
-The coupled keeper holds each domain's state in a weak latch, flipped by capacitors from the select edges and pulled by a current-mode level path. At tt and at -40 C its n-well does not return to VNWELL after a 1.0 V pulse (NW dormant 1.0 V at VDD 1.0 V), because the kick that returns the latch is smaller than the level path's pull, and at ss and -40 C it switches at no point. Its pulse energy is small wherever a well does not return, which is why its selected bias exceeds a pulse there. The bootstrapped current-mode topology adds to the current-mode shifters of the present cell a parallel output device for each well edge whose gate is bootstrapped past the rail by a capacitor, as in a DRAM word-line driver. It switches at 19 points against 11 for the current-mode cell, and misses at every 2.0 V pulse but the warm corners at VDD 1.0 V and at VDD 0.8 V with 0.5 and 1.0 V at ss and -40 C. Its bootstrapped gates reach 2.4 to 2.6 V of oxide voltage at 2.0 V pulses.
+The coupled keeper holds each domain's state in a weak latch, flipped by capacitors from the select edges and pulled by a current-mode level path. At tt and at -40 C its n-well does not return to VNWELL after a 1.0 V pulse (NW dormant 1.0 V at VDD 1.0 V), and at ss and -40 C it switches at no point. The cause was not studied further. At tt and at ff and -40 C its pulse energy is small because the n-well does not return, and its selected bias is taken over that part of a pulse. The bootstrapped current-mode topology adds to the current-mode shifters of the present cell a parallel output device for each well edge whose gate is bootstrapped past the rail by a capacitor, as in a DRAM word-line driver. It switches at 19 points against 11 for the current-mode cell. It misses at every 2.0 V pulse but at 100 C with VDD 1.0 V, and at ss and -40 C with 0.5 and 1.0 V pulses at VDD 0.8 V and a 0.5 V pulse at VDD 1.0 V. At 2.0 V pulses its peak oxide voltage is 2.4 to 2.6 V, in PMIRROR and in the bootstrap's precharge device PPRE.
 
 ## Reach of a 0.5 V pulse
 
