@@ -216,11 +216,11 @@ The study Level shifters and well drivers found the cases below on the chosen dr
      - The shifter bench's peak_oxide_v, printed at every point by ``benches/studies/driver-topologies/points.py``. oxide_stress and the stress bench are not built (pending rows oxide_stress and well_drivers).
      - Study: yes, unmet. Row: no.
    * - D2
-     - The one-shot after each fall to dormant draws a current set only by the sizes of NRSINK and PRSOURCE, for about 60 ns at ff and -40 C and microseconds at ss and -40 C with VDD 0.8 V, so its energy per access may exceed a well pulse. selected_bias covers only the 10 ns while RS is high.
+     - The one-shot after each fall to dormant draws a current set only by the sizes of NRSINK and PRSOURCE, for 11 to 188 ns at VDD 1.0 V and over 900 ns at ss and -40 C with VDD 0.8 V. With the wells' return it takes 4.5 to 6.5 well pulses of energy per access at VDD 1.0 V and a 1.0 V pulse. selected_bias covers only the 10 ns while RS is high.
      - major
-     - None yet. The energy bench (stretch row pulse_energy) or a row of the project's own must integrate the rails over the one-shot.
-     - None (pending row well_drivers).
-     - No.
+     - None yet. A limiter in each one-shot path would trade this energy against the return time, which the wells bench is to time. The energy bench (stretch row pulse_energy) or a row of the project's own must integrate the rails over the one-shot.
+     - ``benches/studies/driver-topologies/deselect_energy.py`` on the switch runs of ``points.py`` (study Level shifters and well drivers, Energy of the one-shot), with its tests in ``tests/test_driver_topologies.py``. No row.
+     - Study: yes, unbounded. Row: no.
    * - D3
      - The plan names only sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8, but the p-side cascodes of the chosen drivers are the kit's low-threshold pfet and nfet. With the standard devices the p-well was not selected at ss and -40 C with VDD 0.8 V and a 2.0 V pulse, and not cleared at a 0.5 V pulse.
      - major

@@ -22,6 +22,7 @@ mirror = _load("mirror_outputs")
 current = _load("current_mode")
 keeper = _load("coupled_keeper")
 hybrid = _load("bootstrap_hybrid")
+energy = _load("deselect_energy")
 
 PRINTED = "i(vdn5) = 1.5e-08\ni(vsp5) = -2.95e-08\ni(vdn10) = -5.46e-05\ni(vsp10) = 1.51e-05\n"
 
@@ -109,3 +110,38 @@ def test_capacitor_topologies_parse():
     text = hybrid.netlist()
     assert {"XNPUSHB", "XPPULLB", "XPPRE"} <= {device.name for device in shifter.driver_devices(text)}
     assert "XCNGY ngy ku sky130_fd_pr__cap_mim_m3_1" in text
+
+
+def _deselect_wave(end_retb=1.0):
+    """1 uW throughout, and 10 uW more with retb low for the 100 ns after RS falls at 1.005 us."""
+    fall = energy.RISE + energy.HOLD
+    times = [0.0, fall, fall + 1e-9, fall + 100e-9, fall + 101e-9, fall + 1e-6]
+    power = [1e-6, 1e-6, 11e-6, 11e-6, 1e-6, 1e-6]
+    retb = [1.0, 1.0, 0.0, 0.0, 1.0, end_retb]
+    return {"time": times, "power": power, "v(xd.retb)": retb, "v(vdd)": [1.0] * 6}
+
+
+def test_deselect_energy_by_hand():
+    # 10 uW over 99 ns plus two 1 ns ramps is 1.0 pJ, and retb is low from 1 ns to 100 ns after the fall
+    found, dormant, length = energy.figures(_deselect_wave())
+    assert found == pytest.approx(1.0e-12, rel=1e-9)
+    assert dormant == pytest.approx(1e-6) and length == pytest.approx(99e-9)
+
+
+def test_deselect_energy_refuses_an_open_one_shot_and_a_short_run():
+    with pytest.raises(ValueError, match="not ended"):
+        energy.figures(_deselect_wave(end_retb=0.0))
+    wave = _deselect_wave()
+    wave = {name: values[:-1] for name, values in wave.items()}
+    with pytest.raises(ValueError, match="before"):
+        energy.figures(wave)
+
+
+@pytest.mark.parametrize("text", ["time power v(vdd)\n0 1 1\n1 1 1\n",
+                                  "time power v(xd.retb) v(vdd)\n0 1 1 1\n1 nan 1 1\n",
+                                  "time power v(xd.retb) v(vdd)\n0 1 1 1\n1 1 1\n", ""])
+def test_deselect_wave_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        energy.read_wave(path)

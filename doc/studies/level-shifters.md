@@ -161,7 +161,17 @@ The n-well is wrong in every run of the allowed order. Until VDD reaches about 0
 
 ### Energy of the one-shot
 
-The one-shot's current is set only by the sizes of NRSINK and PRSOURCE, with no limiter, so its energy per fall to dormant may exceed a well pulse. It lasts about 60 ns at ff and -40 C with VDD 1.0 V and microseconds at ss and -40 C with VDD 0.8 V, the time that late takes to charge through LP. No bench measures this energy yet.
+`benches/studies/driver-topologies/deselect_energy.py` integrates the rail power of each switch run over the microsecond after RS falls, less the power at the end of the run, and times the one-shot. On the folder of the a21 run above it gave the following at a 1.0 V pulse, against the pulse energy of the same point.
+
+| Corner | VDD 1.0 V (fJ) | Over the pulse energy | One-shot (ns) | VDD 0.8 V (fJ) | One-shot (ns) |
+|---|---|---|---|---|---|
+| tt | 3092 | 4.50 | 30.9 | 2153 | 141.6 |
+| ss, -40 C | 5148 | 6.52 | 187.8 | one-shot not over | over 900 |
+| ss, 100 C | 3684 | 4.47 | 30.1 | 2708 | 93.2 |
+| ff, -40 C | 2581 | 4.74 | 31.3 | 1858 | 239.6 |
+| ff, 100 C | 2748 | 4.84 | 11.4 | 1978 | 24.1 |
+
+One pulse energy of it is the wells' return, so the one-shot costs 3.5 to 5.5 well pulses per access at VDD 1.0 V. Its current is set only by the sizes of NRSINK and PRSOURCE, with no limiter. At ss and -40 C with VDD 0.8 V the one-shot is still on when the run ends, 1 us after the fall, so the script gives no figure there. No row of the specification or of the project bounds this energy yet (finding D2 of the review table).
 
 ## Current-mode topology
 
