@@ -11,23 +11,31 @@ DIFFUSION = 0.29
 @dataclass(frozen=True)
 class DriverSizes:
     """Widths and lengths in um of a row's well drivers and level shifters, the mirror-outputs topology of
-    the study Level shifters and well drivers at its chosen sizes (attempt a21). The names follow the
+    the study Level shifters and well drivers at its chosen sizes (attempt a24). The names follow the
     devices of `well_drivers`."""
 
     # core
     core_p_w: float = 2.0
     edge_p_w: float = 0.42
     delay_cap: float = 8.0
+    select_p_w: float = 1.0
+    start_p_w: float = 0.42
+    start_n_w: float = 0.5
+    # gate capacitors that damp the bumps which the RS edge couples onto sel, selb and retb
+    sel_cap_w: float = 1.5
+    selb_cap_w: float = 2.0
+    retb_cap_w: float = 2.0
+    cap_l: float = 1.0
     # n side
     sink_w: float = 1.0
     sink_l: float = 0.15
     # the cascode limits the select current and with it the diode's gate-source voltage
     cas_w: float = 1.0
     cas_l: float = 0.5
-    diode_w: float = 2.0
-    diode_l: float = 0.25
+    diode_w: float = 8.0
+    diode_l: float = 0.18
     out_w: float = 20.0
-    out_l: float = 0.25
+    out_l: float = 0.18
     # 0 leaves NRESET out
     reset_w: float = 0.42
     reset_l: float = 8.0
@@ -35,19 +43,23 @@ class DriverSizes:
     hold_l: float = 16.0
     # devices in series in NHOLD
     hold_stack: int = 1
-    return_sink_w: float = 1.0
+    return_sink_w: float = 2.0
     return_sink_l: float = 0.3
     return_diode_w: float = 2.0
-    return_diode_l: float = 0.15
+    return_diode_l: float = 0.35
     return_out_w: float = 20.0
-    return_out_l: float = 0.15
+    return_out_l: float = 0.35
+    # low threshold, so that the return mirror conducts during a power-up before the core does
+    return_kind: str = "pfet_lvt"
+    # side of the square gate capacitor that holds nr near VDD during a power-up
+    ramp_cap: float = 7.0
     return_reset_w: float = 0.42
     return_reset_l: float = 8.0
     clear_w: float = 1.0
     # p side
-    p_source_w: float = 4.0
-    p_cas_w: float = 8.0
-    p_cas_l: float = 0.35
+    p_source_w: float = 6.0
+    p_cas_w: float = 12.0
+    p_cas_l: float = 0.5
     p_cas_kind: str = "pfet_lvt"
     p_diode_w: float = 0.5
     p_diode_l: float = 0.15
@@ -57,6 +69,8 @@ class DriverSizes:
     p_return_diode_w: float = 0.5
     p_return_out_w: float = 10.0
     p_clear_w: float = 2.0
+    p_return_kind: str = "nfet_lvt"
+    p_ramp_cap: float = 3.0
     # cascodes of the clear paths, whose gate drive is the pulse
     p_clear_cas_kind: str = "nfet_lvt"
     n_clear_cas_kind: str = "pfet"
@@ -85,9 +99,10 @@ def core_select(select_pull_up_l: float) -> list:
 
 
 def select_core(s: DriverSizes) -> list:
-    """selb = not (RS and not RBBALL), sel = not selb, and the one-shot retb = not (selb and hold). hold
-    falls once late has risen slowly after RS fell, so the one-shot follows every fall of the row to
-    dormant and every power-up, where late starts low."""
+    """selb = not (RS and not RBBALL), sel = not selb, selp = not sel, and the one-shot retb = not (selb and
+    hold). hold falls once late has risen slowly after RS fell, so the one-shot follows every fall of the
+    row to dormant and every power-up, where late starts low. selp starts the p side one gate after sel
+    starts the n side, so that the p-well does not lead."""
     w, edge = s.core_p_w, s.edge_p_w
     return [_device("RBP", "pfet", "rbn", "RBBALL", "VDD", "VDD", 0.84),
             _device("RBN", "nfet", "rbn", "RBBALL", "VSS", "VSS", 0.42),
@@ -96,9 +111,13 @@ def select_core(s: DriverSizes) -> list:
             _device("SAN", "nfet", "selb", "RS", "sm", "VSS", 0.84),
             _device("SBN", "nfet", "sm", "rbn", "VSS", "VSS", 0.84),
             # two narrow pfets in series, for leakage while dormant
-            _device("SLP", "pfet", "sel", "selb", "slm", "VDD", 0.42),
-            _device("SLPB", "pfet", "slm", "selb", "VDD", "VDD", 0.42),
+            _device("SLP", "pfet", "sel", "selb", "slm", "VDD", s.select_p_w),
+            _device("SLPB", "pfet", "slm", "selb", "VDD", "VDD", s.select_p_w),
             _device("SLN", "nfet", "sel", "selb", "VSS", "VSS", 0.42),
+            _device("STP", "pfet", "selp", "sel", "VDD", "VDD", s.start_p_w),
+            _device("STN", "nfet", "selp", "sel", "VSS", "VSS", s.start_n_w),
+            _device("CSEL", "nfet", "VSS", "sel", "VSS", "VSS", s.sel_cap_w, s.cap_l),
+            _device("CSELB", "nfet", "VSS", "selb", "VSS", "VSS", s.selb_cap_w, s.cap_l),
             # delay of the one-shot
             _device("LP", "pfet", "late", "RS", "VDD", "VDD", edge),
             _device("LN", "nfet", "late", "RS", "VSS", "VSS", 0.42),
@@ -109,7 +128,8 @@ def select_core(s: DriverSizes) -> list:
             _device("RTP1", "pfet", "retb", "selb", "VDD", "VDD", w),
             _device("RTP2", "pfet", "retb", "hold", "VDD", "VDD", 0.84),
             _device("RTN1", "nfet", "retb", "selb", "rtm", "VSS", 0.84),
-            _device("RTN2", "nfet", "rtm", "hold", "VSS", "VSS", 0.84)]
+            _device("RTN2", "nfet", "rtm", "hold", "VSS", "VSS", 0.84),
+            _device("CRETB", "nfet", "VSS", "retb", "VSS", "VSS", s.retb_cap_w, s.cap_l)]
 
 
 def well_drivers(sizes: DriverSizes | None = None) -> Circuit:
@@ -137,16 +157,19 @@ def well_drivers(sizes: DriverSizes | None = None) -> Circuit:
     d += [_device("NRSINK", "nfet", "nxr", "selb", "nyr", "VSS", s.return_sink_w, s.return_sink_l),
           _device("NRGATE", "nfet", "nyr", "hold", "VSS", "VSS", s.return_sink_w, s.return_sink_l),
           _device("NRCAS", "nfet", "nr", "VDD", "nxr", "VSS", s.return_sink_w),
-          _device("NRDIODE", "pfet", "nr", "nr", "VNWELL", "VNWELL", s.return_diode_w, s.return_diode_l),
+          _device("NRDIODE", s.return_kind, "nr", "nr", "VNWELL", "VNWELL", s.return_diode_w, s.return_diode_l),
           _device("NRRESET", "pfet", "nr", "VDD", "VNWELL", "VNWELL", s.return_reset_w, s.return_reset_l),
-          _device("NPULL", "pfet", "NW", "nr", "VNWELL", "VNWELL", s.return_out_w, s.return_out_l)]
+          _device("NPULL", s.return_kind, "NW", "nr", "VNWELL", "VNWELL", s.return_out_w, s.return_out_l)]
+    # while VNWELL rises twice as fast as VDD at power-up, the capacitor holds nr near VDD, so that NPULL
+    # follows the ramp before the core can run the one-shot
+    d.append(_device("NRAMP", "pfet", "VDD", "nr", "VDD", "VDD", s.ramp_cap, s.ramp_cap))
     # the one-shot also lifts nd to NW, which turns NPUSH off however small the pulse
-    d += [_device("NCLEAR", "pfet", "nc", "nr", "VNWELL", "VNWELL", s.clear_w, s.return_diode_l),
+    d += [_device("NCLEAR", s.return_kind, "nc", "nr", "VNWELL", "VNWELL", s.clear_w, s.return_diode_l),
           _device("NCLEARCAS", s.n_clear_cas_kind, "nd", "VDD", "nc", "VNWELL", s.clear_w, s.n_clear_cas_l)]
 
     # p-well to VSS while selected, the diode and its mirror in the row's own p-well
-    d += [_device("PSOURCE", "pfet", "px", "selb", "pxs", "VDD", s.p_source_w),
-          _device("PSOURCEB", "pfet", "pxs", "selb", "VDD", "VDD", s.p_source_w),
+    d += [_device("PSOURCE", "pfet", "px", "selp", "pxs", "VDD", s.p_source_w),
+          _device("PSOURCEB", "pfet", "pxs", "selp", "VDD", "VDD", s.p_source_w),
           _device("PCAS", s.p_cas_kind, "pd", "VSS", "px", "VDD", s.p_cas_w, s.p_cas_l),
           _device("PDIODE", "nfet", "pd", "pd", "PW", "PW", s.p_diode_w, s.p_diode_l),
           _device("PPUSH", "nfet", "VSS", "pd", "PW", "PW", s.p_out_w, s.p_out_l)]
@@ -157,10 +180,11 @@ def well_drivers(sizes: DriverSizes | None = None) -> Circuit:
     d += [_device("PRSOURCE", "pfet", "pxr", "retb", "pxrs", "VDD", s.p_return_source_w),
           _device("PRSOURCEB", "pfet", "pxrs", "retb", "VDD", "VDD", s.p_return_source_w),
           _device("PRCAS", s.p_cas_kind, "pr", "VSS", "pxr", "VDD", s.p_cas_w, s.p_cas_l),
-          _device("PRDIODE", "nfet", "pr", "pr", "VPWELL", "VPWELL", s.p_return_diode_w, s.p_diode_l),
-          _device("PPULL", "nfet", "PW", "pr", "VPWELL", "VPWELL", s.p_return_out_w, s.p_out_l),
-          _device("PCLEAR", "nfet", "pc", "pr", "VPWELL", "VPWELL", s.p_clear_w, s.p_diode_l),
-          _device("PCLEARCAS", s.p_clear_cas_kind, "pd", "VSS", "pc", "VPWELL", s.p_clear_w)]
+          _device("PRDIODE", s.p_return_kind, "pr", "pr", "VPWELL", "VPWELL", s.p_return_diode_w, s.p_diode_l),
+          _device("PPULL", s.p_return_kind, "PW", "pr", "VPWELL", "VPWELL", s.p_return_out_w, s.p_out_l),
+          _device("PCLEAR", s.p_return_kind, "pc", "pr", "VPWELL", "VPWELL", s.p_clear_w, s.p_diode_l),
+          _device("PCLEARCAS", s.p_clear_cas_kind, "pd", "VSS", "pc", "VPWELL", s.p_clear_w),
+          _device("PRCAP", "nfet", "VSS", "pr", "VSS", "VSS", s.p_ramp_cap, s.p_ramp_cap)]
     return Circuit("dlc_welldrv", PORTS, tuple(d))
 
 
