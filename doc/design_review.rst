@@ -3,7 +3,7 @@ Design review
 
 Every finding of the plan's design review (Design review of the DLC row segment plan, R1 to R20) every case of the second review (S1 to S4, in the study Second review cases) and every finding of the driver study (D1 to D3, in the study Level shifters and well drivers) has a row below. A row gives the failing case, its severity, the fix or the reason for none, and the test or run of this project that covers it, with whether that test or run has been run. Where the part that a finding concerns is not built, the row says so, and the finding stays open on signoff/pending under the row of the figure that it concerns.
 
-The well drivers and level shifters of a row are being built as the cell dlc_welldrv, at schematic level only and with no layout yet, in the mirror-outputs topology (study Level shifters and well drivers). Their findings are covered by two benches on that schematic, the shifter bench (``benches/shifter_run.py``, rows shifter_switching, shifter_dormant_power and selected_bias) and the power-up bench (rows powerup_oxide, powerup_forward and powerup_state). The shifter bench's three rows are met (``signoff run signoff/dlc8x8.toml --only spec`` at commit b5e9b67); the power-up rows stay on signoff/pending.
+The well drivers and level shifters of a row are being built as the cell dlc_welldrv, at schematic level only and with no layout yet, in the mirror-outputs topology (study Level shifters and well drivers). Their findings are covered by two benches on that schematic, the shifter bench (``benches/shifter_run.py``, rows shifter_switching, shifter_dormant_power and selected_bias) and the power-up bench (rows powerup_oxide, powerup_forward and powerup_state). The shifter bench's three rows and powerup_oxide are met (``signoff run signoff/dlc8x8.toml --only spec`` at commit 3cb24e5, attempt a24); powerup_forward and powerup_state stay on signoff/pending for ss and -40 C.
 
 Severity is one of three grades.
 
@@ -74,13 +74,13 @@ Findings of the design review
      - critical
      - A shifter regenerates its output with a latch inside its own domain, and at least two topologies are studied at every corner and over the disturb range before one is chosen.
      - The shifter bench (``benches/shifter_run.py``) on the dlc_welldrv schematic, with the project's row shifter_switching at its 30 points. The study Second review cases ran cascoded stand-ins of kit devices at ss and -40 C and at tt (``benches/studies/run.sh shifter-switching``), which flipped at no pulse at ss and -40 C.
-     - Study: yes. Shifter bench: yes, met: ``signoff run signoff/dlc8x8.toml --only spec`` at commit b5e9b67 on the mirror-outputs drivers of dlc_welldrv, no edge missed at the 30 points. The drivers use no PMOS cascode with its gate at VDD and no latch: each output device mirrors a diode in its own well (study Level shifters and well drivers). Before them the current-mode drivers missed 19 of 30 points (commit 04fc697) and a replica-biased cascode 28 of 30 (``benches/studies/driver-topologies/points.py``).
+     - Study: yes. Shifter bench: yes, met: ``signoff run signoff/dlc8x8.toml --only spec`` at commits b5e9b67 (attempt a21) and 3cb24e5 (attempt a24) on the mirror-outputs drivers of dlc_welldrv, no edge missed at the 30 points. The drivers use no PMOS cascode with its gate at VDD and no latch: each output device mirrors a diode in its own well (study Level shifters and well drivers). Before them the current-mode drivers missed 19 of 30 points (commit 04fc697) and a replica-biased cascode 28 of 30 (``benches/studies/driver-topologies/points.py``).
    * - R8
      - If VDD rises before VNWELL, a driver tub tied to VDD is forward-biased by 1.0 V into its ring, and the cells' PMOS sources forward-bias into undriven row n-wells. In the other order VNWELL at 2.0 V with VDD at 0 V puts 2.0 V across n-well driver gates.
      - critical
      - The datasheet states the supply order, in which the well rails track VDD (see R16). The power-up bench ramps the allowed order and the two wrong orders (well rails first, VDD first) and prints the peak forward bias and oxide voltage.
      - The power-up bench on the dlc_welldrv schematic, with the project's rows powerup_oxide, powerup_forward and powerup_state.
-     - Yes, unmet: ``signoff run signoff/dlc8x8.toml --only spec`` at commit b5e9b67, ramps of 0.1, 1 and 10 us (study Level shifters and well drivers, Power-up of a21): the n-well is wrong after VDD reaches 0.8 V at every corner and ramp, peak oxide 1.09 to 1.46 V and forward bias 0.29 to 0.80 V in the allowed order. In the wrong orders the peak oxide voltage is 2.0 V (wells first) and 1.09 to 1.51 V (VDD first). The three rows stay on signoff/pending.
+     - Yes, partly met: ``signoff run signoff/dlc8x8.toml --only spec`` at commit 3cb24e5, ramps of 0.1, 1 and 10 us (study Level shifters and well drivers, Power-up of a24): powerup_oxide is met at every corner (at most 1.016 V); at ss and -40 C the n-well lags VNWELL over 0.1 and 1 us with 0.41 V of forward bias, so powerup_forward and powerup_state stay on signoff/pending. In the wrong orders the peak oxide voltage is 2.0 V (wells first) and the forward bias 0.52 to 0.71 V (VDD first).
    * - R9
      - A stand-in block of about 820 devices needs 24 s of set-up and 1.7 s per 10 ns cycle. The pattern test as planned costs 38 CPU-minutes over five corners and the disturb test 51 more, which fill two cores for 45 minutes.
      - major
@@ -122,13 +122,13 @@ Findings of the design review
      - critical
      - A dormant row's drivers and shifters draw no standing bias current, and their static power stays within the budget of R18 at every corner but ss and -40 C, where the figure is printed without a bar. Both states are set by the levels of RS and RBBALL. The selected row's bias current is limited by selected_bias (R20), and the project's row standby_ratio holds the whole block to 1.5.
      - The shifter bench (``benches/shifter_run.py``) on the dlc_welldrv schematic, with the project's row shifter_dormant_power. The row standby_ratio needs the standby bench on the laid-out block, which is not built.
-     - Shifter bench: yes, met: ``signoff run signoff/dlc8x8.toml --only spec`` at commit b5e9b67 on the mirror-outputs drivers of dlc_welldrv (study Level shifters and well drivers), dormant power at most 0.538 of the budget at the four barred corners. The drivers' dormant levels are held by a hold pfet with no voltage across it and by the leakage of a core pfet, with no bias current. Standby bench: not built; standby_ratio stays on signoff/pending.
+     - Shifter bench: yes, met: ``signoff run signoff/dlc8x8.toml --only spec`` at commit 3cb24e5 on the mirror-outputs drivers of dlc_welldrv (study Level shifters and well drivers), dormant power at most 0.655 of the budget at the four barred corners. The drivers' dormant levels are held by a hold pfet with no voltage across it and by the leakage of a core pfet, with no bias current. Standby bench: not built; standby_ratio stays on signoff/pending.
    * - R16
      - With VNWELL bounded only from below, VNWELL at 2.0 V with VDD at 0 V was allowed, so a dormant output pull-up sees 2.0 V across its oxide and no DC path can set the dormant state.
      - critical
      - At every instant VNWELL stays between VDD - 0.3 V and VDD + 1.05 V, and VPWELL between VSS - 1.05 V and VSS + 0.3 V. The dormant state is required once VDD reaches 0.8 V.
      - The power-up bench on the dlc_welldrv schematic, with the project's rows powerup_oxide, powerup_forward and powerup_state.
-     - Yes, unmet: ``signoff run signoff/dlc8x8.toml --only spec`` at commit b5e9b67 (study Level shifters and well drivers, Power-up of a21): the n-well is not dormant once VDD reaches 0.8 V at any corner or ramp, and the p-well also lags at -40 C over the faster ramps, with peak oxide 1.09 to 1.46 V and forward bias 0.29 to 0.80 V. The three rows stay on signoff/pending.
+     - Yes, partly met: ``signoff run signoff/dlc8x8.toml --only spec`` at commit 3cb24e5 (study Level shifters and well drivers, Power-up of a24): both wells are dormant once VDD reaches 0.8 V at every corner and ramp but ss and -40 C over 0.1 and 1 us, where the n-well lies 0.67 and 0.32 V below VNWELL; peak oxide at most 1.016 V, forward bias at most 0.226 V elsewhere and 0.412 V there. powerup_forward and powerup_state stay on signoff/pending.
    * - R17
      - VDD, VSS, NW[i], PW[i] and the bitlines are each one net shared by the array and the periphery in the extracted block, so sources at the block's ports measure the bench's own diodes or the whole block, never the array.
      - major
@@ -140,7 +140,7 @@ Findings of the design review
      - major
      - The dormant budget per row is the smaller of C/3 and C(2/3 - 1/r), less the periphery's share, at each corner.
      - The shifter bench (``benches/shifter_run.py``) on the dlc_welldrv schematic, with the project's row shifter_dormant_power, which divides a dormant row's static power by that budget. The row standby_ratio needs the standby bench on the laid-out block, which is not built.
-     - Shifter bench: yes, met: ``signoff run signoff/dlc8x8.toml --only spec`` at commit b5e9b67 on the mirror-outputs drivers of dlc_welldrv (study Level shifters and well drivers), dormant power at most 0.538 of the budget at the four barred corners (ff and 100 C), without the periphery's share, which is not built. Standby bench: not built; standby_ratio stays on signoff/pending.
+     - Shifter bench: yes, met: ``signoff run signoff/dlc8x8.toml --only spec`` at commit 3cb24e5 on the mirror-outputs drivers of dlc_welldrv (study Level shifters and well drivers), dormant power at most 0.655 of the budget at the four barred corners (ff and 100 C), without the periphery's share, which is not built. Standby bench: not built; standby_ratio stays on signoff/pending.
    * - R19
      - Both split times were timed from WL, so a 1 ns lead of RS settles the wells before WL rises and the ratio passes at ff and 100 C on a read that takes about 1.07 ns from RS.
      - major
@@ -152,7 +152,7 @@ Findings of the design review
      - major
      - The project's row selected_bias holds the energy that the selected row's drivers and shifters draw over a 10 ns access, beyond moving the wells, to at most one well pulse of the row.
      - The shifter bench (``benches/shifter_run.py``) on the dlc_welldrv schematic, with the project's row selected_bias.
-     - Yes, met: ``signoff run signoff/dlc8x8.toml --only spec`` at commit b5e9b67 on the mirror-outputs drivers of dlc_welldrv (study Level shifters and well drivers), at most 0.573 of a well pulse (ff and 100 C), with the pulse energy taken from the charges that move the wells (study Level shifters and well drivers, Bench). The energy of the one-shot that follows each fall to dormant lies outside the 10 ns access and is measured by no bench.
+     - Yes, met: ``signoff run signoff/dlc8x8.toml --only spec`` at commit 3cb24e5 on the mirror-outputs drivers of dlc_welldrv (study Level shifters and well drivers), at most 0.862 of a well pulse (ff and 100 C), with the pulse energy taken from the charges that move the wells (study Level shifters and well drivers, Bench). The energy of the one-shot that follows each fall to dormant lies outside the 10 ns access and is measured by no bench.
 
 Cases of the second review
 --------------------------
@@ -180,13 +180,13 @@ Cases S1 to S3 were run on stand-in circuits of kit devices with ideal sources a
      - critical
      - The chosen shifter switches both ways, to within 10% of the span, at every corner and disturb point before it is chosen.
      - The shifter bench (``benches/shifter_run.py``) on the dlc_welldrv schematic, with the project's row shifter_switching at the 30 points of CI. The points that ``make disturb`` adds (VDD 0.9 V, pulse 1.5 V) are in no row yet. The study ran stand-ins with ``benches/studies/run.sh shifter-switching`` and ``combined-shifter``.
-     - Study: yes. Shifter bench: yes, met: ``signoff run signoff/dlc8x8.toml --only spec`` at commit b5e9b67 on the mirror-outputs drivers of dlc_welldrv, no edge of 120 missed at the 30 points, so that topology is chosen (study Level shifters and well drivers). The points of ``make disturb`` are in no row yet.
+     - Study: yes. Shifter bench: yes, met: ``signoff run signoff/dlc8x8.toml --only spec`` at commits b5e9b67 and 3cb24e5 on the mirror-outputs drivers of dlc_welldrv, no edge of 120 missed at the 30 points, so that topology is chosen (study Level shifters and well drivers). The points of ``make disturb`` are in no row yet.
    * - S3
      - With RS low and 100 us ramps, all four capacitor stand-ins with matched drive landed selected, in both allowed supply orders, whatever the keeper's offset.
      - critical
      - Every shifter reaches the state that the levels of RS and RBBALL set after any allowed power-up, from both states of its latch, through a DC path.
      - The power-up bench on the dlc_welldrv schematic, with the project's row powerup_state, which ramps each allowed order at the shortest and longest ramp and forces every latch into both states. The study ran stand-ins with ``benches/studies/run.sh shifter-powerup`` at tt and 25 C, without RBBALL.
-     - Study: yes. Power-up bench: yes, unmet: ``signoff run signoff/dlc8x8.toml --only spec`` at commit b5e9b67, allowed order at 0.1, 1 and 10 us: the n-well lags VNWELL at every corner and ramp, because its hold pfet has only VDD of gate drive during the ramp and the one-shot ends before the ramp does, or does not fire at ff and 100 C (study Level shifters and well drivers, Power-up of a21). The drivers have no latch, so no latch state is forced. powerup_state stays on signoff/pending.
+     - Study: yes. Power-up bench: yes, partly met: ``signoff run signoff/dlc8x8.toml --only spec`` at commit 3cb24e5, allowed order at 0.1, 1 and 10 us: dormant at four corners over every ramp; at ss and -40 C the n-well is wrong in both RBBALL runs of the 0.1 and 1 us ramps, because the low-threshold return mirror does not keep up with VNWELL's ramp there (study Level shifters and well drivers, Power-up of a24). The drivers have no latch, so no latch state is forced. powerup_state stays on signoff/pending.
    * - S4
      - A pattern test on a trimmed array can pass while a column or row of the full block that it leaves out is faulty.
      - major
@@ -212,17 +212,17 @@ The study Level shifters and well drivers found the cases below on the chosen dr
    * - D1
      - At the nominal point the mirror-outputs drivers reach 1.11 to 1.21 V of peak oxide voltage, in NDIODE as the sink pulls the diode node down before NW falls, in NRESET, which holds the full pulse while dormant and takes the overshoot of NW as PW leads at select, and in PSOURCE at ff and 100 C. No signed row catches it yet, because oxide_stress needs the stress bench.
      - critical
-     - None yet. The n side must lead the p side at select, for example by starting the p-side current from the n-side diode node. No such circuit has been simulated.
-     - The shifter bench's peak_oxide_v, printed at every point by ``benches/studies/driver-topologies/points.py``. oxide_stress and the stress bench are not built (pending rows oxide_stress and well_drivers).
-     - Study: yes, unmet. Row: no.
+     - Attempt a24 (commit 3cb24e5): the p side starts from selp, one gate after the n side; NDIODE and NPUSH are 0.18 um long and the diode 8 um wide; PCAS is 12/0.5 um; gate capacitors damp the RS edge's bumps on sel, selb and retb. The peak at the nominal point is 1.031 to 1.045 V, with 5 mV to spare at ss and -40 C (NDIODE). At VDD 0.8 V with a 1.0 V pulse it is still 1.065 to 1.093 V at three corners, and the capacitors were sized on the bench's 0.1 ns RS edge only.
+     - The shifter bench's peak_oxide_v, printed at every point by ``benches/studies/driver-topologies/points.py`` (study Level shifters and well drivers, Oxide voltage). oxide_stress and the stress bench are not built (pending rows oxide_stress and well_drivers).
+     - Study: yes, met at the nominal point at commit 3cb24e5. Row: no.
    * - D2
-     - The one-shot after each fall to dormant draws a current set only by the sizes of NRSINK and PRSOURCE, for 11 to 188 ns at VDD 1.0 V and over 900 ns at ss and -40 C with VDD 0.8 V. With the wells' return it takes 4.5 to 6.5 well pulses of energy per access at VDD 1.0 V and a 1.0 V pulse. selected_bias covers only the 10 ns while RS is high.
+     - The one-shot after each fall to dormant draws a current set only by the sizes of NRSINK and PRSOURCE, for 11 to 194 ns at VDD 1.0 V and over 900 ns at ss and -40 C with VDD 0.8 V. With the wells' return it takes 5.5 to 12.5 well pulses of energy per access at VDD 1.0 V and a 1.0 V pulse at attempt a24 (4.5 to 6.5 at a21). selected_bias covers only the 10 ns while RS is high.
      - major
      - None yet. A limiter in each one-shot path would trade this energy against the return time, which the wells bench is to time. The energy bench (stretch row pulse_energy) or a row of the project's own must integrate the rails over the one-shot.
      - ``benches/studies/driver-topologies/deselect_energy.py`` on the switch runs of ``points.py`` (study Level shifters and well drivers, Energy of the one-shot), with its tests in ``tests/test_driver_topologies.py``. No row.
      - Study: yes, unbounded. Row: no.
    * - D3
-     - The plan names only sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8, but the p-side cascodes of the chosen drivers are the kit's low-threshold pfet and nfet. With the standard devices the p-well was not selected at ss and -40 C with VDD 0.8 V and a 2.0 V pulse, and not cleared at a 0.5 V pulse.
+     - The plan names only sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8, but the p-side cascodes and both return mirrors of the chosen drivers are the kit's low-threshold pfet and nfet. With the standard devices the p-well was not selected at ss and -40 C with VDD 0.8 V and a 2.0 V pulse, not cleared at a 0.5 V pulse, and the return mirrors did not follow the well rails during a power-up.
      - major
      - None: the low-threshold devices are kept and the departure from the plan is stated in the Design notes (Well drivers and level shifters). They share the standard devices' gate oxide, so the oxide limit is unchanged, and the layout must draw their implant layer. ``reusablewellsizer.circuit`` refuses a low-threshold pfet shorter than 0.35 um.
      - ``tests/test_circuit.py::test_low_threshold_kinds`` and ``test_shorter_than_the_kit_raises``; the shifter bench at the 30 points.

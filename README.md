@@ -41,8 +41,9 @@ The figures below come from `.ci/run` on a clean clone of commit ac375ed, run on
 | sizer_vth_shift_error | met at all five corners | worst 13.8 % at ff and -40 C (limit 25 %) |
 | faults dnw_enclosure_missing, pwell_strap_open | caught by drc and lvs | |
 | oxide_stress, well_settling, split_speedup, leakage_ratio, disturb_flips, pattern_errors, sizer_settling_error | open, not built | |
-| the project's own rows shifter_switching, shifter_dormant_power, selected_bias (Design notes) | met by the schematic mirror-outputs drivers of cells/dlc_welldrv.spice (`signoff run signoff/dlc8x8.toml --only spec` at commit b5e9b67, study Level shifters and well drivers) | all 30 points switched; dormant power at most 0.538 of the budget at the four barred corners; selected bias at most 0.573 of a well pulse |
-| the project's own rows powerup_oxide, powerup_forward, powerup_state (Design notes) | open, unmet by the same drivers and run | the n-well is wrong after VDD reaches 0.8 V at every corner over ramps of 0.1, 1 and 10 us; peak oxide 1.09 to 1.46 V, peak forward bias 0.29 to 0.80 V |
+| the project's own rows shifter_switching, shifter_dormant_power, selected_bias (Design notes) | met by the schematic mirror-outputs drivers of cells/dlc_welldrv.spice (`signoff run signoff/dlc8x8.toml --only spec` at commit 3cb24e5, attempt a24, study Level shifters and well drivers) | all 30 points switched; dormant power at most 0.655 of the budget at the four barred corners; selected bias at most 0.862 of a well pulse |
+| the project's own row powerup_oxide (Design notes) | met by the same drivers and run | peak oxide at most 1.016 V (ss and -40 C, 0.1 us ramp) |
+| the project's own rows powerup_forward, powerup_state (Design notes) | open, unmet at ss and -40 C by the same drivers and run | the n-well lags VNWELL after VDD reaches 0.8 V over ramps of 0.1 and 1 us at ss and -40 C, forward bias up to 0.412 V; met at the other four corners |
 | the project's own row standby_ratio (Design notes) | open, not built | |
 | faults driver_shrunk_4x, driver_gate_on_nwell_rail | open, their patches come with the drivers | |
 | the tile's own rows at the skewed sections and 0.8 V (signoff/dlc6t_skew.toml) | met but for read_snm_every_sample, open (one of 300 samples at sf and -40 C reads 0.6 mV) | least read 140.1 mV at sf and -40 C and 0.8 V, least write 22.1 mV less 3 sigma at fs and 100 C and 0.8 V |

@@ -1,6 +1,6 @@
 # Level shifters and well drivers
 
-The cell dlc_welldrv holds a row's n-well and p-well drivers with their level shifters. Its netlist, cells/dlc_welldrv.spice, is written by `wellsizer netlist` from reusablewellsizer.drivers, at the default sizes of `DriverSizes`. This study records five topologies on the shifter bench at its 30 points, with their power-up and the reach of a 0.5 V pulse. The cell carries the mirror-outputs topology at the sizes of attempt a21. It switches both ways at all 30 points, meets the dormant power budget at every barred corner and the row's selected_bias at every corner. Its peak oxide voltage at the nominal point is 1.11 to 1.21 V, over the limit of 1.05 V, and it does not come up dormant in the allowed power-up order, so the rows powerup_* stay on signoff/pending with the stress row, whose bench is not built.
+The cell dlc_welldrv holds a row's n-well and p-well drivers with their level shifters. Its netlist, cells/dlc_welldrv.spice, is written by `wellsizer netlist` from reusablewellsizer.drivers, at the default sizes of `DriverSizes`. This study records five topologies on the shifter bench at its 30 points, with their power-up and the reach of a 0.5 V pulse. The cell carries the mirror-outputs topology at the sizes of attempt a24. It switches both ways at all 30 points, meets the dormant power budget at every barred corner and the row's selected_bias at every corner, and its peak oxide voltage at the nominal point is 1.031 to 1.045 V, within the limit of 1.05 V at every corner. It comes up dormant in the allowed power-up order at four corners, with the oxide within 1.05 V and the forward bias within 0.3 V at all five. At ss and -40 C the n-well lags VNWELL over the ramps of 0.1 and 1 us, and the forward bias reaches 0.41 V, so the rows powerup_forward and powerup_state stay on signoff/pending with the stress row, whose bench is not built.
 
 ## Bench
 
@@ -39,42 +39,47 @@ Every 30-point table below was made by `benches/studies/driver-topologies/points
 | current-mode, present sizes | 11 | 36 | 4 | 5 | 1.35 |
 | replica-biased cascode (attempt B) | 2 | 45 | 4 | 5 | 1.56 |
 | mirror outputs, a9 | 29 | 1 | 4 | 5 | 1.16 |
-| mirror outputs, a21 (the cell) | 30 | 0 | 4 | 5 | 1.21 |
+| mirror outputs, a21 | 30 | 0 | 4 | 5 | 1.21 |
+| mirror outputs, a24 (the cell) | 30 | 0 | 4 | 5 | 1.045 |
 
 ## Mirror-outputs topology
 
-The cell carries this topology at the sizes of attempt a21, the defaults of `DriverSizes` in reusablewellsizer.drivers. `benches/studies/driver-topologies/mirror_outputs.py OUT --set NAME=VALUE` writes a variant with any size changed.
+The cell carries this topology at the sizes of attempt a24, the defaults of `DriverSizes` in reusablewellsizer.drivers. `benches/studies/driver-topologies/mirror_outputs.py OUT --set NAME=VALUE` writes a variant with any size changed.
 
 Every output device is the mirror of a diode in its own well's frame, so its drive is set by a core current and not by the pulse. The diode and the output device that pull a well towards the core rail sit in the row's own well (body NW or PW), so their source follows the well and a wide pulse does not raise their threshold. The selected level is held by a core current that flows for as long as the row is selected. The dormant level is held by a weak pfet on the n side and by a mirror biased by a core device's leakage on the p side, and is reached quickly through a one-shot core current after the row falls dormant. There is no latch, so both states are set by the levels of RS and RBBALL.
 
 | Device | Type | W/L (um) | Drain, gate, source, body | Role |
 |---|---|---|---|---|
 | SAP, SBP, SAN, SBN, RBP, RBN | core | 2.0, 2.0, 0.84, 0.84, 0.84, 0.42 over 0.15 | | NAND decode selb = not (RS and not RBBALL) |
-| SLP, SLPB, SLN | core | 0.42/0.15 each | sel, selb | sel = not selb, with two pfets in series for leakage |
+| SLP, SLPB, SLN | core | 1.0, 1.0, 0.42 over 0.15 | sel, selb | sel = not selb, with two pfets in series for leakage |
+| STP, STN | core | 0.42/0.15, 0.5/0.15 | selp, sel | selp = not sel, which starts the p side one gate after the n side |
+| CSEL, CSELB, CRETB | nfet | 1.5/1.0, 2.0/1.0, 2.0/1.0 | VSS, sel, selb or retb, VSS | gate capacitors that damp what the RS edge couples onto sel, selb and retb |
 | LP, LN, LC, HP, HN | core | 0.42/0.15, LC nfet 8/8 as a capacitor | late, hold | late charges slowly after RS falls, and hold = not late |
 | RTP1, RTP2, RTN1, RTN2 | core | 2.0, 0.84, 0.84, 0.84 over 0.15 | retb | one-shot retb = not (selb and hold), low after each fall to dormant and at power-up |
 | NSINK | nfet | 1.0/0.15 | nx, sel, VSS, VSS | n-side select current |
 | NCAS | nfet | 1.0/0.5 | nd, VDD, nx, VSS | cascode that limits the select current |
-| NDIODE | pfet | 2.0/0.25 | nd, nd, NW, NW | diode in the row's n-well |
-| NPUSH | pfet | 20/0.25 | VDD, nd, NW, NW | pulls NW to VDD while selected |
+| NDIODE | pfet | 8.0/0.18 | nd, nd, NW, NW | diode in the row's n-well |
+| NPUSH | pfet | 20/0.18 | VDD, nd, NW, NW | pulls NW to VDD while selected |
 | NRESET | pfet | 0.42/8 | nd, VDD, NW, NW | returns nd to NW |
 | NHOLD | pfet | 0.42/16 | NW, VDD, VNWELL, VNWELL | holds NW at VNWELL while dormant |
-| NRSINK, NRGATE, NRCAS | nfet | 1.0/0.3, 1.0/0.3, 1.0/0.15 | nr, selb and hold, VSS | one-shot current of the n side |
-| NRDIODE, NPULL | pfet | 2.0/0.15, 20/0.15 | nr and NW, nr, VNWELL | mirror that returns NW to VNWELL |
+| NRSINK, NRGATE, NRCAS | nfet | 2.0/0.3, 2.0/0.3, 2.0/0.15 | nr, selb and hold, VSS | one-shot current of the n side |
+| NRDIODE, NPULL | pfet_lvt | 2.0/0.35, 20/0.35 | nr and NW, nr, VNWELL | mirror that returns NW to VNWELL |
 | NRRESET | pfet | 0.42/8 | nr, VDD, VNWELL, VNWELL | returns nr to VNWELL |
-| NCLEAR, NCLEARCAS | pfet | 1.0/0.15 each | nd, nr and VDD, VNWELL | lift nd to NW during the one-shot |
-| PSOURCE, PSOURCEB | pfet | 4.0/0.15 each | px, selb, VDD, VDD | p-side select current |
-| PCAS | pfet_lvt | 8.0/0.35 | pd, VSS, px, VDD | cascode into the p domain |
+| NRAMP | pfet | 7.0/7.0 | VDD, nr, VDD, VDD | gate capacitor that holds nr near VDD while VNWELL ramps at power-up, so that NPULL conducts |
+| NCLEAR, NCLEARCAS | pfet_lvt, pfet | 1.0/0.35, 1.0/0.15 | nd, nr and VDD, VNWELL | lift nd to NW during the one-shot |
+| PSOURCE, PSOURCEB | pfet | 6.0/0.15 each | px, selp, VDD, VDD | p-side select current |
+| PCAS | pfet_lvt | 12/0.5 | pd, VSS, px, VDD | cascode into the p domain |
 | PDIODE, PPUSH | nfet | 0.5/0.15, 20/0.15 | pd and VSS, pd, PW, PW | diode in the row's p-well and its mirror to VSS |
-| PRSOURCE, PRSOURCEB, PRCAS | pfet, pfet_lvt | 4.0/0.15, 4.0/0.15, 8.0/0.35 | pr, retb, VDD | one-shot current of the p side |
-| PRDIODE, PPULL | nfet | 0.5/0.15, 10/0.15 | pr and PW, pr, VPWELL | mirror that returns PW to VPWELL and holds it while dormant |
-| PCLEAR, PCLEARCAS | nfet, nfet_lvt | 2.0/0.15 each | pd, pr and VSS, VPWELL | pull pd to PW during the one-shot and while dormant |
+| PRSOURCE, PRSOURCEB, PRCAS | pfet, pfet_lvt | 4.0/0.15, 4.0/0.15, 12/0.5 | pr, retb, VDD | one-shot current of the p side |
+| PRDIODE, PPULL | nfet_lvt | 0.5/0.15, 10/0.15 | pr and PW, pr, VPWELL | mirror that returns PW to VPWELL and holds it while dormant |
+| PRCAP | nfet | 3.0/3.0 | VSS, pr, VSS, VSS | gate capacitor that holds pr near VSS while VPWELL ramps at power-up |
+| PCLEAR, PCLEARCAS | nfet_lvt | 2.0/0.15 each | pd, pr and VSS, VPWELL | pull pd to PW during the one-shot and while dormant |
 
-No gate of the p side sits on a rail, because at a 2.0 V pulse a device with its gate at VDD or VSS outdrives a core pfet at VDD 0.8 V. While dormant, the leakage of PRSOURCE biases PRDIODE, so PPULL holds PW and PCLEAR keeps pd below the leakage of the select path. The p-side cascodes are the kit's low-threshold pfet (sky130_fd_pr__pfet_01v8_lvt, 0.35 um at the shortest): at ss and -40 C with VDD 0.8 V and a 2.0 V pulse the standard pfet, with its body at VDD and its source near VSS, did not carry the select current. PCLEARCAS is the low-threshold nfet because its gate drive is the pulse, and at ss and -40 C with a 0.5 V pulse the standard nfet left pd uncleared. An lvt pfet 1/0.35 um with 0.8 V of gate drive carries 7.5 uA at ss and -40 C against 0.158 uA for a standard 1/0.15 um pfet, and leaks 302 nA/um at ff and 100 C against 9.8 nA/um (operating points of single devices, not kept).
+No gate of the p side sits on a rail, because at a 2.0 V pulse a device with its gate at VDD or VSS outdrives a core pfet at VDD 0.8 V. While dormant, the leakage of PRSOURCE biases PRDIODE, so PPULL holds PW and PCLEAR keeps pd below the leakage of the select path. The p-side cascodes are the kit's low-threshold pfet (sky130_fd_pr__pfet_01v8_lvt, 0.35 um at the shortest): at ss and -40 C with VDD 0.8 V and a 2.0 V pulse the standard pfet, with its body at VDD and its source near VSS, did not carry the select current. PCLEARCAS is the low-threshold nfet because its gate drive is the pulse, and at ss and -40 C with a 0.5 V pulse the standard nfet left pd uncleared. An lvt pfet 1/0.35 um with 0.8 V of gate drive carries 7.5 uA at ss and -40 C against 0.158 uA for a standard 1/0.15 um pfet, and leaks 302 nA/um at ff and 100 C against 9.8 nA/um (operating points of single devices, not kept). The return mirrors of both sides (NRDIODE, NPULL and NCLEAR; PRDIODE, PPULL and PCLEAR) are low-threshold devices as well, so that during a power-up they conduct while VDD is still below the threshold of the core devices that run the one-shot, and NRAMP and PRCAP hold their gates near the core rails while the well rails ramp twice as fast as VDD.
 
 ### Attempts
 
-Attempts a1 to a9 were made with `mirror_outputs.py` as committed at c1a4c44 and its earlier states, and a10 to a22 with that generator at 9ef09d6, whose defaults were those of a9. Only a9, a21 and a22 can be written again from a commit (a9 from c1a4c44, a21 and a22 from `DriverSizes` at b5e9b67). The size lists of the others are not kept. Each row is `points.py` over the 30 points unless it names a subset.
+Attempts a1 to a9 were made with `mirror_outputs.py` as committed at c1a4c44 and its earlier states, and a10 to a22 with that generator at 9ef09d6, whose defaults were those of a9. Attempts a23 and a24 and the probes between them were made with `mirror_outputs.py` at 3cb24e5 and its uncommitted states before it. Only a9, a21, a22 and a24 can be written again from a commit (a9 from c1a4c44, a21 and a22 from `DriverSizes` at b5e9b67, a24 from `DriverSizes` at 3cb24e5). The size lists of the others are not kept. Each row is `points.py` over the 30 points unless it names a subset.
 
 | Attempt | Change | Points switched of 30 | Edges missed | Note |
 |---|---|---|---|---|
@@ -87,91 +92,102 @@ Attempts a1 to a9 were made with `mirror_outputs.py` as committed at c1a4c44 and
 | a16, a17 | stronger PPULL or PCLEAR | subset | | weaker p-side select at ss, -40 C, VDD 0.8 V, 2.0 V pulse, where pr sits about 0.6 V above VPWELL from leakage |
 | a18 | PCAS and PRCAS lvt 8/0.35 um | subset | | fixes ss, -40 C, VDD 0.8 V, 2.0 V pulse |
 | a20 | a18 with PCLEAR 2.0 um | 29 | | PW dormant -0.436 V at ss, -40 C, VDD 1.0 V, 0.5 V pulse: PCLEARCAS, gate at VSS, has only the pulse as gate drive and does not clear pd |
-| a21 | a20 with PCLEARCAS lvt, NCAS 1.0/0.5, NRESET 0.42/8, diode 2, NPUSH 20, p-side sources 4, PCAS 8, PPUSH 20 um | 30 | 0 | chosen |
+| a21 | a20 with PCLEARCAS lvt, NCAS 1.0/0.5, NRESET 0.42/8, diode 2, NPUSH 20, p-side sources 4, PCAS 8, PPUSH 20 um | 30 | 0 | peak oxide at nominal 1.11 to 1.21 V; not dormant after any power-up |
 | a22 | a21 with NCLEARCAS lvt 1.0/0.35 um | 30 | 0 | the same figures as a21 |
+| a23 | a21 with the start selp, the gate capacitors CSEL, CSELB and CRETB, low-threshold return mirrors with NRAMP 7/7 and PRCAP 3/3 um, NDIODE 8/0.18, NPUSH 20/0.18, return mirrors 0.35 um long, PSOURCE 6, PCAS and PRCAS 12/0.5 um | 30 | 0 | power-up dormant at four corners; at ss and -40 C the n-well lags over 0.1 and 1 us (extracted tile: forward bias 0.413 V, 2 wrong wells at each of these ramps) |
+| probes | a23 with NRSINK, NRGATE and NRCAS at 1.5, 2.0 and 3.0 um | subset | | PW dormant at ss, -40 C, VDD 0.8 V, 2.0 V pulse -1.845, -1.810 and -1.735 V against a band edge of -1.8 V |
+| a24 | a23 with NRSINK, NRGATE and NRCAS at 2.0 um and PRSOURCE and PRSOURCEB at 4.0 um | 30 | 0 | chosen; PW dormant -2.001 V at the same point |
 
-### Figures of a21
+The changes from a21 to a23 answer the causes that the waveforms of a21's runs showed (those runs and the probes of single changes are not kept). The peak at NRESET and NHOLD came from the p-well leading at select and coupling the n-well above VNWELL, so the p side now starts from selp, one gate after sel. NDIODE peaked because its threshold at -40 C needs more gate-source voltage than the cascode's headroom left, and the shorter diode and NPUSH (0.18 um) and the wider diode lower it. The p-side cascode, low-threshold and 0.35 um long, leaked enough to pull px below VSS; at 12/0.5 um it does not. The RS edge coupled bumps onto sel and selb that opened NSINK for a moment after deselect, which the gate capacitors damp. For power-up, sizes alone did not bring the n-well up dormant: the return mirror must conduct before the core does, hence its low-threshold devices, and its gate must stay near VDD while VNWELL ramps. With NRAMP at 5/5 um the n-well left its band at the end of a ramp, at 6/6 um it kept 28 mV of margin, and 7/7 um was taken.
 
-`points.py --drivers NETLIST --folder F --workers 4` on the output of `mirror_outputs.py` at commit 9ef09d6 with the --set list of a21, whose device lines are those of cells/dlc_welldrv.spice at commit b5e9b67, gave the following on the schematic tile.
+### Figures of a24
+
+`points.py --drivers cells/dlc_welldrv.spice --folder F --workers 4` at commit 3cb24e5 gave the following on the schematic tile.
 
 | Corner | VDD (V) | Pulse (V) | NW selected (V) | PW selected (V) | NW dormant (V) | PW dormant (V) | Edges missed | Peak oxide (V) | Device |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.8 | 0.5 | 0.793 | 0.001 | 1.305 | -0.500 | 0 | 0.941 | XNDIODE |
-| tt | 0.8 | 1.0 | 0.793 | 0.001 | 1.802 | -1.000 | 0 | 1.007 | XNPULL |
-| tt | 0.8 | 2.0 | 0.816 | 0.001 | 2.800 | -2.000 | 0 | 2.057 | XNRESET |
-| tt | 1.0 | 0.5 | 0.989 | 0.002 | 1.495 | -0.500 | 0 | 1.090 | XNDIODE |
-| tt | 1.0 | 1.0 | 0.989 | 0.002 | 2.002 | -1.000 | 0 | 1.112 | XNDIODE |
-| tt | 1.0 | 2.0 | 0.992 | 0.002 | 3.000 | -2.000 | 0 | 2.145 | XNRESET |
-| ss_cold | 0.8 | 0.5 | 0.798 | 0.000 | 1.300 | -0.500 | 0 | 1.016 | XNDIODE |
-| ss_cold | 0.8 | 1.0 | 0.805 | 0.000 | 1.800 | -1.000 | 0 | 1.020 | XNDIODE |
-| ss_cold | 0.8 | 2.0 | 0.968 | -0.167 | 2.758 | -2.000 | 0 | 2.002 | XNCLEARCAS |
-| ss_cold | 1.0 | 0.5 | 0.992 | 0.001 | 1.488 | -0.500 | 0 | 1.176 | XNDIODE |
-| ss_cold | 1.0 | 1.0 | 0.992 | 0.001 | 2.003 | -1.000 | 0 | 1.209 | XNDIODE |
-| ss_cold | 1.0 | 2.0 | 1.006 | 0.001 | 3.000 | -2.000 | 0 | 2.006 | XNCLEARCAS |
-| ss_hot | 0.8 | 0.5 | 0.792 | 0.001 | 1.300 | -0.500 | 0 | 0.876 | XNSINK |
-| ss_hot | 0.8 | 1.0 | 0.792 | 0.001 | 1.800 | -1.000 | 0 | 1.127 | XNRESET |
-| ss_hot | 0.8 | 2.0 | 0.798 | 0.001 | 2.800 | -2.000 | 0 | 2.230 | XNRESET |
-| ss_hot | 1.0 | 0.5 | 0.988 | 0.002 | 1.504 | -0.500 | 0 | 1.089 | XNSINK |
-| ss_hot | 1.0 | 1.0 | 0.988 | 0.002 | 2.000 | -1.000 | 0 | 1.124 | XNRESET |
-| ss_hot | 1.0 | 2.0 | 0.990 | 0.002 | 2.999 | -2.000 | 0 | 2.244 | XNRESET |
-| ff_cold | 0.8 | 0.5 | 0.791 | 0.001 | 1.297 | -0.500 | 0 | 1.013 | XNDIODE |
-| ff_cold | 0.8 | 1.0 | 0.792 | 0.001 | 1.803 | -1.000 | 0 | 1.024 | XNDIODE |
-| ff_cold | 0.8 | 2.0 | 0.913 | 0.000 | 2.800 | -2.000 | 0 | 2.002 | XNCAS |
-| ff_cold | 1.0 | 0.5 | 0.989 | 0.002 | 1.464 | -0.502 | 0 | 1.154 | XNDIODE |
-| ff_cold | 1.0 | 1.0 | 0.989 | 0.002 | 2.004 | -1.000 | 0 | 1.197 | XNDIODE |
-| ff_cold | 1.0 | 2.0 | 0.997 | 0.002 | 3.000 | -2.000 | 0 | 2.009 | XNRESET |
-| ff_hot | 0.8 | 0.5 | 0.790 | 0.003 | 1.299 | -0.500 | 0 | 0.938 | XPSOURCE |
-| ff_hot | 0.8 | 1.0 | 0.791 | 0.003 | 1.799 | -1.000 | 0 | 1.107 | XNRESET |
-| ff_hot | 0.8 | 2.0 | 0.802 | 0.002 | 2.800 | -2.000 | 0 | 2.183 | XNRESET |
-| ff_hot | 1.0 | 0.5 | 0.986 | 0.004 | 1.501 | -0.500 | 0 | 1.114 | XPSOURCE |
-| ff_hot | 1.0 | 1.0 | 0.986 | 0.004 | 1.999 | -1.000 | 0 | 1.135 | XPSOURCE |
-| ff_hot | 1.0 | 2.0 | 0.989 | 0.004 | 3.000 | -2.000 | 0 | 2.185 | XNRESET |
+| tt | 0.8 | 0.5 | 0.778 | 0.001 | 1.302 | -0.500 | 0 | 0.826 | XSLPB |
+| tt | 0.8 | 1.0 | 0.778 | 0.001 | 1.800 | -1.000 | 0 | 1.022 | XNPULL |
+| tt | 0.8 | 2.0 | 0.791 | 0.001 | 2.800 | -2.000 | 0 | 2.010 | XNPULL |
+| tt | 1.0 | 0.5 | 0.969 | 0.002 | 1.503 | -0.500 | 0 | 1.029 | XSLPB |
+| tt | 1.0 | 1.0 | 0.969 | 0.002 | 2.000 | -1.000 | 0 | 1.031 | XNPULL |
+| tt | 1.0 | 2.0 | 0.971 | 0.002 | 3.000 | -2.000 | 0 | 2.029 | XNPULL |
+| ss_cold | 0.8 | 0.5 | 0.783 | 0.000 | 1.300 | -0.499 | 0 | 0.899 | XNDIODE |
+| ss_cold | 0.8 | 1.0 | 0.785 | 0.000 | 1.800 | -1.000 | 0 | 1.093 | XPCLEARCAS |
+| ss_cold | 0.8 | 2.0 | 0.900 | 0.000 | 2.800 | -2.001 | 0 | 2.028 | XPCLEARCAS |
+| ss_cold | 1.0 | 0.5 | 0.979 | 0.001 | 1.497 | -0.500 | 0 | 1.039 | XNDIODE |
+| ss_cold | 1.0 | 1.0 | 0.979 | 0.001 | 2.000 | -1.000 | 0 | 1.045 | XNDIODE |
+| ss_cold | 1.0 | 2.0 | 0.986 | 0.001 | 3.000 | -2.000 | 0 | 2.020 | XPCAS |
+| ss_hot | 0.8 | 0.5 | 0.778 | 0.001 | 1.300 | -0.500 | 0 | 0.826 | XSTN |
+| ss_hot | 0.8 | 1.0 | 0.778 | 0.001 | 1.800 | -1.000 | 0 | 1.065 | XNRESET |
+| ss_hot | 0.8 | 2.0 | 0.785 | 0.001 | 2.800 | -2.000 | 0 | 2.186 | XNRESET |
+| ss_hot | 1.0 | 0.5 | 0.969 | 0.002 | 1.500 | -0.500 | 0 | 1.035 | XSTN |
+| ss_hot | 1.0 | 1.0 | 0.970 | 0.002 | 1.999 | -1.000 | 0 | 1.035 | XSTN |
+| ss_hot | 1.0 | 2.0 | 0.971 | 0.002 | 2.999 | -2.000 | 0 | 2.140 | XNRESET |
+| ff_cold | 0.8 | 0.5 | 0.772 | 0.001 | 1.302 | -0.500 | 0 | 0.854 | XNDIODE |
+| ff_cold | 0.8 | 1.0 | 0.772 | 0.001 | 1.800 | -1.000 | 0 | 1.039 | XPCLEARCAS |
+| ff_cold | 0.8 | 2.0 | 0.819 | 0.001 | 2.800 | -2.000 | 0 | 2.010 | XPCLEARCAS |
+| ff_cold | 1.0 | 0.5 | 0.962 | 0.002 | 1.502 | -0.501 | 0 | 1.030 | XSTP |
+| ff_cold | 1.0 | 1.0 | 0.962 | 0.002 | 2.000 | -1.000 | 0 | 1.038 | XNPULL |
+| ff_cold | 1.0 | 2.0 | 0.966 | 0.002 | 3.000 | -2.000 | 0 | 2.034 | XNPULL |
+| ff_hot | 0.8 | 0.5 | 0.781 | 0.003 | 1.300 | -0.500 | 0 | 0.829 | XSTN |
+| ff_hot | 0.8 | 1.0 | 0.790 | 0.003 | 1.800 | -1.000 | 0 | 1.077 | XNRESET |
+| ff_hot | 0.8 | 2.0 | 0.819 | 0.001 | 2.800 | -2.000 | 0 | 2.148 | XNRESET |
+| ff_hot | 1.0 | 0.5 | 0.963 | 0.004 | 1.500 | -0.500 | 0 | 1.034 | XSTN |
+| ff_hot | 1.0 | 1.0 | 0.966 | 0.004 | 2.000 | -1.000 | 0 | 1.035 | XNRESET |
+| ff_hot | 1.0 | 2.0 | 0.973 | 0.003 | 3.000 | -2.000 | 0 | 2.111 | XNRESET |
 
-At VDD 0.8 V with a 2.0 V pulse at ss and -40 C the selected levels are the tightest: NW 0.968 V and PW -0.167 V, each within 0.2 V of its target. At ff and -40 C with VDD 1.0 V and a 0.5 V pulse NW dormant is 1.464 V against a band edge of 1.45 V.
+At ss and -40 C with VDD 0.8 V and a 2.0 V pulse NW selected is 0.900 V, the tightest of the selected levels, 0.100 V inside the band's edge of 1.0 V. At ff and -40 C with VDD 0.8 V and a 2.0 V pulse it is 0.819 V. Every dormant level lies within 5 mV of its rail.
 
 | Corner | Drivers dormant (pW) | Cells tied C (pW) | Budget (pW) | Over budget | Selected power (uW) | Pulse energy (fJ) | Selected bias ratio |
 |---|---|---|---|---|---|---|---|
-| tt | 16.95 | 300.9 | 100.3 | 0.169 | 15.29 | 687.5 | 0.2223 |
-| ss_cold | 0.04383 | 0.4559 | -1.287 | 1e+12 | 2.421 | 789.6 | 0.03066 |
-| ss_hot | 895 | 5674 | 1891 | 0.4733 | 17.55 | 824.3 | 0.2129 |
-| ff_cold | 0.2806 | 10.87 | 3.623 | 0.07745 | 8.759 | 544.8 | 0.1608 |
-| ff_hot | 2.086e+04 | 1.162e+05 | 3.873e+04 | 0.5384 | 32.57 | 568.1 | 0.5733 |
+| tt | 18.45 | 300.9 | 100.3 | 0.1839 | 24.81 | 698.8 | 0.355 |
+| ss_cold | 0.0448 | 0.4559 | -1.287 | 1e+12 | 5.188 | 796.7 | 0.06512 |
+| ss_hot | 1092 | 5674 | 1891 | 0.5774 | 25.08 | 837.8 | 0.2994 |
+| ff_cold | 0.2697 | 10.87 | 3.623 | 0.07442 | 18.26 | 555.9 | 0.3284 |
+| ff_hot | 2.539e+04 | 1.162e+05 | 3.873e+04 | 0.6556 | 49.84 | 578.3 | 0.8618 |
 
-The dormant power is at most 0.54 of the budget (ff and 100 C) and the selected bias at most 0.57 of a well pulse (ff and 100 C). `signoff run signoff/dlc8x8.toml --only spec` at commit b5e9b67, whose shifter bench takes C from eight extracted tiles, gave no edge missed at the 30 points, 0.538 for the dormant power and 0.573 for the selected bias.
+points switched both ways 30 of 30, edges missed 0 of 120, dormant power within budget at 4 of 4 barred corners, selected bias within one pulse at 5 of 5 corners. The dormant power is at most 0.66 of the budget (ff and 100 C) and the selected bias at most 0.86 of a well pulse (ff and 100 C). `signoff run signoff/dlc8x8.toml --only spec` at commit 3cb24e5, whose shifter bench takes C from eight extracted tiles, gave no edge missed at the 30 points, 0.655 for the dormant power and 0.862 for the selected bias.
 
 ### Oxide voltage
 
-The peak oxide voltage at the nominal point is 1.11 to 1.21 V, over the limit of 1.05 V at every corner, in NDIODE at tt, ss and -40 C and ff and -40 C, in NRESET at ss and 100 C and in PSOURCE at ff and 100 C. NRESET and NHOLD hold the full pulse across their oxide while the row is dormant, because their gate is at VDD and their source at NW, so any overshoot of NW above VNWELL adds to it. At select the p-side current starts before the n-side one, which is limited by NCAS, so PW falls first and couples NW upwards through the p-well junction. NDIODE peaks a few nanoseconds after select, when the sink pulls nd down while NW has not yet fallen. A fix needs sequencing, so that NW leads PW at select. Candidates are a p-side start gated by the n-side diode node through an nfet at VDD, a sink that tracks the p-side source, or a p-side source mirrored from an nfet reference. None of them was simulated. At 2.0 V pulses the peak is 2.0 to 2.25 V, in the devices with a gate on a rail of the other domain.
+The peak oxide voltage at the nominal point (VDD 1.0 V, 1.0 V pulse) of a24 is 1.031 V at tt (NPULL), 1.045 V at ss and -40 C (NDIODE), 1.035 V at ss and 100 C (STN), 1.038 V at ff and -40 C (NPULL) and 1.035 V at ff and 100 C (NRESET), within 1.05 V at every corner but with only 5 mV to spare at ss and -40 C. A core device such as STN exceeds VDD because the RS edge, 0.1 ns in the bench, couples its nodes past the rails for a moment; the gate capacitors that damp this were sized on that edge, and a slower edge from a real word-line driver was not run. Away from the nominal point the peak exceeds 1.05 V at VDD 0.8 V with a 1.0 V pulse at ss and -40 C (1.093 V, PCLEARCAS), ss and 100 C (1.065 V, NRESET) and ff and 100 C (1.077 V, NRESET), because the domains then span 1.8 V and the devices whose gate sits on a core rail see VNWELL - VDD or more. At 0.5 V pulses the peak is at most 1.039 V. At 2.0 V pulses it is 2.01 to 2.19 V, in the devices with a gate on a rail of the other domain (NPULL, NRESET, PCAS, PCLEARCAS): the limit is stated at the nominal point only, and a 2.0 V pulse across any such gate is a matter for the stress bench, which is not built.
 
-### Power-up of a21
+For a21 the peak at the nominal point was 1.11 to 1.21 V, in NDIODE at tt and at -40 C, in NRESET at ss and 100 C and in PSOURCE at ff and 100 C. The causes and the changes that answer them are under Attempts above.
 
-`signoff run signoff/dlc8x8.toml --only spec` at commit b5e9b67, whose power-up bench loads the wells with eight extracted tiles, gave the following at VDD 1.0 V and a 1.0 V pulse as peak oxide (V), peak forward bias (V) and wrong wells over the two RBBALL levels.
+### Power-up of a24
+
+`signoff run signoff/dlc8x8.toml --only spec` at commit 3cb24e5, whose power-up bench loads the wells with eight extracted tiles, gave the following at VDD 1.0 V and a 1.0 V pulse as peak oxide (V), peak forward bias (V) and wrong wells over the two RBBALL levels.
 
 | Corner | 0.1 us | 1 us | 10 us | wells first, 1 us, RBBALL low | VDD first, 1 us, RBBALL low |
 |---|---|---|---|---|---|
-| tt | 1.124, 0.642, 2 | 1.000, 0.527, 2 | 1.000, 0.427, 2 | 2.000, 0.243, 0 | 1.349, 0.565, 2 |
-| ss, -40 C | 1.456, 0.801, 4 | 1.284, 0.698, 4 | 1.095, 0.611, 2 | 2.000, 0.286, 2 | 1.514, 0.692, 2 |
-| ss, 100 C | 1.054, 0.537, 2 | 1.006, 0.459, 2 | 1.174, 0.372, 2 | 2.000, 0.342, 0 | 1.125, 0.507, 2 |
-| ff, -40 C | 1.264, 0.692, 4 | 1.064, 0.595, 2 | 1.000, 0.495, 2 | 2.000, 0.161, 0 | 1.429, 0.630, 2 |
-| ff, 100 C | 1.089, 0.463, 2 | 1.089, 0.356, 2 | 1.089, 0.285, 2 | 2.000, 0.344, 0 | 1.089, 0.530, 2 |
+| tt | 1.007, 0.218, 0 | 1.006, 0.198, 0 | 1.000, 0.163, 0 | 2.000, 0.326, 0 | 1.001, 0.612, 1 |
+| ss, -40 C | 1.016, 0.412, 2 | 1.006, 0.337, 2 | 1.000, 0.275, 0 | 2.000, 0.453, 0 | 1.006, 0.710, 2 |
+| ss, 100 C | 1.010, 0.219, 0 | 1.000, 0.203, 0 | 1.000, 0.128, 0 | 2.000, 0.269, 0 | 1.001, 0.519, 1 |
+| ff, -40 C | 1.006, 0.226, 0 | 1.003, 0.222, 0 | 1.000, 0.198, 0 | 2.000, 0.329, 0 | 1.002, 0.655, 2 |
+| ff, 100 C | 1.004, 0.214, 0 | 1.001, 0.149, 0 | 1.000, 0.068, 0 | 2.000, 0.154, 0 | 1.000, 0.584, 1 |
 
-The same bench with the schematic tile (`benches/powerup_run.py --netlist cells/dlc6t_tile.spice` at each corner on the same drivers) gave lower peaks, a forward bias of 0.28 to 0.59 V and an oxide voltage of 1.00 to 1.17 V, with the same wrong wells but at ss and -40 C over 10 us.
+`benches/powerup_run.py --netlist cells/dlc6t_tile.spice --drivers cells/dlc_welldrv.spice --vdd 1.0 --pulse 1.0` at each corner, at the same commit, with the schematic tile, gave the same wrong wells in every run, figures within 0.04 V of these in the allowed order and within 0.11 V in the wrong orders (at ss and -40 C 0.406 V and 2 wrong wells over 0.1 us, 0.333 V and 2 over 1 us, 0.271 V and none over 10 us).
 
-The n-well is wrong in every run of the allowed order. Until VDD reaches about 0.5 V nothing pulls NW up, because NHOLD's gate drive is VNWELL - VDD, which equals VDD during the ramp, so the cells' pull-up sources at VDD forward-bias their junction to the n-well. The one-shot then lifts NW, but after it ends NHOLD cannot supply the tens of nanoamperes that the ramp of VNWELL and the p-well's coupling draw. On the schematic tile at tt over 10 us, NW stalls near 1.35 V at VDD 0.7 V and is still 0.61 V below VNWELL at the end of the ramp. At ff and 100 C the one-shot does not fire at all, because late charges as fast as VDD rises. The p-well follows VPWELL within 15 mV over 10 us at tt (schematic tile), and is wrong at -40 C over the faster ramps, where it lags the ramp when VDD passes 0.8 V. A stronger n-side hold would cure the lag at the cost of selected power, which NPUSH must pay at every pulse. The forward bias below VDD 0.5 V needs a path from VNWELL to NW that conducts before any core device does.
+In the allowed order the wells come up dormant at tt, at 100 C and at ff and -40 C over every ramp, with at most 1.016 V of oxide voltage and 0.226 V of forward bias. At ss and -40 C the n-well is the wrong well in both runs of the 0.1 and 1 us ramps: when VDD first reaches 0.8 V it lies 0.67 V (0.1 us) and 0.32 V (1 us) below VNWELL, and the p-well within 0.045 V of VPWELL. Over 10 us it comes within 0.052 V. The return mirror, NPULL, carries the charge that follows the ramp of VNWELL and the p-well junction's coupling, and at ss and -40 C its low-threshold devices with nr held near VDD by NRAMP do not keep up with a ramp of 20 V/us. The forward bias of 0.41 V is that lag, from the cells' pull-up sources at VDD to the n-well. Faster return at this corner needs a larger NPULL or a gate held further below VNWELL during the ramp, at the price of the oxide voltage (NPULL already peaks at 1.031 to 1.038 V at nominal) and of area; neither was run. The rows powerup_forward and powerup_state stay on signoff/pending with this figure.
+
+In the wrong orders, wells first puts the full VNWELL - VDD of 2.0 V across the gates that sit on VDD while VDD is still 0 V, and VDD first forward-biases the cells' pull-up sources to the n-well by 0.52 to 0.71 V until VNWELL follows. The plan allows neither order, so the bench prints them and no row bars them.
+
+The power-up of a21 (commit b5e9b67, extracted tile) left the n-well wrong in every run of the allowed order, with up to 1.46 V of oxide voltage and up to 0.80 V of forward bias: nothing pulled NW up until VDD reached about 0.5 V, because NHOLD's gate drive during the ramp is only VDD, and at ff and 100 C the one-shot did not fire.
 
 ### Energy of the one-shot
 
-`benches/studies/driver-topologies/deselect_energy.py` integrates the rail power of each switch run over the microsecond after RS falls, less the power at the end of the run, and times the one-shot. On the folder of the a21 run above it gave the following at a 1.0 V pulse, against the pulse energy of the same point.
+`benches/studies/driver-topologies/deselect_energy.py` integrates the rail power of each switch run over the microsecond after RS falls, less the power at the end of the run, and times the one-shot. On the folder of the a24 run above it gave the following at a 1.0 V pulse, against the pulse energy of the same point.
 
 | Corner | VDD 1.0 V (fJ) | Over the pulse energy | One-shot (ns) | VDD 0.8 V (fJ) | One-shot (ns) |
 |---|---|---|---|---|---|
-| tt | 3092 | 4.50 | 30.9 | 2153 | 141.6 |
-| ss, -40 C | 5148 | 6.52 | 187.8 | one-shot not over | over 900 |
-| ss, 100 C | 3684 | 4.47 | 30.1 | 2708 | 93.2 |
-| ff, -40 C | 2581 | 4.74 | 31.3 | 1858 | 239.6 |
-| ff, 100 C | 2748 | 4.84 | 11.4 | 1978 | 24.1 |
+| tt | 4094 | 5.86 | 32.2 | 2902 | 146.8 |
+| ss, -40 C | 9976 | 12.5 | 194.1 | one-shot not over | over 900 |
+| ss, 100 C | 4619 | 5.51 | 31.5 | 3291 | 96.8 |
+| ff, -40 C | 3719 | 6.69 | 32.4 | 2958 | 245.8 |
+| ff, 100 C | 3298 | 5.70 | 11.9 | 2247 | 24.9 |
 
-One pulse energy of it is the wells' return, so the one-shot costs 3.5 to 5.5 well pulses per access at VDD 1.0 V. Its current is set only by the sizes of NRSINK and PRSOURCE, with no limiter. At ss and -40 C with VDD 0.8 V the one-shot is still on when the run ends, 1 us after the fall, so the script gives no figure there. No row of the specification or of the project bounds this energy yet (finding D2 of the review table).
+One pulse energy of it is the wells' return, so the one-shot costs 4.5 to 11.5 well pulses per access at VDD 1.0 V, against 3.5 to 5.5 for a21 (the same script on the a21 run). NRSINK is twice as wide as in a21 and PRCAS wider, and at ss and -40 C the one-shot lasts 194 ns; the share of each change was not separated. Its current is set only by the sizes of NRSINK and PRSOURCE, with no limiter. At ss and -40 C with VDD 0.8 V the one-shot is still on when the run ends, 1 us after the fall, so the script gives no figure there. No row of the specification or of the project bounds this energy yet (finding D2 of the review table).
 
 ## Current-mode topology
 
