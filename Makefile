@@ -6,7 +6,7 @@ SETUP := $(VENV)/installed
 WELLSIZER ?= PYTHONPATH=src $(PYTHON) -m reusablewellsizer.cli
 SIGNOFF ?= signoff
 
-CELLS := dlc6t dlc6t_tile dlc_welldrv
+CELLS := dlc6t dlc6t_tile dlc_welldrv dlc_row8 dlc_row8_drv
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 .PHONY: all setup skew size sizes calibrate netlist layout cells test pytest signoff mc write clean

@@ -96,13 +96,20 @@ def test_bitcell_sizes_on_the_grid():
 
 def test_written_netlists(tmp_path):
     paths = cells.write_netlists(tmp_path)
-    assert sorted(path.name for path in paths) == ["dlc6t.spice", "dlc6t_tile.spice", "dlc_welldrv.spice"]
+    assert sorted(path.name for path in paths) == ["dlc6t.spice", "dlc6t_tile.spice", "dlc_row8.spice",
+                                                   "dlc_row8_drv.spice", "dlc_welldrv.spice"]
     for path in paths:
         first = path.read_text().splitlines()[0]
         assert first.startswith("*") and "wellsizer netlist" in first and "reusablewellsizer.cells" in first
     tile = (tmp_path / "dlc6t_tile.spice").read_text()
     assert ".subckt dlc6t BL BLB WL Q QB VDD VSS NW PW" in tile
     assert ".subckt dlc6t_tile BL BLB WL Q QB VDD VSS NW PW" in tile
+    row = (tmp_path / "dlc_row8.spice").read_text()
+    assert row.count("dlc6t\n") == 8 and ".subckt dlc_row8 BL0 BLB0 BL1 BLB1" in row
+    assert "Xbit7 BL7 BLB7 WL Q7 QB7 VDD VSS NW PW dlc6t" in row
+    both = (tmp_path / "dlc_row8_drv.spice").read_text()
+    assert ".subckt dlc_welldrv " in both and ".subckt dlc_row8 " in both
+    assert "Xdrv RS RBBALL NW PW VDD VSS VNWELL VPWELL dlc_welldrv" in both
 
 
 def test_committed_netlists_are_current(tmp_path):

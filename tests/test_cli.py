@@ -60,7 +60,7 @@ def _tree(folder):
 
 LIMITS = str(ROOT / "signoff" / "dlc8x8.limits.toml")
 WRITERS = {
-    "netlist": ([], ["dlc6t.spice", "dlc6t_tile.spice", "dlc_welldrv.spice"]),
+    "netlist": ([], ["dlc6t.spice", "dlc6t_tile.spice", "dlc_row8.spice", "dlc_row8_drv.spice", "dlc_welldrv.spice"]),
     "layout": ([], ["dlc6t_tile.gds", "dlc6t.gds"]),
     "size": (["--calibration", str(ROOT / "data" / "calibration"), "--limits", LIMITS],
              ["sizes.json", "estimates.json", "vth_prediction.json"]),
@@ -121,7 +121,8 @@ def test_rerun_replaces_only_its_own_files(tmp_path):
 def test_new_folder_is_made_with_its_parents(tmp_path):
     output = tmp_path / "a" / "b"
     assert cli.main(["netlist", "--out", str(output)]) == 0
-    assert sorted(path.name for path in output.iterdir()) == ["dlc6t.spice", "dlc6t_tile.spice", "dlc_welldrv.spice"]
+    assert sorted(path.name for path in output.iterdir()) == ["dlc6t.spice", "dlc6t_tile.spice", "dlc_row8.spice",
+                                                              "dlc_row8_drv.spice", "dlc_welldrv.spice"]
     assert sorted(path.name for path in (tmp_path / "a").iterdir()) == ["b"]
 
 
