@@ -105,7 +105,7 @@ def test_written_netlists(tmp_path):
     assert ".subckt dlc6t BL BLB WL Q QB VDD VSS NW PW" in tile
     assert ".subckt dlc6t_tile BL BLB WL Q QB VDD VSS NW PW" in tile
     row = (tmp_path / "dlc_row8.spice").read_text()
-    assert row.count("dlc6t\n") == 8 and ".subckt dlc_row8 BL0 BLB0 BL1 BLB1" in row
+    assert sum(line.startswith("Xbit") for line in row.splitlines()) == 8 and ".subckt dlc_row8 BL0 BLB0 BL1 BLB1" in row
     assert "Xbit7 BL7 BLB7 WL Q7 QB7 VDD VSS NW PW dlc6t" in row
     both = (tmp_path / "dlc_row8_drv.spice").read_text()
     assert ".subckt dlc_welldrv " in both and ".subckt dlc_row8 " in both
