@@ -196,54 +196,92 @@ class Tile:
     pins: dict
 
 
+TAP_WIDTH = snap(LICON + 2 * rule("licon.7"))
+TAP_HEIGHT = snap(LICON + 2 * rule("licon.5c"))
+
+
+def tap_y(cell: Bitcell) -> float:
+    """Centre height of the well taps, level with the access devices."""
+    return snap(cell.nmos.top - cell.circuit.device("AX1").width / 2)
+
+
+def pwell_tap(canvas: Canvas, cell: Bitcell, x: float, side: str) -> db.DBox:
+    """A p-tap in the hole beside the nmos of the bitcell placed at x, on its "left" or "right", with psdm
+    out to the cell's edge, where it meets the cell's nsdm. Returns the tap."""
+    y = tap_y(cell)
+    if side == "left":
+        right = snap(x + cell.nmos.left - rule("difftap.3"))
+        box = db.DBox(right - TAP_WIDTH, y - TAP_HEIGHT / 2, right, y + TAP_HEIGHT / 2)
+    elif side == "right":
+        left = snap(x + cell.nmos.right + rule("difftap.3"))
+        box = db.DBox(left, y - TAP_HEIGHT / 2, left + TAP_WIDTH, y + TAP_HEIGHT / 2)
+    else:
+        raise ValueError(f"side {side!r} is neither left nor right")
+    tap(canvas, "p", box, li_along="x")
+    inner, outer = (box.right, x + cell.extent.left) if side == "left" else (x + cell.extent.right, box.left)
+    canvas.box("psdm", inner, box.bottom - rule("psd.5b"), outer, box.top + rule("psd.5b"))
+    return box
+
+
+def ring_tap(canvas: Canvas, tub: Tub, y: float, side: str) -> db.DBox:
+    """An n-tap in the left or right band of the tub's ring, centred at height y. Returns the tap."""
+    hole = tub.hole
+    if side == "left":
+        band = tub.bands()[0]
+        right = snap(hole.left - rule("diff/tap.10") - 0.1)
+        box = db.DBox(right - TAP_WIDTH, y - TAP_HEIGHT / 2, right, y + TAP_HEIGHT / 2)
+        fits = box.left >= band.left + rule("diff/tap.10")
+    elif side == "right":
+        band = tub.bands()[2]
+        left = snap(hole.right + rule("diff/tap.10") + 0.1)
+        box = db.DBox(left, y - TAP_HEIGHT / 2, left + TAP_WIDTH, y + TAP_HEIGHT / 2)
+        fits = box.right <= band.right - rule("diff/tap.10")
+    else:
+        raise ValueError(f"side {side!r} is neither left nor right")
+    if not fits:
+        raise ValueError("the n-tap does not fit in the ring's band")
+    tap(canvas, "n", box, li_along="x")
+    return box
+
+
+def substrate_tap(canvas: Canvas, cell: Bitcell, tub: Tub) -> None:
+    """A substrate p-tap below the tub under the bitcell placed at the origin, strapped to its VSS rail."""
+    vss = cell.pins["VSS"]
+    sub_top = snap(tub.outline.bottom - rule("diff/tap.11") - 0.1)
+    middle = snap((cell.nmos.left + cell.nmos.right) / 2)
+    sub_box = db.DBox(middle - TAP_WIDTH / 2, sub_top - TAP_HEIGHT, middle + TAP_WIDTH / 2, sub_top)
+    tap(canvas, "p", sub_box, li_along="x")
+    centre = sub_box.center()
+    sub_pad = mcon_pad(canvas, centre.x, centre.y, along="x")
+    strap = 0.3
+    canvas.box("met1", middle - strap / 2, sub_pad.bottom, middle + strap / 2, vss.top)
+
+
+def tub_around(cell: Bitcell, left: db.DBox, right: float) -> Tub:
+    """The tub whose hole holds the p-tap left and reaches right, with the pmos of the bitcell in its top band."""
+    hole = db.DBox(left.left - rule("diff/tap.11"), cell.nmos.bottom - rule("diff/tap.9"), right, 0.0)
+    top_inside = max(rule("nwell.6"), cell.pmos.top + PMOS_INSIDE)
+    return Tub(hole, (None, None, None, top_inside))
+
+
 def draw_tile(layout: db.Layout, circuit: Circuit, name="dlc6t_tile") -> Tile:
     """One bitcell in its own tub, with an n-tap in the ring (NW), a p-tap in the hole (PW) and a
     substrate p-tap outside the tub joined to VSS."""
     cell = draw_bitcell(layout, circuit)
     canvas = Canvas(layout, name)
     canvas.place(cell.canvas)
-    half = LICON / 2
 
-    # p-tap in the hole, left of the nmos
-    tap_width = snap(LICON + 2 * rule("licon.7"))
-    tap_height = snap(LICON + 2 * rule("licon.5c"))
-    tap_right = snap(cell.nmos.left - rule("difftap.3"))
-    tap_y = snap(cell.nmos.top - cell.circuit.device("AX1").width / 2)
-    pw_box = db.DBox(tap_right - tap_width, tap_y - tap_height / 2, tap_right, tap_y + tap_height / 2)
-    tap(canvas, "p", pw_box, li_along="x")
-    canvas.box("psdm", pw_box.right, pw_box.bottom - rule("psd.5b"), cell.extent.left, pw_box.top + rule("psd.5b"))
-
-    # tub around the nmos and the p-tap
-    hole = db.DBox(pw_box.left - rule("diff/tap.11"), cell.nmos.bottom - rule("diff/tap.9"),
-                   cell.nmos.right + rule("diff/tap.9"), 0.0)
-    top_inside = max(rule("nwell.6"), cell.pmos.top + PMOS_INSIDE)
-    tub = Tub(hole, (None, None, None, top_inside))
+    # p-tap in the hole, tub around it and the nmos, n-tap in the ring
+    pw_box = pwell_tap(canvas, cell, 0.0, "left")
+    tub = tub_around(cell, pw_box, cell.nmos.right + rule("diff/tap.9"))
     tub.draw(canvas)
-
-    # n-tap in the left band of the ring
-    band = tub.bands()[0]
-    nw_right = snap(hole.left - rule("diff/tap.10") - 0.1)
-    nw_box = db.DBox(nw_right - tap_width, tap_y - tap_height / 2, nw_right, tap_y + tap_height / 2)
-    if nw_box.left < band.left + rule("diff/tap.10"):
-        raise ValueError("the n-tap does not fit in the ring's band")
-    tap(canvas, "n", nw_box, li_along="x")
+    nw_box = ring_tap(canvas, tub, tap_y(cell), "left")
 
     pins = {}
     for port, box in (("NW", nw_box), ("PW", pw_box)):
         centre = box.center()
         pins[port] = mcon_pad(canvas, centre.x, centre.y, along="y")
-
-    # substrate tap below the tub, strapped to the VSS rail
-    vss = cell.pins["VSS"]
-    sub_top = snap(tub.outline.bottom - rule("diff/tap.11") - 0.1)
-    middle = snap((cell.nmos.left + cell.nmos.right) / 2)
-    sub_width = snap(LICON + 2 * rule("licon.7"))
-    sub_box = db.DBox(middle - sub_width / 2, sub_top - tap_height, middle + sub_width / 2, sub_top)
-    tap(canvas, "p", sub_box, li_along="x")
-    centre = sub_box.center()
-    sub_pad = mcon_pad(canvas, centre.x, centre.y, along="x")
-    strap = 0.3
-    canvas.box("met1", middle - strap / 2, sub_pad.bottom, middle + strap / 2, vss.top)
+    substrate_tap(canvas, cell, tub)
 
     # ports on metal in this cell
     for port in ("BL", "BLB", "WL", "VSS", "VDD", "Q", "QB"):
