@@ -4,12 +4,15 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import cells
+from ..cells import ROW_CELLS
+from ..cells import bitcell as bitcell_circuit
 from ..output import staged
 from ..sizing import BitcellSizes
 from .bitcell import Tile, draw_tile
+from .row import Row, draw_row
 from .tub import Junctions, Tub
 
-__all__ = ["Junctions", "Tub", "build_tile", "tub_junctions", "write_layouts"]
+__all__ = ["Junctions", "Row", "Tub", "build_row", "build_tile", "row_junctions", "tub_junctions", "write_layouts"]
 
 
 def build_tile(sizes: BitcellSizes | None = None) -> tuple[db.Layout, Tile]:
@@ -22,6 +25,17 @@ def tub_junctions(sizes: BitcellSizes | None = None) -> Junctions:
     """Junction areas and perimeters of the tub of dlc6t_tile: p-well hole to deep n-well, deep n-well
     to substrate and n-well ring to substrate."""
     return build_tile(sizes)[1].tub.junctions()
+
+
+def build_row(sizes: BitcellSizes | None = None, cells: int = ROW_CELLS) -> tuple[db.Layout, Row]:
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout, draw_row(layout, bitcell_circuit(sizes), cells)
+
+
+def row_junctions(cells: int = ROW_CELLS, sizes: BitcellSizes | None = None) -> Junctions:
+    """Junction areas and perimeters of the tub of a row of cells, as tub_junctions gives them for the tile."""
+    return build_row(sizes, cells)[1].tub.junctions()
 
 
 def _write(layout, cell, path):
@@ -41,10 +55,12 @@ def _write(layout, cell, path):
 
 
 def write_layouts(directory, sizes: BitcellSizes | None = None) -> list[Path]:
-    """directory/dlc6t_tile.gds and directory/dlc6t.gds, both written or neither."""
+    """directory/dlc6t_tile.gds, directory/dlc6t.gds and directory/dlc_row8.gds, all written or none."""
     layout, tile = build_tile(sizes)
-    drawn = {"dlc6t_tile.gds": tile.canvas.cell, "dlc6t.gds": tile.bitcell.canvas.cell}
+    row_layout, row = build_row(sizes)
+    drawn = {"dlc6t_tile.gds": (layout, tile.canvas.cell), "dlc6t.gds": (layout, tile.bitcell.canvas.cell),
+             f"{row.canvas.cell.name}.gds": (row_layout, row.canvas.cell)}
     with staged(directory, drawn) as stage:
-        for name, cell in drawn.items():
-            _write(layout, cell, stage / name)
+        for name, (owner, cell) in drawn.items():
+            _write(owner, cell, stage / name)
     return [Path(directory) / name for name in drawn]
