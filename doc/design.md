@@ -27,6 +27,16 @@ Magic forms p-well only near diffusion (grown by 0.13 um and merged across gaps 
 
 The tile is 6.57 um by 6.45 um, with a deep n-well of 28.88 um2 (21.55 um of perimeter) and a p-well hole of 9.85 um2 (12.73 um) (`wellsizer layout` and `reusablewellsizer.layout.tub_junctions` at commit ac375ed). `reusablewellsizer.layout.tub_junctions` gives the areas and perimeters of the tub's three junctions, which later benches use to load the wells with the kit's diodes.
 
+The row cell dlc_row8 holds eight bitcells in one tub. The cells abut at the 2.83 um pitch, so that neighbours share the rails and the NMOS implant and keep their NMOS diffusions 0.27 um apart (difftap.3). BL and BLB of cell i are the ports BLi and BLBi. Each end of the row has a p-tap in the hole and an n-tap in the ring, because Magic's full rules require every diffusion to lie within 15 um of a tap of its own well, counted through that well (LU.2.1 and LU.3). The two ends are joined only through the wells, and NW and PW are labelled at the left end. The substrate tap on VSS lies below the first cell. `reusablewellsizer.layout.draw_row` takes the number of cells and refuses a row whose middle the end taps do not reach, which at the present sizes is a row of 10 cells or more.
+
+The row is 26.85 um by 6.45 um, and its tub has the junctions below (`wellsizer layout` and `reusablewellsizer.layout.row_junctions` at commit 388d7d7). It is clean in Magic's full rules and in the kit's KLayout deck, and matches its schematic with ports and device sizes (`signoff run signoff/dlc8x8.toml --only drc` and `--only lvs` at commit b01f081).
+
+| Junction | Area (um2) | Perimeter (um) |
+|---|---|---|
+| p-well hole to deep n-well | 63.69 | 53.29 |
+| deep n-well to substrate | 130.38 | 62.11 |
+| n-well ring to substrate | 25.48 | 65.31 |
+
 ## Well drivers and level shifters
 
 The drivers and shifters of a row are the cell dlc_welldrv (cells/dlc_welldrv.spice, written by `wellsizer netlist` from reusablewellsizer.drivers), so far as a schematic. The cell has no layout yet.
