@@ -2,7 +2,7 @@
 
 reusablewellsizer sizes, netlists and lays out a dynamic leakage cut-off (DLC) SRAM on SKY130 with deep n-well. In a DLC array every row of 6T cells sits in its own triple-well tub, and its n-well and p-well are reverse-biased while the row is dormant and pulsed to VDD and VSS while it is accessed. The first block is `dlc8x8`, an 8 x 8 row segment with its well drivers, level shifters and periphery, which is to be signed off over corners and mismatch after extraction.
 
-The package has one command, `wellsizer`. Its first cell is `dlc6t_tile`, the DLC bitcell in a one-row tub with its taps, drawn from the package's own klayout.db primitives. The bitcell's widths are chosen by scipy.optimize on written equations whose device figures come from ngspice tables of the kit's devices at every corner.
+The package has one command, `wellsizer`. Its drawn cells are `dlc6t_tile`, the DLC bitcell in a tub of its own with its taps, and `dlc_row8`, a row of eight such cells in one tub, both from the package's own klayout.db primitives. The row's well drivers `dlc_welldrv` and the row with its drivers `dlc_row8_drv` exist as schematics. The bitcell's widths are chosen by scipy.optimize on written equations whose device figures come from ngspice tables of the kit's devices at every corner.
 
 | Command | Output |
 |---|---|
@@ -37,6 +37,7 @@ The figures below come from `.ci/run` on a clean clone of commit ac375ed, run on
 | Row or check | Status | Figure |
 |---|---|---|
 | drc, lvs, pex of dlc6t_tile | pass | 42.38 um2 |
+| drc, lvs, pex of dlc_row8 | pass (`signoff run signoff/dlc8x8.toml --only drc`, `--only lvs`, `--only pex` at commit b01f081) | 173.18 um2, 26.85 um by 6.45 um |
 | read_snm, mean - 3 sigma of 30 samples | met at all five corners | worst 211.5 mV at ss and -40 C (limit 80 mV) |
 | sizer_vth_shift_error | met at all five corners | worst 13.8 % at ff and -40 C (limit 25 %) |
 | faults dnw_enclosure_missing, pwell_strap_open | caught by drc and lvs | |
@@ -75,6 +76,7 @@ signoff/pending lists what is not met or not built, and CI prints it after every
 | 2026-12-24 | cfe4c7a | two CPUs (`taskset -c 2,3`) | 14 min 48 s, with the set-up of build/venv | spec checks 216 s (dlc8x8, with 39 shifter and 5 power-up runs) and 535 s (dlc6t_skew) |
 | 2026-12-24 | 74f806c | two CPUs (`taskset -c 0,1`) | 18 min 55 s, with the set-up of build/venv | spec checks 301 s (dlc8x8, with 39 shifter and 5 power-up runs of 10 ngspice runs each) and 650 s (dlc6t_skew) |
 | 2026-12-24 | c1a4c44 | two CPUs (`taskset -c 0,1`), while ngspice runs held the machine's other six | 13 min 13 s, with the set-up of build/venv | spec checks 198 s (dlc8x8) and 472 s (dlc6t_skew) |
+| 2026-12-25 | 1e18c9b | two CPUs (`taskset -c 0,1`), while other runs held up to four of the machine's other six | 12 min 58 s, with the set-up of build/venv | spec check 218 s (dlc8x8) |
 
 The budget is 45 minutes on two CPUs, with 60 minutes allowed.
 
