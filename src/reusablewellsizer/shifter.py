@@ -82,9 +82,10 @@ def dormant_budget(tied: float, reverse: float) -> float:
     return min(tied / 3, tied * (2 / 3 - 1 / reduction))
 
 
-def peak_oxide(devices, voltages: dict) -> tuple[float, str]:
-    """Largest |VGS| or |VGD| of any device over the waveform, with the device that reaches it."""
-    peak, where = -1.0, ""
+def peak_oxide_at(devices, voltages: dict) -> tuple[float, str, int]:
+    """Largest |VGS| or |VGD| of any device over the waveform, with the device and the index of the time
+    point where it is first reached."""
+    peak, where, moment = -1.0, "", -1
     for device in devices:
         try:
             gate, drain, source = (voltages[device.gate], voltages[device.drain], voltages[device.source])
@@ -93,7 +94,13 @@ def peak_oxide(devices, voltages: dict) -> tuple[float, str]:
         for index, value in enumerate(gate):
             for other in (drain[index], source[index]):
                 if abs(value - other) > peak:
-                    peak, where = abs(value - other), device.name
+                    peak, where, moment = abs(value - other), device.name, index
+    return peak, where, moment
+
+
+def peak_oxide(devices, voltages: dict) -> tuple[float, str]:
+    """Largest |VGS| or |VGD| of any device over the waveform, with the device that reaches it."""
+    peak, where, _ = peak_oxide_at(devices, voltages)
     return peak, where
 
 
