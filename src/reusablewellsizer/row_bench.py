@@ -62,11 +62,13 @@ class Waveform:
     pulse: float
 
     def node(self, name):
+        if name.lower() not in self.voltages:
+            raise ShifterError(f"node {name.lower()} is not in the waveform")
         return self.voltages[name.lower()]
 
     def drivers(self) -> dict:
         """Voltages by the net names of the driver subcircuit."""
-        return {net: self.voltages[node] for net, node in self.row.nets.items()}
+        return {net: self.node(node) for net, node in self.row.nets.items()}
 
 
 def _logical_lines(text):
@@ -151,7 +153,8 @@ def row_of(text) -> Row:
         if len(bit.nets) != len(bit_ports):
             raise ShifterError(f"{bit.name} places {BITCELL} with {len(bit.nets)} nets for its {len(bit_ports)} ports")
         chain = [placed_top, row, bit]
-        stored.append(tuple(_resolve(cells, chain, cells[BITCELL].ports[bit_ports.index(port)]) for port in ("Q", "QB")))
+        held = [cells[BITCELL].ports[bit_ports.index(port)] for port in ("Q", "QB")]
+        stored.append(tuple(_resolve(cells, chain, net) for net in held))
     return Row(placed_top.nets, devices, nets, tuple(stored))
 
 
@@ -218,7 +221,8 @@ def bench_arguments(prog, description, argv, prediction=None):
     """A row bench's inputs from its options or from signoff's environment, or None after an error line.
     With a prediction file the bench also takes the corner."""
     parser = Parser(prog=prog, description=description)
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help=f"a netlist with subcircuit {CELL}")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help=f"a netlist with subcircuit {CELL}")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
@@ -243,11 +247,13 @@ def supplies(arguments, environment=None) -> tuple[float, float]:
     if arguments.pulse is None:
         rails = [environment.get(name) for name in ("SIGNOFF_VNWELL", "SIGNOFF_VPWELL")]
         if None in rails:
-            raise ShifterError("no pulse given, and neither SIGNOFF_PULSE nor both SIGNOFF_VNWELL and SIGNOFF_VPWELL are set")
+            raise ShifterError("no pulse given, and neither SIGNOFF_PULSE nor both SIGNOFF_VNWELL and "
+                               "SIGNOFF_VPWELL are set")
         try:
             vdd, vnwell, vpwell = float(arguments.vdd), float(rails[0]), float(rails[1])
         except ValueError:
-            raise ShifterError(f"vdd {arguments.vdd!r}, VNWELL {rails[0]!r} and VPWELL {rails[1]!r} must be numbers") from None
+            raise ShifterError(f"vdd {arguments.vdd!r}, VNWELL {rails[0]!r} and VPWELL {rails[1]!r} "
+                               "must be numbers") from None
         if abs((vnwell - vdd) + vpwell) > PULSE_TOLERANCE:
             raise ShifterError(f"VNWELL {vnwell:g} V and VPWELL {vpwell:g} V at VDD {vdd:g} V give pulses of "
                                f"{vnwell - vdd:g} and {-vpwell:g} V, which differ")
