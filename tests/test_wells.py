@@ -344,3 +344,25 @@ def test_real_run_at_tt(tmp_path, monkeypatch, capsys):
     assert 0 < found["settle_ns"] < row_bench.HOLD / NS
     assert 0 < found["return_ns"] < row_bench.AFTER / NS
     assert found["predicted_settle_ns"] == json.loads((CASES / "prediction.json").read_text())["corners"]["tt"]["settle_ns"]
+
+
+# corner table of the row pulse study
+
+def _corners_study():
+    import importlib.util
+
+    path = ROOT / "benches" / "studies" / "row-pulse" / "corners.py"
+    spec = importlib.util.spec_from_file_location("row_pulse_corners", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_failed_run_is_printed_as_failed():
+    corners = _corners_study()
+    results = {"tt": ({"peak_v": 1.035, "nw_overshoot_v": 0.147, "pw_overshoot_v": 0.0067}, ["note"], 5.4),
+               "ss_cold": (None, ["error: pulse: ngspice failed"], 1.0)}
+    lines = corners.table("stress", ["tt", "ss_cold"], results)
+    assert lines[2] == "| tt | 1.035 | 0.147 | 0.0067 | 5.4 |"
+    assert lines[3] == "| ss_cold | failed | failed | failed | 1.0 |"
+    assert lines[-1] == "ss_cold: error: pulse: ngspice failed"
