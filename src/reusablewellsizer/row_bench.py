@@ -17,8 +17,8 @@ RAILS = ("RS", "RBBALL", "VNWELL", "VPWELL", "WL", "VDD", "VSS", "NW", "PW")
 BITLINE = re.compile(r"BLB?\d+", re.IGNORECASE)
 TOP = "xdut"
 
-# RS and WL rise together at RISE, stay high for HOLD and fall; the run then lasts long enough for the
-# one-shot after the fall, which takes about 194 ns at ss and -40 C
+# RS and WL rise together, stay high for HOLD and fall, and the run goes on for AFTER, longer than the
+# one-shot of 194 ns that the shifter bench gives at ss and -40 C
 RISE = 5e-9
 EDGE = 0.1e-9
 HOLD = 20e-9
