@@ -274,6 +274,19 @@ def test_load_node_names():
     assert [line.split()[3:] for line in moved[-3:]] == [line.split()[3:] for line in default[-3:]]
 
 
+def test_load_copies():
+    row = layout.row_junctions()
+    once = shifter.well_load(row, copies=1).splitlines()[-3:]
+    assert once[0].split()[4:] == [f"area={row.pwell_dnwell_area:g}", f"pj={row.pwell_dnwell_perimeter:g}"]
+    assert once[2].split()[4:] == [f"area={row.nwell_substrate_area:g}", f"perim={row.nwell_substrate_perimeter:g}"]
+    tile = layout.tub_junctions()
+    eight = shifter.well_load(tile).splitlines()[-3:]
+    assert eight[1].split()[4] == f"area={tile.dnwell_substrate_area * 8:g}"
+    for copies in (0, -1, 1.0, True, "8"):
+        with pytest.raises(ShifterError):
+            shifter.well_load(row, copies=copies)
+
+
 def test_pwell_load_holds_through_a_resistor(tmp_path):
     # The p-well held at -0.5 V through 1 kohm: a load that draws no current leaves it there. The combined
     # models' pw2dn with its series resistance read -0.4965 V in this deck (3.5 uA of error current).

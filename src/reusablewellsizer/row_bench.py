@@ -207,9 +207,10 @@ wrdata wave.txt {' '.join(probes(row))}
 
 
 def simulate(folder, header, netlist, vdd, pulse, junctions) -> Waveform:
-    """One word-line pulse of the row with its drivers, the tub's junctions given as junctions on NW and PW."""
+    """One word-line pulse of the row with its drivers, the drawn row tub's junctions given as junctions on NW
+    and PW."""
     row = row_of(netlist)
-    text = deck(header, netlist, row, vdd, pulse, well_load(junctions))
+    text = deck(header, netlist, row, vdd, pulse, well_load(junctions, copies=1))
     spice.run_batch([spice.Run("pulse", text, files=("wave.txt",))], folder, workers=1)
     names = probes(row)
     wave = read_wave(Path(folder) / "pulse" / "wave.txt", names)

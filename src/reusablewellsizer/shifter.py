@@ -249,12 +249,14 @@ PWELL_MULTIPLIERS = (".param sky130_fd_pr__model__parasitic__diode_pw2dn__ajunct
                      ".param sky130_fd_pr__model__parasitic__diode_pw2dn__pjunction_mult={sw_func_pw_dnw_cj}")
 
 
-def well_load(junctions, nwell="nw", pwell="pw") -> str:
-    """The row's three tub junctions as the kit's diodes on the nodes nwell and pwell, the tile's areas
-    times the cells of a row."""
+def well_load(junctions, nwell="nw", pwell="pw", copies=ROW_CELLS) -> str:
+    """The row's three tub junctions as the kit's diodes on the nodes nwell and pwell, the areas of
+    junctions times copies: the tile's times the cells of a row, or the drawn row's once."""
     from .kit import parasitic_model
 
-    n = ROW_CELLS
+    if not isinstance(copies, int) or isinstance(copies, bool) or copies < 1:
+        raise ShifterError(f"copies must be a whole number of at least 1, not {copies!r}")
+    n = copies
     return (f"{PWELL_MULTIPLIERS}\n.include {parasitic_model(PWELL_NORESISTOR)}\n"
             f"dloadpw {pwell} {nwell} {PWELL_NORESISTOR} "
             f"area={junctions.pwell_dnwell_area * n:g} pj={junctions.pwell_dnwell_perimeter * n:g}\n"

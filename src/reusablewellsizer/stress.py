@@ -47,9 +47,9 @@ def main(argv=None) -> int:
     try:
         vdd, pulse = supplies(arguments)
         header, netlist = netlist_text(arguments)
-        from .layout import tub_junctions
+        from .layout import row_junctions
 
-        found, notes = figures(simulate(arguments.folder, header, netlist, vdd, pulse, tub_junctions()))
+        found, notes = figures(simulate(arguments.folder, header, netlist, vdd, pulse, row_junctions()))
     except (ShifterError, spice.SpiceError, OSError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -142,9 +142,9 @@ def main(argv=None) -> int:
         vdd, pulse = supplies(arguments)
         predicted = read_prediction(arguments.prediction, arguments.corner)
         header, netlist = netlist_text(arguments)
-        from .layout import tub_junctions
+        from .layout import row_junctions
 
-        wave = simulate(arguments.folder, header, netlist, vdd, pulse, tub_junctions())
+        wave = simulate(arguments.folder, header, netlist, vdd, pulse, row_junctions())
         found, notes = figures(wave, predicted)
     except (ShifterError, spice.SpiceError, OSError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
