@@ -283,6 +283,49 @@ def test_ngspice_matches_parsed_junction(tmp_path):
     assert float(printed["i(vone)"]) == pytest.approx(-(junction.js * 100 + junction.jsw * 40), rel=0.02, abs=0)
 
 
+# at 100 C the pw2dn card's terms move by 73 K from ngspice's nominal 27 C:
+#   cj   3.824e-16 * (1 + 0.0016157 * 73) = 4.2750e-16    pb  0.58758 - 0.0025003 * 73 = 0.40506
+#   cjsw 3.743e-16 * (1 + 0.0008 * 73)    = 3.9616e-16    php 0.5348 - 0.001675 * 73   = 0.41253
+# and 100 um2 with 40 um at 1 V reverse gives
+#   4.2750e-14 / (1 + 1 / 0.40506) ** 0.33982 + 1.5846e-14 / (1 + 1 / 0.41253) ** 0.23357 = 3.9901e-14 F
+def test_junction_at_100_c_by_hand():
+    junction = kit.junction("pwell_dnwell", "tt").at(100)
+    assert junction.cj == pytest.approx(4.2750e-16, rel=1e-4, abs=0)
+    assert junction.cjsw == pytest.approx(3.9616e-16, rel=1e-4, abs=0)
+    assert junction.pb == pytest.approx(0.40506, rel=1e-4, abs=0)
+    assert junction.php == pytest.approx(0.41253, rel=1e-4, abs=0)
+    assert junction.capacitance(100, 40, 1.0) == pytest.approx(3.9901e-14, rel=1e-4, abs=0)
+    assert kit.junction("pwell_dnwell", "tt").at(kit.NOMINAL_TEMPERATURE) == kit.junction("pwell_dnwell", "tt")
+
+
+@pytest.mark.parametrize("temperature", [-40, 100])
+@pytest.mark.parametrize("name", sorted(kit.JUNCTIONS))
+def test_ngspice_matches_junction_at_temperature(tmp_path, name, temperature):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    junction = kit.junction(name, "tt").at(temperature)
+    section = kit.model_section(dataclasses.replace(kit.corner("tt", LIMITS), temp=temperature))
+    deck = DECK.replace("sky130_fd_pr__model__parasitic__diode_pw2dn", kit.JUNCTIONS[name])
+    deck = deck.replace("option temp=30\nop\nprint i(vone)\n", "")
+    (tmp_path / "deck.sp").write_text(deck.format(section=section))
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stderr[-2000:]
+    printed = dict(re.findall(r"(?m)^(\S+) = (\S+)$", run.stdout))
+    for name_, volts in (("capacitance_zero", 0.0), ("capacitance_one", 1.0)):
+        assert float(printed[name_]) == pytest.approx(junction.capacitance(100, 40, volts), rel=0.002, abs=0)
+
+
+def test_temperature_that_empties_a_junction_raises():
+    # pb of the pw2dn card falls to zero 235 K above 27 C
+    with pytest.raises(kit.KitError, match="pb is not positive at 300 C") as error:
+        kit.junction("pwell_dnwell", "tt").at(300)
+    _one_line(error)
+
+
+def test_temperature_must_be_a_number():
+    with pytest.raises(kit.KitError, match="temperature"):
+        kit.junction("pwell_dnwell", "tt").at("hot")
+
+
 def test_card_as_a_load_element():
     # the pw2dn card at tt drawn 32 um2 and 36 um: at 0 V the load is 32 x 0.3824 + 36 x 0.3743 = 25.71 fF,
     # and Magic's term adds 32 x 0.12 = 3.84 fF

@@ -5,7 +5,7 @@ import os
 import re
 import tomllib
 from collections.abc import Mapping
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import physics
@@ -32,7 +32,9 @@ JUNCTIONS = {
     "dnwell_substrate": "sky130_fd_pr__model__parasitic__diode_ps2dn",
     "nwell_substrate": "sky130_fd_pr__model__parasitic__diode_pd2nw",
 }
-CARD_KEYS = ("cj", "mj", "pb", "cjsw", "mjsw", "php", "js", "jsw", "n")
+CARD_KEYS = ("cj", "mj", "pb", "cjsw", "mjsw", "php", "js", "jsw", "n", "cta", "ctp", "tpb", "tphp")
+# ngspice takes a diode's capacitance parameters at its own nominal temperature, not at the cards' tref
+NOMINAL_TEMPERATURE = 27.0
 
 
 class KitError(ValueError):
@@ -67,6 +69,11 @@ class Junction:
     | pb, php | V |
     | js | A/um2 |
     | jsw | A/um |
+    | cta, ctp | 1/K |
+    | tpb, tphp | V/K |
+
+    The cards' temperature level 1 scales cj and cjsw by (1 + cta dT) and (1 + ctp dT), and lowers pb and
+    php by tpb dT and tphp dT, dT being the temperature over NOMINAL_TEMPERATURE.
     """
 
     subckt: str
@@ -79,6 +86,20 @@ class Junction:
     js: float
     jsw: float
     n: float
+    cta: float
+    ctp: float
+    tpb: float
+    tphp: float
+
+    def at(self, temperature: float) -> "Junction":
+        """The capacitance parameters at a temperature in C."""
+        rise = _number(temperature, "temperature") - NOMINAL_TEMPERATURE
+        scaled = replace(self, cj=self.cj * (1 + self.cta * rise), cjsw=self.cjsw * (1 + self.ctp * rise),
+                                     pb=self.pb - self.tpb * rise, php=self.php - self.tphp * rise)
+        for key in ("cj", "cjsw", "pb", "php"):
+            if getattr(scaled, key) <= 0:
+                raise KitError(f"{self.subckt}: {key} is not positive at {temperature:g} C")
+        return scaled
 
     def capacitance(self, area: float, perimeter: float, reverse: float) -> float:
         """Depletion capacitance in F of a junction of area um2 and perimeter um at a reverse bias in V."""
