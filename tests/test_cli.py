@@ -38,6 +38,13 @@ def test_size_fails_in_one_line_without_tables(tmp_path, capsys):
     assert error.startswith("error: ") and error.count("\n") == 1
 
 
+def test_curves_refuses_an_unknown_corner(tmp_path, capsys):
+    assert cli.main(["curves", "--corner", "nokit_cold", "--out", str(tmp_path),
+                     "--limits", str(ROOT / "signoff" / "dlc8x8.limits.toml")]) == 1
+    assert "nokit_cold" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
+
+
 def test_calibrate_refuses_an_unknown_corner(tmp_path, capsys):
     assert cli.main(["calibrate", "--corner", "nokit_cold", "--out", str(tmp_path),
                      "--limits", str(ROOT / "signoff" / "dlc8x8.limits.toml")]) == 1

@@ -35,6 +35,21 @@ def _calibrate(args):
     return 0
 
 
+def _curves(args):
+    from . import curves, kit
+
+    corners = kit.corners(args.limits)
+    if args.corner:
+        wanted = set(args.corner.split(","))
+        if unknown := wanted - {corner.name for corner in corners}:
+            raise curves.CurvesError(f"no corner named {', '.join(sorted(unknown))}")
+        corners = [corner for corner in corners if corner.name in wanted]
+    for path in curves.calibrate(args.out, args.work, corners, workers=args.workers,
+                                 cache=None if args.no_cache else args.cache):
+        print(path)
+    return 0
+
+
 def _size(args):
     from . import sizer
 
@@ -70,6 +85,17 @@ def main(argv=None):
     calibrate.add_argument("--no-cache", action="store_true")
     calibrate.add_argument("--limits", default="signoff/dlc8x8.limits.toml")
     calibrate.set_defaults(run=_calibrate)
+
+    curves = commands.add_parser("curves", help="drain-current curves and charges of the well drivers' devices "
+                                 "at every corner of the specification")
+    curves.add_argument("--out", default="data/curves")
+    curves.add_argument("--work", default="build/curves", help="run folders")
+    curves.add_argument("--corner", help="comma-separated corner names (default: all)")
+    curves.add_argument("--workers", type=int, help="ngspice processes at once (default: one per core)")
+    curves.add_argument("--cache", default="build/spice-cache")
+    curves.add_argument("--no-cache", action="store_true")
+    curves.add_argument("--limits", default="signoff/dlc8x8.limits.toml")
+    curves.set_defaults(run=_curves)
 
     size = commands.add_parser("size", help="size the bitcell from the equations and predict the threshold shift")
     size.add_argument("--calibration", default="data/calibration")
