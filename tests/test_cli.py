@@ -38,6 +38,14 @@ def test_size_fails_in_one_line_without_tables(tmp_path, capsys):
     assert error.startswith("error: ") and error.count("\n") == 1
 
 
+def test_size_fails_in_one_line_without_curves(tmp_path, capsys):
+    assert cli.main(["size", "--curves", str(tmp_path / "nowhere"), "--out", str(tmp_path / "out"),
+                     "--limits", str(ROOT / "signoff" / "dlc8x8.limits.toml")]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("error: ") and error.count("\n") == 1 and "wellsizer curves" in error
+    assert not (tmp_path / "out").exists()
+
+
 def test_curves_refuses_an_unknown_corner(tmp_path, capsys):
     assert cli.main(["curves", "--corner", "nokit_cold", "--out", str(tmp_path),
                      "--limits", str(ROOT / "signoff" / "dlc8x8.limits.toml")]) == 1

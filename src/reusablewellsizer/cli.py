@@ -53,7 +53,7 @@ def _curves(args):
 def _size(args):
     from . import sizer
 
-    for path in sizer.run(args.calibration, args.out, args.limits):
+    for path in sizer.run(args.calibration, args.out, args.limits, curves=args.curves):
         print(path)
     return 0
 
@@ -97,8 +97,10 @@ def main(argv=None):
     curves.add_argument("--limits", default="signoff/dlc8x8.limits.toml")
     curves.set_defaults(run=_curves)
 
-    size = commands.add_parser("size", help="size the bitcell from the equations and predict the threshold shift")
+    size = commands.add_parser("size", help="size the bitcell from the equations, predict the threshold shift "
+                               "and the settling of the wells")
     size.add_argument("--calibration", default="data/calibration")
+    size.add_argument("--curves", default="data/curves")
     size.add_argument("--out", default="build/sizing")
     size.add_argument("--limits", default="signoff/dlc8x8.limits.toml")
     size.set_defaults(run=_size)

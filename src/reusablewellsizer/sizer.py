@@ -3,7 +3,8 @@ import json
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import calibrate, cellmodel, kit, sizing, tables
+from . import calibrate, cellmodel, cells, kit, sizing, tables, wellsettle
+from . import curves as device_curves
 from .output import staged
 from .sizing import GRID, MIN_WIDTH, BitcellSizes
 
@@ -417,14 +418,18 @@ def _record(cell: CellEstimate) -> dict:
             "write_3sigma": cell.write_3sigma, "read_margin": cell.read_margin, "write_margin": cell.write_margin}
 
 
-def run(calibration=tables.DIRECTORY, output=OUTPUT, limits=kit.LIMITS, lengths=None) -> list[Path]:
+def run(calibration=tables.DIRECTORY, output=OUTPUT, limits=kit.LIMITS, lengths=None,
+        curves=device_curves.DIRECTORY, proposal_steps=wellsettle.STEPS) -> list[Path]:
     """Size the bitcell at every corner and supply and write sizes.json, the estimates and the
-    threshold-shift prediction at the specification's corners into output. lengths holds the search
-    to one set of lengths (pull-down, access, pull-up)."""
-    names = ("sizes.json", "estimates.json", "vth_prediction.json")
+    threshold-shift prediction at the specification's corners into output, and wells.json, the well
+    drivers' settling prediction with its proposals. lengths holds the search to one set of lengths
+    (pull-down, access, pull-up), and proposal_steps bounds the proposals' searches."""
+    names = ("sizes.json", "estimates.json", "vth_prediction.json", "wells.json")
     # the output folder is staged before the search, so that a folder that cannot be written fails at once
     with staged(output, names) as stage:
         found = conditions(calibration, limits)
+        specification = kit.corners(limits)
+        curves_tables = wellsettle.load_tables(specification, curves)
         sizes = size_bitcell(found, lengths)
         estimates = Estimator(found).estimates(sizes)
         specified = {corner.name for corner in kit.corners(limits)}
@@ -438,6 +443,11 @@ def run(calibration=tables.DIRECTORY, output=OUTPUT, limits=kit.LIMITS, lengths=
                                                 for condition in found if condition.table.name in specified
                                                 and condition.supply == SUPPLIES[0]}},
         }
+        from .layout import tub_junctions
+
+        wells = wellsettle.report(specification, curves_tables, tub_junctions(sizes), cells.bitcell(sizes),
+                                  steps=proposal_steps)
+        records["wells.json"] = {"generator": GENERATOR, **wells}
         for name in names:
             (stage / name).write_text(json.dumps(records[name], indent=2) + "\n")
     return [Path(output) / name for name in names]
