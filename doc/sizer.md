@@ -1,6 +1,6 @@
 # Sizer core
 
-The sizer stands on device tables that ngspice measures at every corner, on written equations whose errors are tested, and on a batch runner that never turns a failed run into a number. `wellsizer calibrate` writes the tables, `wellsizer size` sizes the bitcell from them and predicts the threshold shift under reverse body bias, and the vth testbench compares that prediction with ngspice in every `signoff run`.
+The sizer stands on device tables that ngspice measures at every corner, on written equations whose errors are tested, and on a batch runner that never turns a failed run into a number. `wellsizer calibrate` writes the tables, `wellsizer size` sizes the bitcell from them, predicts the threshold shift under reverse body bias and predicts how fast the well drivers settle a selected row's wells, and the vth testbench compares the threshold prediction with ngspice in every `signoff run`.
 
 ## Calibration
 
@@ -74,3 +74,96 @@ At the present sizes (pull-down and access 1.47/0.25 um, pull-up 1.04/0.15 um) `
 | ff, 100 C | 185.3 / 188.6 | 185.3 / 188.6 | 164.0 / 175.2 | 6.83 |
 
 The prediction lies 2 to 17 mV above the simulation for every device at every corner, so the three-point fit bends too little between 0.5 V and 1.0 V. The error is largest for the pfet at ff and -40 C, where it is 13.8 % against the row's 25 %.
+
+## Well settling
+
+`wellsizer size` also writes build/sizing/wells.json: the settling of a selected row's wells that `reusablewellsizer.wellsettle` predicts for the drivers at the defaults of `DriverSizes`, at every corner of the specification, and two proposals of widths. The settling time is that of well_settling, from the 50 % point of WL's rise to the last time either well lies more than 10 % of its swing from its target (NW to VDD, PW to VSS), with RS and WL rising together and RBBALL low.
+
+| Key | Content |
+|---|---|
+| sizes | the `DriverSizes` of the prediction |
+| corners | per corner nw_settle_ns, pw_settle_ns, settle_ns (the larger), stages_ns and select_current_ua |
+| proposal | widths of NSINK, NCAS, NDIODE, NPUSH, PSOURCE, PSOURCEB, PCAS, PDIODE and PPUSH, with the same figures per corner, met and the corners missed |
+| proposal_with_core | the same with the core's select path (SAN, SBN, SLP, SLPB and STN) free as well |
+
+### Device curves
+
+The calibration tables hold the 50 mV threshold, the weak-inversion fit and the current at \|VGS\| = \|VDS\| = VDD, which do not describe the moderate inversion and the low drain voltages in which the drivers' select paths settle. An EKV form fitted to i0, slope and ion alone (tried in a scratch script, not kept) was off from ngspice at gate voltages of 0.7 to 1.0 V by up to a factor of 5.4 for an nfet 1/0.15 um and 98 for a pfet 1/0.15 um, both at ss and -40 C. `wellsizer curves` therefore sweeps the drain current of the select paths' kinds and lengths at every corner of the specification, one ngspice process per corner, and writes data/curves/CORNER_currents.csv and CORNER_charges.csv.
+
+| Kind | Length (um) | Widths (um) | Reverse body bias (V) |
+|---|---|---|---|
+| nfet | 0.15 | 0.5, 1, 5, 20 | 0, 0.25, 0.5 |
+| nfet | 0.5 | 1, 4 | 0, 0.25, 0.5 |
+| pfet | 0.15 | 1, 6, 20 | 0, 0.25, 0.5 |
+| pfet | 0.18 | 2, 8, 20, 60 | 0 |
+| pfet_lvt | 0.5 | 4, 12, 40 | 0, 0.25, 0.5 |
+
+The current is tabulated per um at \|VGS\| from 0 to 1.5 V in 50 mV steps and 14 drain voltages from 25 mV to 2.0 V, with contacted ends as in the drivers. It is read in log between gate voltages, linearly between drain voltages (0 A at 0 V) and body biases, and between widths in 1/W on the log of the current per um, as the calibration tables are read. The length is an input of every reading, and a length without curves is refused. The charges give, for every kind, the gate capacitance per um2 and per um of width in each quarter of a swing to VDD (from a device of the shortest length and one 1 um long), a contacted drain's capacitance per um of width and per end (1 and 4 um wide), and the gate-to-body capacitance of a device without drawn diffusion, as the cells are.
+
+At \|VGS\| = \|VDS\| = VDD the curves give the calibration tables' ion within 0.1 % at the widths that both hold. ngspice operating points of a pfet 8/0.18 um, a pfet_lvt 12/0.5 um at 0.3 V of body bias and an nfet 2/0.5 um, each between the grid's points, lie within 3 % of the curves, and the gate charge of an nfet 3/0.5 um within 5 % (tests/test_curves.py).
+
+### Equations
+
+The wells move after the core's select path has switched and the mirror's gate node has reached its operating point. Each stage is timed by `physics.settling_time`, t = integral of C(V)/I(V) dV from the stage's start to within 10 % of its swing, with C and I solved at 41 points of the path, and the stages add up.
+
+| Stage | Node | Current from | Path |
+|---|---|---|---|
+| selb | selb | SBN and SAN in series, RS and rbn at VDD | VDD to VSS |
+| sel | sel | SLPB and SLP in series, selb at VSS | VSS to VDD |
+| selp | selp | STN, sel at VDD | VDD to VSS |
+| nd | nd | NSINK and NCAS against the diode NDIODE, NW at VNWELL | VNWELL to where the sink's and the diode's currents agree |
+| pd | pd | PSOURCEB, PSOURCE and PCAS against PDIODE, PW at VPWELL | VPWELL to where they agree |
+| NW slew | NW | NPUSH and NDIODE | VNWELL to VDD |
+| PW slew | PW | PPUSH and PDIODE | VPWELL to VSS |
+
+nw_settle_ns is selb + sel + nd + NW slew and pw_settle_ns is selb + sel + selp + pd + PW slew. A stack's current at a far-end voltage comes from solving each device's drain voltage in turn from the rail, with its gate and body at their selected levels and its body bias taken from the node below it. A well's current is the stack's current through the diode, at the well's own level, plus the output device's current at the diode's gate voltage and the well's distance from its rail. select_current_ua is the sink's and the source's current with NW at VDD and PW at VSS.
+
+A core node's load is every gate on it at its voltage to its source, and every drawn drain and source on it. The input's edge first kicks the node the wrong way by the overlap (half the gate's edge term) of every device that the input drives on the node, times VDD, over the node's load. A well's load is
+
+- the tub junctions from the kit's cards at the corner's process and temperature, cj and cjsw scaled by (1 + cta dT) and (1 + ctp dT) and pb and php lowered by tpb dT and tphp dT, dT above 27 C, with the tile's areas and perimeters times eight. The p-well junction lies between both wells and is opposed in both loads, its bias running from VNWELL - VPWELL to VDD as both wells move by the same share of their swings,
+- the drawn junctions of the drivers' devices on the well, and the gate-to-body capacitance of the cells' devices,
+- the mirror gate node's capacitance to nets that stay still (the output device's overlap to its drain and the node's junctions over other bodies) times the mirror's gain, the well's current over the diode's, because the stack charges that node while it follows the well.
+
+Not modeled are the slope of a stage's input (each stage starts from its input's 10 % point with the input at its final level), the coupling of the first well to move onto the other through the p-well junction while the other's driver is still off, NRESET, NHOLD and the return mirrors, the intermediate nodes of the stacks and WL's coupling onto PW (0.15 V at tt in ngspice).
+
+### Comparison with ngspice
+
+`benches/studies/well-settling/settle.py --folder F` runs the row with its drivers (cells/dlc_row8_drv.spice) with the shifter bench's tub junctions, VDD 1.0 V, VNWELL 2.0 V and VPWELL -1.0 V, RBBALL low, every bitline at VDD and every cell's Q low. Both wells start on their dormant rails (.ic), and RS and WL rise together from 0 to 1.0 V in 0.1 ns. The deck is run to 60 ns with a step of 5 ps, one ngspice process per corner, two at a time. At commit 5bc1055 it gave the figures below in ns. The error is \|predicted - simulated\| / simulated.
+
+| Corner | NW simulated / predicted | PW simulated / predicted | settle simulated / predicted | Error of settle (%) | Larger error of one well (%) |
+|---|---|---|---|---|---|
+| tt | 9.20 / 9.77 | 4.65 / 4.53 | 9.20 / 9.77 | 6.2 | 6.2 |
+| ss_cold | 21.43 / 21.26 | 23.46 / 21.09 | 23.46 / 21.26 | 9.4 | 10.1 |
+| ss_hot | 10.95 / 11.60 | 4.17 / 4.39 | 10.95 / 11.60 | 5.9 | 5.9 |
+| ff_cold | 8.55 / 8.92 | 6.51 / 6.03 | 8.55 / 8.92 | 4.3 | 7.2 |
+| ff_hot | 6.08 / 6.49 | 2.35 / 2.64 | 6.08 / 6.49 | 6.9 | 12.0 |
+
+The drivers at the defaults of `DriverSizes` settle in 6.1 to 23.5 ns, above the 3.0 ns of well_settling at every corner. The core alone takes 1.5 to 10.5 ns before NSINK is fully on (sel at 90 %), simulated and predicted within 10 % of each other at every corner. The select current is predicted at 26.2 uA at tt, against 24.8 uA that ngspice draws from VDD with the drivers selected and unloaded (tests/test_wellsettle.py).
+
+### Proposals
+
+The search moves one group of devices at a time by one step of a ladder of ratio 1.414 through the drawn width, within the curves' widths, and takes the step that most lowers the summed excess of settle_ns over 3.0 ns at the corners still in reach. A corner at which no single step helps is left out of reach, and no later step may slow it again. Once every corner in reach is within 3.0 ns, steps that keep it so and lower the largest select current are taken. Lengths stay as drawn. `make size` at commit 5bc1055 gave the widths below (um), and the same study run with `--proposal proposal` and `--proposal proposal_with_core` on that build/sizing/wells.json gave the simulated figures.
+
+| Devices | Drawn | proposal | proposal_with_core |
+|---|---|---|---|
+| NSINK (sink_w) | 1.0 | 1.41 | 1.41 |
+| NCAS (cas_w) | 1.0 | 4.0 | 2.83 |
+| NDIODE (diode_w) | 8.0 | 2.0 | 2.0 |
+| NPUSH (out_w) | 20 | 28.28 | 28.28 |
+| PSOURCE and PSOURCEB (p_source_w) | 6.0 | 16.97 | 16.97 |
+| PCAS (p_cas_w) | 12 | 4.24 | 4.24 |
+| PDIODE (p_diode_w) | 0.5 | 0.5 | 0.5 |
+| PPUSH (p_out_w) | 20 | 7.07 | 7.07 |
+| SAN and SBN (no field) | 0.84 | | 19.01 |
+| SLP and SLPB (select_p_w) | 1.0 | | 16.0 |
+| STN (start_n_w) | 0.5 | | 2.0 |
+
+| Corner | proposal: settle simulated / predicted (ns) | select current (uA) | proposal_with_core: settle simulated / predicted (ns) | select current (uA) |
+|---|---|---|---|---|
+| tt | 4.63 / 4.38 | 28.5 | 2.15 / 2.24 | 27.9 |
+| ss_cold | 17.44 / 14.62 | 7.6 | 7.07 / 5.39 | 7.6 |
+| ss_hot | 4.59 / 4.86 | 29.8 | 2.41 / 2.53 | 28.7 |
+| ff_cold | 5.59 / 4.90 | 25.8 | 2.17 / 2.15 | 25.5 |
+| ff_hot | 2.64 / 2.94 | 54.4 | 1.52 / 1.70 | 52.0 |
+
+The select path alone cannot meet 3.0 ns. At the four corners other than ff and 100 C the core takes 2.6 to 10.3 ns before NSINK is fully on (predicted, sel at 90 %), which leaves at most 0.4 ns for the mirrors, so the proposal meets the target at ff and 100 C only. With the core free as well, the proposal meets 3.0 ns at four corners in both the prediction and ngspice. At ss and -40 C no single step within the curves' widths brought it closer, and it settles in 7.07 ns simulated: there the pfets of the select pull-up and of the p-side source have a threshold near VDD, and sel and selp take 2.8 and 3.0 ns in ngspice. With these widths the p-well's prediction is 24 and 26 % early at -40 C. In ngspice pd starts to rise only once selp is near VSS, while the n-well, falling at the same time, pulls the p-well down through their junction (to -1.33 V at ss and -40 C). Neither proposal has been run on the shifter, power-up or stress benches, and their dormant power and oxide voltage are not predicted.
