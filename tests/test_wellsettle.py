@@ -294,3 +294,54 @@ def test_report_form(search):
                                                   "PCAS", "PDIODE", "PPUSH"}
     assert {"SAN", "SBN", "SLP", "SLPB", "STN"} <= set(record["proposal_with_core"]["devices"])
     assert record["proposal"]["devices"]["PSOURCEB"]["field"] == "p_source_w"
+
+
+class _Corner:
+    def __init__(self, name):
+        self.name = name
+
+
+class _Figures:
+    def __init__(self, settle):
+        self.settle = settle
+        self.select_current = 1e-6
+
+
+class _Search:
+    """A search whose corner a never reaches the target and whose corner b settles in floor + 3 - width."""
+
+    def __init__(self, names, floor=0.0):
+        self.corners = [_Corner(name) for name in names]
+        self.floor = floor
+
+    def ladder(self, group):
+        return [1.0, 2.0, 3.0]
+
+    def drawn(self, group):
+        return 2.0
+
+    def predict(self, state, corner):
+        return _Figures(5.0 if corner.name == "a" else self.floor + 5.0 - state["W"])
+
+    def excess(self, state, corners, target):
+        return sum(max(self.predict(state, corner).settle - target, 0.0) for corner in corners)
+
+    def cost(self, state):
+        return (1e-6, state["W"])
+
+
+@pytest.mark.parametrize("names", [("a", "b"), ("b", "a")])
+def test_search_leaves_out_the_slower_corner_in_either_order(names):
+    found = wellsettle.propose(_Search(names), ("W",), target=2.0, steps=10)
+    assert found["missed"] == ["a"]
+    assert found["state"] == {"W": 3.0}
+
+
+@pytest.mark.parametrize("floor, missed", [(0.0, ["a"]), (1e-9, ["a", "b"])])
+def test_search_target_met_exactly_and_just_missed(floor, missed):
+    assert wellsettle.propose(_Search(("a", "b"), floor), ("W",), target=2.0, steps=10)["missed"] == missed
+
+
+def test_search_stops_after_its_steps():
+    found = wellsettle.propose(_Search(("b",)), ("W",), target=2.0, steps=0)
+    assert found["steps"] == 0 and found["state"] == {"W": 2.0} and found["missed"] == ["b"]
