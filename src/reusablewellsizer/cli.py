@@ -35,10 +35,25 @@ def _calibrate(args):
     return 0
 
 
+def _curves(args):
+    from . import curves, kit
+
+    corners = kit.corners(args.limits)
+    if args.corner:
+        wanted = set(args.corner.split(","))
+        if unknown := wanted - {corner.name for corner in corners}:
+            raise curves.CurvesError(f"no corner named {', '.join(sorted(unknown))}")
+        corners = [corner for corner in corners if corner.name in wanted]
+    for path in curves.calibrate(args.out, args.work, corners, workers=args.workers,
+                                 cache=None if args.no_cache else args.cache):
+        print(path)
+    return 0
+
+
 def _size(args):
     from . import sizer
 
-    for path in sizer.run(args.calibration, args.out, args.limits):
+    for path in sizer.run(args.calibration, args.out, args.limits, curves=args.curves):
         print(path)
     return 0
 
@@ -71,8 +86,21 @@ def main(argv=None):
     calibrate.add_argument("--limits", default="signoff/dlc8x8.limits.toml")
     calibrate.set_defaults(run=_calibrate)
 
-    size = commands.add_parser("size", help="size the bitcell from the equations and predict the threshold shift")
+    curves = commands.add_parser("curves", help="drain-current curves and charges of the well drivers' devices "
+                                 "at every corner of the specification")
+    curves.add_argument("--out", default="data/curves")
+    curves.add_argument("--work", default="build/curves", help="run folders")
+    curves.add_argument("--corner", help="comma-separated corner names (default: all)")
+    curves.add_argument("--workers", type=int, help="ngspice processes at once (default: one per core)")
+    curves.add_argument("--cache", default="build/spice-cache")
+    curves.add_argument("--no-cache", action="store_true")
+    curves.add_argument("--limits", default="signoff/dlc8x8.limits.toml")
+    curves.set_defaults(run=_curves)
+
+    size = commands.add_parser("size", help="size the bitcell from the equations, predict the threshold shift "
+                               "and the settling of the wells")
     size.add_argument("--calibration", default="data/calibration")
+    size.add_argument("--curves", default="data/curves")
     size.add_argument("--out", default="build/sizing")
     size.add_argument("--limits", default="signoff/dlc8x8.limits.toml")
     size.set_defaults(run=_size)
