@@ -120,7 +120,7 @@ nw_settle_ns is selb + sel + nd + NW slew and pw_settle_ns is selb + sel + selp 
 
 A core node's load is every gate on it at its voltage to its source, and every drawn drain and source on it. The input's edge first kicks the node the wrong way by the overlap (half the gate's edge term) of every device that the input drives on the node, times VDD, over the node's load. A well's load is
 
-- the tub junctions from the kit's cards at the corner's process and temperature, cj and cjsw scaled by (1 + cta dT) and (1 + ctp dT) and pb and php lowered by tpb dT and tphp dT, dT above 27 C, with the tile's areas and perimeters times eight. The p-well junction lies between both wells and is opposed in both loads, its bias running from VNWELL - VPWELL to VDD as both wells move by the same share of their swings,
+- the tub junctions from the kit's cards at the corner's process and temperature, cj and cjsw scaled by (1 + cta dT) and (1 + ctp dT) and pb and php lowered by tpb dT and tphp dT, dT above 27 C, with the areas and perimeters of the drawn row tub of eight cells (`row_junctions`), as the wells bench loads them. The p-well junction lies between both wells and is opposed in both loads, its bias running from VNWELL - VPWELL to VDD as both wells move by the same share of their swings,
 - the drawn junctions of the drivers' devices on the well, and the gate-to-body capacitance of the cells' devices,
 - the mirror gate node's capacitance to nets that stay still (the output device's overlap to its drain and the node's junctions over other bodies) times the mirror's gain, the well's current over the diode's, because the stack charges that node while it follows the well.
 
@@ -128,42 +128,42 @@ Not modeled are the slope of a stage's input (each stage starts from its input's
 
 ### Comparison with ngspice
 
-`benches/studies/well-settling/settle.py --folder F` runs the row with its drivers (cells/dlc_row8_drv.spice) with the shifter bench's tub junctions, VDD 1.0 V, VNWELL 2.0 V and VPWELL -1.0 V, RBBALL low, every bitline at VDD and every cell's Q low. Both wells start on their dormant rails (.ic), and RS and WL rise together from 0 to 1.0 V in 0.1 ns. The deck is run to 60 ns with a step of 5 ps, one ngspice process per corner, two at a time. At commit 5bc1055 it gave the figures below in ns. The error is \|predicted - simulated\| / simulated.
+`benches/studies/well-settling/settle.py --folder F` runs the row with its drivers (cells/dlc_row8_drv.spice) on the drawn row tub's junctions, VDD 1.0 V, VNWELL 2.0 V and VPWELL -1.0 V, RBBALL low, every bitline at VDD and every cell's Q low. Both wells start on their dormant rails (.ic), and RS and WL rise together from 0 to 1.0 V in 0.1 ns. The deck is run to 60 ns with a step of 5 ps, one ngspice process per corner. At commit db1e260 (`--workers 3`) it gave the figures below in ns. The error is \|predicted - simulated\| / simulated.
 
 | Corner | NW simulated / predicted | PW simulated / predicted | settle simulated / predicted | Error of settle (%) | Larger error of one well (%) |
 |---|---|---|---|---|---|
-| tt | 9.20 / 9.77 | 4.65 / 4.53 | 9.20 / 9.77 | 6.2 | 6.2 |
-| ss_cold | 21.43 / 21.26 | 23.46 / 21.09 | 23.46 / 21.26 | 9.4 | 10.1 |
-| ss_hot | 10.95 / 11.60 | 4.17 / 4.39 | 10.95 / 11.60 | 5.9 | 5.9 |
-| ff_cold | 8.55 / 8.92 | 6.51 / 6.03 | 8.55 / 8.92 | 4.3 | 7.2 |
-| ff_hot | 6.08 / 6.49 | 2.35 / 2.64 | 6.08 / 6.49 | 6.9 | 12.0 |
+| tt | 6.54 / 7.03 | 4.63 / 4.51 | 6.54 / 7.03 | 7.6 | 7.6 |
+| ss_cold | 15.80 / 16.72 | 23.30 / 20.98 | 23.30 / 20.98 | 10.0 | 10.0 |
+| ss_hot | 7.44 / 8.02 | 4.15 / 4.37 | 7.44 / 8.02 | 7.9 | 7.9 |
+| ff_cold | 6.55 / 6.79 | 6.47 / 6.00 | 6.55 / 6.79 | 3.7 | 7.2 |
+| ff_hot | 4.28 / 4.72 | 2.34 / 2.63 | 4.28 / 4.72 | 10.4 | 12.1 |
 
-The drivers at the defaults of `DriverSizes` settle in 6.1 to 23.5 ns, above the 3.0 ns of well_settling at every corner. The core alone takes 1.5 to 10.5 ns before NSINK is fully on (sel at 90 %), simulated and predicted within 10 % of each other at every corner. The select current is predicted at 26.2 uA at tt, against 24.8 uA that ngspice draws from VDD with the drivers selected and unloaded (tests/test_wellsettle.py).
+The drivers at the defaults of `DriverSizes` settle in 4.3 to 23.3 ns, above the 3.0 ns of well_settling at every corner. The core alone takes 1.5 to 10.5 ns before NSINK is fully on (sel at 90 %), simulated and predicted within 10 % of each other at every corner. The select current is predicted at 26.2 uA at tt, against 24.8 uA that ngspice draws from VDD with the drivers selected and unloaded (tests/test_wellsettle.py). Before the drawn row existed, the same study at commit 5bc1055 loaded the wells with eight tiles' tub junctions, which are larger than the drawn row's, and gave 6.1 to 23.5 ns with errors of settle within 9.4 %.
 
 ### Proposals
 
-The search moves one group of devices at a time by one step of a ladder of ratio 1.414 through the drawn width, within the curves' widths, and takes the step that most lowers the summed excess of settle_ns over 3.0 ns at the corners still in reach. A corner at which no single step helps is left out of reach, and no later step may slow it again. Once every corner in reach is within 3.0 ns, steps that keep it so and lower the largest select current are taken. Lengths stay as drawn. `make size` at commit 5bc1055 gave the widths below (um), and the same study run with `--proposal proposal` and `--proposal proposal_with_core` on that build/sizing/wells.json gave the simulated figures.
+The search moves one group of devices at a time by one step of a ladder of ratio 1.414 through the drawn width, within the curves' widths, and takes the step that most lowers the summed excess of settle_ns over 3.0 ns at the corners still in reach. A corner at which no single step helps is left out of reach, and no later step may slow it again. Once every corner in reach is within 3.0 ns, steps that keep it so and lower the largest select current are taken. Lengths stay as drawn. `make size` at commit db1e260 gave the widths below (um), and the same study run with `--proposal proposal` and `--proposal proposal_with_core` on that build/sizing/wells.json gave the simulated figures.
 
 | Devices | Drawn | proposal | proposal_with_core |
 |---|---|---|---|
-| NSINK (sink_w) | 1.0 | 1.41 | 1.41 |
-| NCAS (cas_w) | 1.0 | 4.0 | 2.83 |
+| NSINK (sink_w) | 1.0 | 1.0 | 1.41 |
+| NCAS (cas_w) | 1.0 | 4.0 | 1.41 |
 | NDIODE (diode_w) | 8.0 | 2.0 | 2.0 |
-| NPUSH (out_w) | 20 | 28.28 | 28.28 |
-| PSOURCE and PSOURCEB (p_source_w) | 6.0 | 16.97 | 16.97 |
+| NPUSH (out_w) | 20 | 14.14 | 20 |
+| PSOURCE and PSOURCEB (p_source_w) | 6.0 | 12.0 | 16.97 |
 | PCAS (p_cas_w) | 12 | 4.24 | 4.24 |
 | PDIODE (p_diode_w) | 0.5 | 0.5 | 0.5 |
-| PPUSH (p_out_w) | 20 | 7.07 | 7.07 |
+| PPUSH (p_out_w) | 20 | 5.0 | 5.0 |
 | SAN and SBN (no field) | 0.84 | | 19.01 |
 | SLP and SLPB (select_p_w) | 1.0 | | 16.0 |
-| STN (start_n_w) | 0.5 | | 2.0 |
+| STN (start_n_w) | 0.5 | | 1.41 |
 
 | Corner | proposal: settle simulated / predicted (ns) | select current (uA) | proposal_with_core: settle simulated / predicted (ns) | select current (uA) |
 |---|---|---|---|---|
-| tt | 4.63 / 4.38 | 28.5 | 2.15 / 2.24 | 27.9 |
-| ss_cold | 17.44 / 14.62 | 7.6 | 7.07 / 5.39 | 7.6 |
-| ss_hot | 4.59 / 4.86 | 29.8 | 2.41 / 2.53 | 28.7 |
-| ff_cold | 5.59 / 4.90 | 25.8 | 2.17 / 2.15 | 25.5 |
-| ff_hot | 2.64 / 2.94 | 54.4 | 1.52 / 1.70 | 52.0 |
+| tt | 4.43 / 4.18 | 26.5 | 2.15 / 2.24 | 25.9 |
+| ss_cold | 16.90 / 14.33 | 6.4 | 7.08 / 5.27 | 7.5 |
+| ss_hot | 4.52 / 4.46 | 27.4 | 2.47 / 2.55 | 25.4 |
+| ff_cold | 5.27 / 4.66 | 22.9 | 2.13 / 2.11 | 24.4 |
+| ff_hot | 2.62 / 2.67 | 50.7 | 1.58 / 1.71 | 45.9 |
 
-The select path alone cannot meet 3.0 ns. At the four corners other than ff and 100 C the core takes 2.6 to 10.3 ns before NSINK is fully on (predicted, sel at 90 %), which leaves at most 0.4 ns for the mirrors, so the proposal meets the target at ff and 100 C only. With the core free as well, the proposal meets 3.0 ns at four corners in both the prediction and ngspice. At ss and -40 C no single step within the curves' widths brought it closer, and it settles in 7.07 ns simulated: there the pfets of the select pull-up and of the p-side source have a threshold near VDD, and sel and selp take 2.8 and 3.0 ns in ngspice. With these widths the p-well's prediction is 24 and 26 % early at -40 C. In ngspice pd starts to rise only once selp is near VSS, while the n-well, falling at the same time, pulls the p-well down through their junction (to -1.33 V at ss and -40 C). Neither proposal has been run on the shifter, power-up or stress benches, and their dormant power and oxide voltage are not predicted.
+The select path alone cannot meet 3.0 ns. At the four corners other than ff and 100 C the core takes 2.6 to 10.3 ns before NSINK is fully on (predicted, sel at 90 %), which leaves at most 0.4 ns for the mirrors, so the proposal meets the target at ff and 100 C only. With the core free as well, the proposal meets 3.0 ns at four corners in both the prediction and ngspice. At ss and -40 C no single step within the curves' widths brought it closer, and it settles in 7.08 ns simulated: there the pfets of the select pull-up and of the p-side source have a threshold near VDD, and sel and selp take 2.7 and 3.2 ns in ngspice. With these widths the p-well's prediction is 26 % early at ss and -40 C and at ff and -40 C. In ngspice pd starts to rise only once selp is near VSS, while the n-well, falling at the same time, pulls the p-well down through their junction. The proposals' dormant power and oxide voltage are not predicted; their runs on the shifter, power-up and stress benches are recorded in the study Word-line pulse of a row.
