@@ -120,6 +120,8 @@ def test_well_that_never_settles(well):
     assert found[f"{well}_settle_ns"] >= row_bench.HOLD / NS
     assert found["settle_ns"] >= row_bench.HOLD / NS
     assert any("does not settle" in note and note.startswith(well.upper()) for note in notes)
+    assert "settle_error_pct" not in found
+    assert any(note.startswith("settle_error_pct is not measured") for note in notes)
 
 
 def test_well_that_settles_late_in_the_hold():
@@ -128,6 +130,7 @@ def test_well_that_settles_late_in_the_hold():
     found, notes = wells.figures(_synthetic(nw=nw), 2.0)
     assert 18.0 < found["nw_settle_ns"] < row_bench.HOLD / NS
     assert notes == []
+    assert found["settle_error_pct"] == pytest.approx(100 * abs(2.0 - found["settle_ns"]) / found["settle_ns"])
 
 
 @pytest.mark.parametrize("well", ["nw", "pw"])

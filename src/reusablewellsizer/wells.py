@@ -104,6 +104,7 @@ def figures(wave: Waveform, predicted: float) -> tuple[dict, list[str]]:
     fall = crossing(times, wave.node("rs"), wave.vdd / 2, rising=False, after=start)
     end = times[-1]
     found, notes = {}, []
+    unsettled = []
     for well, (net, selected, dormant) in WELLS.items():
         values = wave.node(net)
         to_selected = [value - rail for value, rail in zip(values, wave.node(selected))]
@@ -117,6 +118,7 @@ def figures(wave: Waveform, predicted: float) -> tuple[dict, list[str]]:
             notes.append(f"{net} does not settle within {band:.3f} V of {selected} while RS is high, "
                          f"{(closing - start) * 1e9:.2f} ns from the word line's rise")
             settled = closing - start
+            unsettled.append(net)
         back = settle(times, to_dormant, band, fall, end)
         if back is None:
             notes.append(f"{net} is not back within {band:.3f} V of {dormant} at the end of the run, "
@@ -129,7 +131,11 @@ def figures(wave: Waveform, predicted: float) -> tuple[dict, list[str]]:
              "return_ns": max(found["nw_return_ns"], found["pw_return_ns"]), **found}
     found["flips"] = flips(wave.row.cells, wave.voltages)
     found["predicted_settle_ns"] = predicted
-    found["settle_error_pct"] = error_pct(predicted, found["settle_ns"])
+    # the end of the hold is no settling time, so there is nothing to compare the prediction with
+    if unsettled:
+        notes.append(f"settle_error_pct is not measured: {' and '.join(unsettled)} did not settle while RS was high")
+    else:
+        found["settle_error_pct"] = error_pct(predicted, found["settle_ns"])
     return found, notes
 
 
