@@ -364,3 +364,15 @@ def test_search_target_met_exactly_and_just_missed(floor, missed):
 def test_search_stops_after_its_steps():
     found = wellsettle.propose(_Search(("b",)), ("W",), target=2.0, steps=0)
     assert found["steps"] == 0 and found["state"] == {"W": 2.0} and found["missed"] == ["b"]
+
+
+def test_shrunk_drivers_predicted_slow_at_ss_cold():
+    # fault driver_shrunk_4x: NPUSH, PPUSH, PSOURCE and PSOURCEB at a quarter of their width. The fault can
+    # only be caught if the sizer predicts it outside 3 ns at ss and -40 C
+    corner = kit.corner("ss_cold", LIMITS)
+    drawn = DriverSizes()
+    shrunk = replace(drawn, out_w=drawn.out_w / 4, p_source_w=drawn.p_source_w / 4, p_out_w=drawn.p_out_w / 4)
+    clean = wellsettle.predict(corner)
+    faulted = wellsettle.predict(corner, sizes=shrunk)
+    assert faulted.settle > clean.settle
+    assert faulted.settle > wellsettle.TARGET
