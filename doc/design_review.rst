@@ -3,7 +3,7 @@ Design review
 
 Every finding of the plan's design review (Design review of the DLC row segment plan, R1 to R20) every case of the second review (S1 to S4, in the study Second review cases) and every finding of the driver study (D1 to D3, in the study Level shifters and well drivers) has a row below. A row gives the failing case, its severity, the fix or the reason for none, and the test or run of this project that covers it, with whether that test or run has been run. Where the part that a finding concerns is not built, the row says so, and the finding stays open on signoff/pending under the row of the figure that it concerns.
 
-The well drivers and level shifters of a row are being built as the cell dlc_welldrv, at schematic level only and with no layout yet, in the mirror-outputs topology (study Level shifters and well drivers). Their findings are covered by two benches on that schematic, the shifter bench (``benches/shifter_run.py``, rows shifter_switching, shifter_dormant_power and selected_bias) and the power-up bench (rows powerup_oxide, powerup_forward and powerup_state). The shifter bench's three rows and powerup_oxide are met (``signoff run signoff/dlc8x8.toml --only spec`` at commit 3cb24e5, attempt a24); powerup_forward and powerup_state stay on signoff/pending for ss and -40 C.
+The well drivers and level shifters of a row are being built as the cell dlc_welldrv, at schematic level only and with no layout yet, in the mirror-outputs topology (study Level shifters and well drivers). Their findings are covered by two benches on that schematic, the shifter bench (``benches/shifter_run.py``, rows shifter_switching, shifter_dormant_power and selected_bias) and the power-up bench (rows powerup_oxide, powerup_forward and powerup_state). The shifter bench's three rows and powerup_oxide are met (``signoff run signoff/dlc8x8.toml --only spec`` at commit 3cb24e5, attempt a24); powerup_forward and powerup_state stay on signoff/pending for ss and -40 C. On the row with its drivers (dlc_row8_drv, the drawn row tub's junctions on NW and PW) the stress bench meets oxide_stress on the schematic, and the wells bench times well_settling, which is missed at every corner, and the return of both wells (study Word-line pulse of a row).
 
 Severity is one of three grades.
 
@@ -43,14 +43,14 @@ Findings of the design review
      - Magic extracts the p-well to deep n-well junction as 0.12 fF/um2 of area with no sidewall. The kit's diode model gives 4 to 5 times more over the swing, so an n-well load of about 70 fF would be signed off as 21 fF, and the settling prediction would lie 2.5 to 3 times above simulation.
      - critical
      - NW and PW are block ports, and every bench that moves or measures a well loads them with the kit's junction diodes at the areas and perimeters that the layout generator writes. The sizer uses the same load (``reusablewellsizer.kit`` reads the diode cards, ``reusablewellsizer.physics`` sums the load).
-     - ``tests/test_layout.py::test_junctions_equal_the_drawn_shapes``, ``tests/test_physics.py::test_well_load_by_hand`` and ``tests/test_kit.py::test_ngspice_matches_parsed_junction``. The benches that load a well (stress, wells, disturb) are not built.
-     - Tests: in ``make test``. Benches: no.
+     - ``tests/test_layout.py::test_junctions_equal_the_drawn_shapes``, ``tests/test_physics.py::test_well_load_by_hand`` and ``tests/test_kit.py::test_ngspice_matches_parsed_junction``. The wells and stress benches load NW and PW with the kit's diodes at the junctions of the drawn row tub dlc_row8 (``layout.row_junctions``), and the sizer's settling prediction uses the same junctions (``tests/test_wellsettle.py::test_the_row_loads_less_than_eight_tiles``). The shifter and power-up benches still load eight tiles' junctions, which are larger than the drawn row's. The disturb bench is not built.
+     - Tests: in ``make test``. Wells and stress benches: yes, in every ``signoff run`` (study Word-line pulse of a row, Runs). Disturb bench: no.
    * - R3
      - The two wells of a row move in opposite directions and share a junction of tens of femtofarads. With 100 ps of skew at tt the late driver's output device sees 1.08 V, and 1.13 V with 0.2 to 0.5 ns of skew and kit-level loads.
      - critical
-     - Both drivers are launched from one select edge through delay-matched paths, the sizer holds each kick under 30 mV, and the stress bench prints each well's overshoot.
-     - The stress bench at every corner and a sizer test with deliberate skew. Neither is built, nor are the drivers (pending rows oxide_stress and well_drivers).
-     - No.
+     - The p side starts from selp, one gate after sel starts the n side, so that the p-well does not lead (study Level shifters and well drivers). The stress bench prints each well's overshoot and the peak oxide voltage of every driver device while both wells move. The sizer does not yet hold the kick under 30 mV.
+     - The stress bench (``benches/stress_run.py``, row oxide_stress) at every corner, with its tests in ``tests/test_stress.py``. At commit cbcc069 the peak is 1.038 to 1.046 V, within 1.05 V, but NW dips up to 0.189 V below VDD on its return (ss and 100 C) and PW falls 0.178 V below VPWELL (ss and -40 C), far over 30 mV (study Word-line pulse of a row, Runs). The sizer test with deliberate skew is not built, and oxide_stress stays on signoff/pending for the drivers' layout.
+     - Stress bench: yes, peak met on the schematic, overshoot over 30 mV. Skew test: no.
    * - R4
      - At a 0.5 V pulse at ss and -40 C a well needs microseconds, so the disturb test counts zero flips without a pulse reaching the cells. At 2.0 V on VDD = 0.8 V an unstacked output device sees 2.0 V across its oxide.
      - critical
@@ -60,15 +60,15 @@ Findings of the design review
    * - R5
      - Every node of the n-well driver lies between 1.0 and 2.0 V, so a gate of that domain moved to VNWELL sees at most 1.0 V and oxide_stress still passes. Under a layout fault only nets labelled in the top cell can be probed.
      - major
-     - The fault is planted on a device of the p-well driver domain, whose gate then sees up to 3 V. The stress bench reads every driver and shifter device and its terminal nets from the extracted netlist, and every driver and shifter net is labelled in the top cell.
-     - The fault entry driver_gate_on_nwell_rail in the project's configuration, run on every landing. Its patch comes with the drivers, so the entry fails and stands on pending.
-     - Entry: in every ``signoff run``, failing for want of its patch. Catch: no.
+     - The fault moves the gate of PPULL, a device of the p-well driver domain, to VNWELL, where it sees up to 3 V. The stress bench reads every driver and shifter device and its terminal nets from the netlist. The drivers are not drawn, so no net is labelled in a top cell yet.
+     - The fault entry driver_gate_on_nwell_rail (``tests/faults/driver_gate_on_nwell_rail.patch``) in the project's configuration, run on every landing.
+     - Yes, caught: ``signoff run signoff/dlc8x8.toml --only faults`` at commit 023b220 gave a peak of 3.0 V in XPPULL. Labels of a drawn driver: no.
    * - R6
      - If RS leads WLEN, both wells are in band at the word-line edge and count as 0 for the nominal and the shrunk driver alike. A fast driver shrunk four times still settles well under 3 ns, and a device that drives toward the dormant level never shows in the settling.
      - major
-     - The wells bench raises RS and WLEN together, the fault shrinks every finger of a device that drives toward the selected level, and the sizer predicts the faulted settling at ss and -40 C. If that stays under 3 ns the fault remains a listed miss, and the drivers are never slowed to catch it.
-     - The fault entry driver_shrunk_4x in the project's configuration and the sizer's prediction of the faulted case. The patch and the prediction come with the drivers.
-     - Entry: in every ``signoff run``, failing for want of its patch. Prediction: no.
+     - The wells bench raises RS and WL together from one edge, the fault shrinks NPUSH, PPUSH, PSOURCE and PSOURCEB four times (NSINK, 1.0 um wide, would be 0.25 um, for which the kit has no model), and the sizer predicts the faulted settling. The drivers are never slowed to catch it.
+     - The fault entry driver_shrunk_4x (``tests/faults/driver_shrunk_4x.patch``) and ``tests/test_wellsettle.py::test_shrunk_drivers_predicted_slow_at_ss_cold``, which predicts the faulted drivers at 28.7 ns at ss and -40 C against 21.0 ns clean, so the fault is one that well_settling could catch. It cannot catch it yet, because the clean drivers miss 3 ns at every corner (pending row driver_shrunk_4x).
+     - Entry: in every ``signoff run``, not caught while the clean drivers fail. Prediction: yes, in ``make test``.
    * - R7
      - At ss and -40 C a PMOS cascode with its gate at VDD pulls a node of the n-well domain no lower than VDD + 0.86 V, which leaves 0.14 V of swing at a 1.0 V pulse and none at 0.5 V.
      - critical
@@ -173,8 +173,8 @@ Cases S1 to S3 were run on stand-in circuits of kit devices with ideal sources a
      - A 100 fF well returned through a 0.42/1 um PMOS took 4.78 us to reach its dormant band at ss and -40 C, and under a 10 ns pulse train it stayed at 0.992 V, so only the first pulse of a train reached the cells and the planned swing check would still pass.
      - critical
      - The wells bench also times the return of both wells to their dormant bands, and a disturb run fails unless both wells are back in their dormant bands before each new pulse.
-     - ``benches/studies/run.sh well-return`` (stand-in). The wells and disturb benches are not built (pending rows well_settling and disturb_flips).
-     - Study: yes. Benches: no.
+     - The wells bench (``benches/wells_run.py``) times the return of both wells after a 20 ns pulse at every corner (return_ns). At commit cbcc069 the wells return in 4.6 to 14.3 ns at four corners, and at ss and -40 C they do not return at all: the one-shot's delay node falls only to 0.52 V in 20 ns, so the one-shot never fires (study Word-line pulse of a row). No row bounds return_ns, and the disturb bench is not built (pending rows well_settling and disturb_flips). ``benches/studies/run.sh well-return`` ran the stand-in.
+     - Study: yes. Wells bench: yes, no return at ss and -40 C. Disturb bench: no.
    * - S2
      - The cascoded stand-in flipped at no pulse from 0.5 to 2.0 V at ss and -40 C. The capacitor stand-in flipped at no pulse from 1.5 V on 0.8 V, nor at 2.0 V on 1.0 V, and a combined candidate failed from 1.0 V at ss and -40 C.
      - critical
