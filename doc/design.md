@@ -47,6 +47,8 @@ The p-side cascodes PCAS and PRCAS and the n-side return mirror (NRDIODE, NPULL,
 
 The shifter bench (study Level shifters and well drivers, Mirror-outputs topology) finds the cell switching both ways at all 30 points, within the dormant budget at every barred corner and within one well pulse of selected bias at every corner, so the topology is chosen under the first rule of the table below. Its peak oxide voltage at the nominal point is 1.031 to 1.045 V, within 1.05 V at every corner. It comes up dormant in the allowed power-up order at every corner but ss and -40 C, where the n-well lags VNWELL over the ramps of 0.1 and 1 us with up to 0.41 V of forward bias, so the rows powerup_forward and powerup_state stay on signoff/pending (study Level shifters and well drivers, Power-up of a24).
 
+The cell dlc_row8_drv is the drawn row's schematic with its drivers, and the wells and stress benches drive one word-line pulse into it with the drawn row tub's junctions on NW and PW (study Word-line pulse of a row). Its peak oxide voltage during a pulse is 1.038 to 1.046 V, so oxide_stress is met on the schematic. Its wells settle in 4.3 to 20.1 ns, so well_settling is missed at every corner. The select core that turns the sink and the source on takes most of that time, as the sizer's settling prediction shows (Sizer core, Well settling).
+
 A row's well state follows the levels of RS and RBBALL alone. While RS is low or RBBALL is high, a DC path brings the row to its dormant state, whatever the power-up and whatever state any internal latch holds. While RS is high and RBBALL is low, the row stays selected for as long as RS stays high. No edge is needed to reach or hold either state.
 
 In the dormant state the drivers and shifters carry no standing bias current, because seven of the eight rows are dormant at any time and every row is dormant in sleep. The static power that a dormant row's drivers and shifters draw from all rails is held to a budget at each corner. The budget is the smaller of C/3 and C(2/3 - 1/r), less the periphery's share, where C is the static power of the row's eight cells with their wells tied to the rails and r is the array's reduction under reverse bias at that corner. At ss and -40 C the budget is a few femtowatts, close to the gmin floor, so the figure is reported there without a bar.
@@ -67,7 +69,7 @@ The runs of the study Second review cases add the rules below.
 
 | Bench | Rule |
 |---|---|
-| wells | times the return of both wells to their dormant bands, from WL[i] falling through VDD/2, besides the settling to the selected band |
+| wells | the bench of dlc_row8_drv times the return of both wells to their dormant bands from RS's midpoint on its fall, with WL falling at the same moment, but no row bounds that time and the sizer predicts none. At ss and -40 C the wells do not return after a 20 ns pulse (study Word-line pulse of a row) |
 | disturb | a run fails when either well of a row is outside its dormant band as the row's next pulse starts, and the pulse spacing at each point follows the return time |
 | power-up | the bench of dlc_welldrv ramps the allowed order over 0.1, 1 and 10 us, a range that the datasheet does not state yet. The rule asks for the shortest and the longest ramp that the datasheet states, with RS and RBBALL driven through the block's own gates |
 | pattern | always runs on the full extracted dlc8x8. A trimmed array may be an extra quick test, never the judged one |
