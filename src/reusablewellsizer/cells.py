@@ -48,11 +48,12 @@ def row(sizes: BitcellSizes | None = None, cells: int = ROW_CELLS) -> Circuit:
     return Circuit(f"dlc_row{cells}", row_ports(cells), instances=placed)
 
 
-def row_with_drivers(sizes: BitcellSizes | None = None, cells: int = ROW_CELLS) -> Circuit:
-    """The row and its well drivers, the load of the stress and wells benches until the block exists.
-    NW and PW are ports, so that a bench can add the tub's junctions and watch the wells."""
+def row_with_drivers(sizes: BitcellSizes | None = None, cells: int = ROW_CELLS, drivers: Circuit | None = None) -> Circuit:
+    """The row and its well drivers (dlc_welldrv at the defaults unless drivers is given), the load of the
+    stress and wells benches until the block exists. NW and PW are ports, so that a bench can add the
+    tub's junctions and watch the wells."""
     cells_row = row(sizes, cells)
-    drivers = well_drivers()
+    drivers = drivers or well_drivers()
     ports = ("RS", "RBBALL", "VNWELL", "VPWELL") + cells_row.ports
     return Circuit(f"dlc_row{cells}_drv", ports,
                    instances=(Instance("row", cells_row, cells_row.ports),

@@ -6,6 +6,8 @@ PORTS = ("RS", "RBBALL", "NW", "PW", "VDD", "VSS", "VNWELL", "VPWELL")
 
 # drain and source extent of a single-contact finger (contact, its enclosure and the poly spacing)
 DIFFUSION = 0.29
+SINK_GATES = ("sel", "RS")
+SOURCE_GATES = ("selp", "selb")
 
 
 @dataclass(frozen=True)
@@ -18,7 +20,12 @@ class DriverSizes:
     core_p_w: float = 2.0
     edge_p_w: float = 0.42
     delay_cap: float = 8.0
+    late_n_w: float = 0.42
     select_p_w: float = 1.0
+    select_p_l: float = 0.15
+    select_p_kind: str = "pfet"
+    select_n_w: float = 0.42
+    decode_n_w: float = 0.84
     start_p_w: float = 0.42
     start_n_w: float = 0.5
     # gate capacitors that damp the bumps which the RS edge couples onto sel, selb and retb
@@ -29,6 +36,8 @@ class DriverSizes:
     # n side
     sink_w: float = 1.0
     sink_l: float = 0.15
+    # gate of the n-side select current: sel, or RS in series with rbn (NSINKB)
+    sink_gate: str = "sel"
     # the cascode limits the select current and with it the diode's gate-source voltage
     cas_w: float = 1.0
     cas_l: float = 0.5
@@ -58,6 +67,10 @@ class DriverSizes:
     clear_w: float = 1.0
     # p side
     p_source_w: float = 6.0
+    p_source_l: float = 0.15
+    p_source_kind: str = "pfet"
+    # gate of the p-side select current: selp, or selb one gate after RS
+    source_gate: str = "selp"
     p_cas_w: float = 12.0
     p_cas_l: float = 0.5
     p_cas_kind: str = "pfet_lvt"
@@ -102,34 +115,38 @@ def select_core(s: DriverSizes) -> list:
     """selb = not (RS and not RBBALL), sel = not selb, selp = not sel, and the one-shot retb = not (selb and
     hold). hold falls once late has risen slowly after RS fell, so the one-shot follows every fall of the
     row to dormant and every power-up, where late starts low. selp starts the p side one gate after sel
-    starts the n side, so that the p-well does not lead."""
+    starts the n side, so that the p-well does not lead. sink_gate RS starts the n side from RS itself, with
+    rbn in series, and source_gate selb starts the p side from selb, two gates earlier each."""
     w, edge = s.core_p_w, s.edge_p_w
-    return [_device("RBP", "pfet", "rbn", "RBBALL", "VDD", "VDD", 0.84),
-            _device("RBN", "nfet", "rbn", "RBBALL", "VSS", "VSS", 0.42),
-            _device("SAP", "pfet", "selb", "RS", "VDD", "VDD", w),
-            _device("SBP", "pfet", "selb", "rbn", "VDD", "VDD", w),
-            _device("SAN", "nfet", "selb", "RS", "sm", "VSS", 0.84),
-            _device("SBN", "nfet", "sm", "rbn", "VSS", "VSS", 0.84),
-            # two narrow pfets in series, for leakage while dormant
-            _device("SLP", "pfet", "sel", "selb", "slm", "VDD", s.select_p_w),
-            _device("SLPB", "pfet", "slm", "selb", "VDD", "VDD", s.select_p_w),
-            _device("SLN", "nfet", "sel", "selb", "VSS", "VSS", 0.42),
-            _device("STP", "pfet", "selp", "sel", "VDD", "VDD", s.start_p_w),
-            _device("STN", "nfet", "selp", "sel", "VSS", "VSS", s.start_n_w),
-            _device("CSEL", "nfet", "VSS", "sel", "VSS", "VSS", s.sel_cap_w, s.cap_l),
-            _device("CSELB", "nfet", "VSS", "selb", "VSS", "VSS", s.selb_cap_w, s.cap_l),
-            # delay of the one-shot
-            _device("LP", "pfet", "late", "RS", "VDD", "VDD", edge),
-            _device("LN", "nfet", "late", "RS", "VSS", "VSS", 0.42),
-            _device("LC", "nfet", "VSS", "late", "VSS", "VSS", s.delay_cap, s.delay_cap),
-            # one-shot
-            _device("HP", "pfet", "hold", "late", "VDD", "VDD", edge),
-            _device("HN", "nfet", "hold", "late", "VSS", "VSS", 0.42),
-            _device("RTP1", "pfet", "retb", "selb", "VDD", "VDD", w),
-            _device("RTP2", "pfet", "retb", "hold", "VDD", "VDD", 0.84),
-            _device("RTN1", "nfet", "retb", "selb", "rtm", "VSS", 0.84),
-            _device("RTN2", "nfet", "rtm", "hold", "VSS", "VSS", 0.84),
-            _device("CRETB", "nfet", "VSS", "retb", "VSS", "VSS", s.retb_cap_w, s.cap_l)]
+    decode = [_device("RBP", "pfet", "rbn", "RBBALL", "VDD", "VDD", 0.84),
+              _device("RBN", "nfet", "rbn", "RBBALL", "VSS", "VSS", 0.42),
+              _device("SAP", "pfet", "selb", "RS", "VDD", "VDD", w),
+              _device("SBP", "pfet", "selb", "rbn", "VDD", "VDD", w),
+              _device("SAN", "nfet", "selb", "RS", "sm", "VSS", s.decode_n_w),
+              _device("SBN", "nfet", "sm", "rbn", "VSS", "VSS", s.decode_n_w)]
+    # two narrow pfets in series, for leakage while dormant
+    select = [_device("SLP", s.select_p_kind, "sel", "selb", "slm", "VDD", s.select_p_w, s.select_p_l),
+              _device("SLPB", s.select_p_kind, "slm", "selb", "VDD", "VDD", s.select_p_w, s.select_p_l),
+              _device("SLN", "nfet", "sel", "selb", "VSS", "VSS", s.select_n_w)]
+    start = [_device("STP", "pfet", "selp", "sel", "VDD", "VDD", s.start_p_w),
+             _device("STN", "nfet", "selp", "sel", "VSS", "VSS", s.start_n_w)]
+    damping = [_device("CSEL", "nfet", "VSS", "sel", "VSS", "VSS", s.sel_cap_w, s.cap_l),
+               _device("CSELB", "nfet", "VSS", "selb", "VSS", "VSS", s.selb_cap_w, s.cap_l)]
+    # delay of the one-shot
+    late = [_device("LP", "pfet", "late", "RS", "VDD", "VDD", edge),
+            _device("LN", "nfet", "late", "RS", "VSS", "VSS", s.late_n_w),
+            _device("LC", "nfet", "VSS", "late", "VSS", "VSS", s.delay_cap, s.delay_cap)]
+    # one-shot
+    one_shot = [_device("HP", "pfet", "hold", "late", "VDD", "VDD", edge),
+                _device("HN", "nfet", "hold", "late", "VSS", "VSS", 0.42),
+                _device("RTP1", "pfet", "retb", "selb", "VDD", "VDD", w),
+                _device("RTP2", "pfet", "retb", "hold", "VDD", "VDD", 0.84),
+                _device("RTN1", "nfet", "retb", "selb", "rtm", "VSS", 0.84),
+                _device("RTN2", "nfet", "rtm", "hold", "VSS", "VSS", 0.84),
+                _device("CRETB", "nfet", "VSS", "retb", "VSS", "VSS", s.retb_cap_w, s.cap_l)]
+    uses_sel = s.sink_gate == "sel" or s.source_gate == "selp"
+    devices = decode + (select if uses_sel else []) + (start if s.source_gate == "selp" else [])
+    return devices + (damping if uses_sel else damping[1:]) + late + one_shot
 
 
 def well_drivers(sizes: DriverSizes | None = None) -> Circuit:
@@ -139,13 +156,20 @@ def well_drivers(sizes: DriverSizes | None = None) -> Circuit:
     flows while the row is selected, the dormant level by a weak pfet on the n side and a leakage-biased
     mirror on the p side, sped up by a one-shot core current after the row falls dormant. There is no latch."""
     s = sizes or DriverSizes()
+    if s.sink_gate not in SINK_GATES or s.source_gate not in SOURCE_GATES:
+        raise ValueError(f"sink_gate {s.sink_gate!r} must be one of {', '.join(SINK_GATES)} and source_gate "
+                         f"{s.source_gate!r} one of {', '.join(SOURCE_GATES)}")
     d = select_core(s)
 
     # n-well to VDD while selected
     # the diode, its mirror and the reset sit in the row's own n-well, so that a wide pulse does not
     # raise their threshold
-    d += [_device("NSINK", "nfet", "nx", "sel", "VSS", "VSS", s.sink_w, s.sink_l),
-          _device("NCAS", "nfet", "nd", "VDD", "nx", "VSS", s.cas_w, s.cas_l),
+    if s.sink_gate == "sel":
+        d.append(_device("NSINK", "nfet", "nx", "sel", "VSS", "VSS", s.sink_w, s.sink_l))
+    else:
+        d += [_device("NSINK", "nfet", "nx", s.sink_gate, "nxs", "VSS", s.sink_w, s.sink_l),
+              _device("NSINKB", "nfet", "nxs", "rbn", "VSS", "VSS", s.sink_w, s.sink_l)]
+    d += [_device("NCAS", "nfet", "nd", "VDD", "nx", "VSS", s.cas_w, s.cas_l),
           _device("NDIODE", "pfet", "nd", "nd", "NW", "NW", s.diode_w, s.diode_l),
           _device("NPUSH", "pfet", "VDD", "nd", "NW", "NW", s.out_w, s.out_l)]
     if s.reset_w:
@@ -168,8 +192,8 @@ def well_drivers(sizes: DriverSizes | None = None) -> Circuit:
           _device("NCLEARCAS", s.n_clear_cas_kind, "nd", "VDD", "nc", "VNWELL", s.clear_w, s.n_clear_cas_l)]
 
     # p-well to VSS while selected, the diode and its mirror in the row's own p-well
-    d += [_device("PSOURCE", "pfet", "px", "selp", "pxs", "VDD", s.p_source_w),
-          _device("PSOURCEB", "pfet", "pxs", "selp", "VDD", "VDD", s.p_source_w),
+    d += [_device("PSOURCE", s.p_source_kind, "px", s.source_gate, "pxs", "VDD", s.p_source_w, s.p_source_l),
+          _device("PSOURCEB", s.p_source_kind, "pxs", s.source_gate, "VDD", "VDD", s.p_source_w, s.p_source_l),
           _device("PCAS", s.p_cas_kind, "pd", "VSS", "px", "VDD", s.p_cas_w, s.p_cas_l),
           _device("PDIODE", "nfet", "pd", "pd", "PW", "PW", s.p_diode_w, s.p_diode_l),
           _device("PPUSH", "nfet", "VSS", "pd", "PW", "PW", s.p_out_w, s.p_out_l)]
