@@ -1,11 +1,12 @@
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from reusablewellsizer import cells
-from reusablewellsizer.drivers import DriverSizes, well_drivers
+from reusablewellsizer.drivers import A24, DriverSizes, well_drivers
 
 ROOT = Path(__file__).resolve().parents[1]
 MIRROR = ROOT / "benches" / "studies" / "driver-topologies" / "mirror_outputs.py"
@@ -20,8 +21,16 @@ def test_defaults_write_the_committed_cell():
     assert cells.HEADER + well_drivers(DriverSizes()).netlist() == (ROOT / "cells" / "dlc_welldrv.spice").read_text()
 
 
+def test_a24_starts_both_sides_from_sel():
+    devices = _devices(A24)
+    assert devices["NSINK"].gate == "sel" and "NSINKB" not in devices
+    assert devices["PSOURCE"].gate == devices["PSOURCEB"].gate == "selp"
+    assert {"SLP", "SLPB", "SLN", "STP", "STN", "CSEL", "CSELB"} <= set(devices)
+    assert (devices["LN"].width, devices["SAN"].width, devices["NDIODE"].width) == (0.42, 0.84, 8.0)
+
+
 def test_sink_on_rs_and_rbn():
-    devices = _devices(DriverSizes(sink_gate="RS"))
+    devices = _devices(replace(A24, sink_gate="RS"))
     sink, enable = devices["NSINK"], devices["NSINKB"]
     assert (sink.drain, sink.gate, sink.source) == ("nx", "RS", "nxs")
     assert (enable.drain, enable.gate, enable.source) == ("nxs", "rbn", "VSS")
@@ -30,19 +39,20 @@ def test_sink_on_rs_and_rbn():
 
 
 def test_source_on_selb_leaves_sel_out():
-    devices = _devices(DriverSizes(sink_gate="RS", source_gate="selb"))
+    devices = _devices(DriverSizes())
     assert devices["PSOURCE"].gate == devices["PSOURCEB"].gate == "selb"
+    assert devices["NSINK"].gate == "RS" and devices["NSINKB"].gate == "rbn"
     assert not {"SLP", "SLPB", "SLN", "STP", "STN", "CSEL"} & set(devices)
     assert "CSELB" in devices
-    both = _devices(DriverSizes(source_gate="selb"))
+    both = _devices(replace(A24, source_gate="selb"))
     assert {"SLP", "SLPB", "SLN", "CSEL"} <= set(both) and not {"STP", "STN"} & set(both)
     assert both["NSINK"].gate == "sel" and "NSINKB" not in both
 
 
 def test_new_fields_reach_their_devices():
-    devices = _devices(DriverSizes(late_n_w=2.0, select_n_w=1.0, decode_n_w=4.0, select_p_kind="pfet_lvt",
-                                   select_p_l=0.35, p_source_kind="pfet_lvt", p_source_l=1.0))
-    assert devices["LN"].width == 2.0 and devices["SLN"].width == 1.0
+    devices = _devices(replace(A24, late_n_w=3.0, select_n_w=1.0, decode_n_w=4.0, select_p_kind="pfet_lvt",
+                               select_p_l=0.35, p_source_kind="pfet_lvt", p_source_l=1.0))
+    assert devices["LN"].width == 3.0 and devices["SLN"].width == 1.0
     assert devices["SAN"].width == devices["SBN"].width == 4.0
     for name in ("SLP", "SLPB"):
         assert (devices[name].kind, devices[name].length) == ("pfet_lvt", 0.35)

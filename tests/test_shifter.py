@@ -131,7 +131,7 @@ def test_wave_refused(tmp_path, rows, header):
 def test_committed_drivers():
     text = (ROOT / "cells" / "dlc_welldrv.spice").read_text()
     devices = shifter.driver_devices(text)
-    assert len(devices) == 51
+    assert len(devices) == 46
     assert all(device.drain and device.gate and device.source for device in devices)
     # output devices mirror diodes in the row's own wells
     assert Terminals("XNPUSH", "VDD", "nd", "NW", "NW") in devices
@@ -140,9 +140,10 @@ def test_committed_drivers():
     assert Terminals("XPDIODE", "pd", "pd", "PW", "PW") in devices
     assert Terminals("XNPULL", "NW", "nr", "VNWELL", "VNWELL") in devices
     assert Terminals("XPPULL", "PW", "pr", "VPWELL", "VPWELL") in devices
-    # low-threshold cascodes on the p side, started one gate after the n side
+    # low-threshold cascodes on the p side, started one gate after the n side, which starts on RS
     assert "XPCAS pd VSS px VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5" in text
-    assert Terminals("XPSOURCE", "px", "selp", "pxs", "VDD") in devices
+    assert Terminals("XPSOURCE", "px", "selb", "pxs", "VDD") in devices
+    assert Terminals("XNSINK", "nx", "RS", "nxs", "VSS") in devices
     # low-threshold return mirrors, and the gate capacitors that hold their gates through a power-up
     assert "XNPULL NW nr VNWELL VNWELL sky130_fd_pr__pfet_01v8_lvt" in text
     assert "XPPULL PW pr VPWELL VPWELL sky130_fd_pr__nfet_01v8_lvt" in text

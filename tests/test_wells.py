@@ -244,7 +244,7 @@ def test_pulse_refused(vdd, environment, message):
 
 def test_committed_row():
     row = row_bench.row_of(NETLIST.read_text())
-    assert len(row.devices) == 51
+    assert len(row.devices) == 46
     assert row.cells == tuple((f"xdut.xrow.q{index}", f"xdut.xrow.qb{index}") for index in range(8))
     assert row.nets["NW"] == "nw" and row.nets["VNWELL"] == "vnwell" and row.nets["nd"] == "xdut.xdrv.nd"
     assert row.ports[:4] == ("rs", "rbball", "vnwell", "vpwell") and row.ports[-5:] == ("wl", "vdd", "vss", "nw", "pw")

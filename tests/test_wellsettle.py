@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from reusablewellsizer import cells, curves, kit, wellsettle
-from reusablewellsizer.drivers import DriverSizes, well_drivers
+from reusablewellsizer.drivers import A24, DriverSizes, well_drivers
 from reusablewellsizer.layout import row_junctions, tub_junctions
 from reusablewellsizer.wellsettle import Rails, SettleError
 
@@ -58,13 +58,13 @@ def test_constant_current_into_a_constant_capacitance_by_hand():
     # STP and STN, 1e-15 x (0.42 + 0.5) = 0.92 fF, 10.52 fF in all. sel's edge kicks selp up through the
     # overlaps of STP and STN, half their edge term: (0.42 + 0.5) x 5e-16 / 2 = 0.23 fF, so by
     # 0.23 / 10.52 x 1 V = 21.863 mV. t = 10.52e-15 x (1.021863 - 0.1) / 5e-6 = 1.93960 ns
-    flat = wellsettle.Row(kit.corner("tt", LIMITS), _flat(), ROW_TUB, cells.bitcell())
+    flat = wellsettle.Row(kit.corner("tt", LIMITS), _flat(), ROW_TUB, cells.bitcell(), well_drivers(A24))
     assert flat.core(wellsettle.START, "VSS", "selp", 1.0, 0.0) == pytest.approx(1.93960e-9, rel=1e-4)
 
 
 def test_doubled_current_halves_the_time():
-    slow = wellsettle.Row(kit.corner("tt", LIMITS), _flat(), ROW_TUB, cells.bitcell())
-    fast = wellsettle.Row(kit.corner("tt", LIMITS), _flat(current=2e-5), ROW_TUB, cells.bitcell())
+    slow = wellsettle.Row(kit.corner("tt", LIMITS), _flat(), ROW_TUB, cells.bitcell(), well_drivers(A24))
+    fast = wellsettle.Row(kit.corner("tt", LIMITS), _flat(current=2e-5), ROW_TUB, cells.bitcell(), well_drivers(A24))
     ratio = (slow.core(wellsettle.START, "VSS", "selp", 1.0, 0.0)
              / fast.core(wellsettle.START, "VSS", "selp", 1.0, 0.0))
     assert ratio == pytest.approx(2.0, rel=1e-6)
@@ -73,7 +73,7 @@ def test_doubled_current_halves_the_time():
 def test_rising_node_moves_up():
     # sel rises through SLPB and SLP, 1 um each, in series: both carry the flat 10 uA, so the time is the
     # load's charge over 10 uA, and a swapped sense would raise
-    flat = wellsettle.Row(kit.corner("tt", LIMITS), _flat(), ROW_TUB, cells.bitcell())
+    flat = wellsettle.Row(kit.corner("tt", LIMITS), _flat(), ROW_TUB, cells.bitcell(), well_drivers(A24))
     assert 0 < flat.core(wellsettle.SELECT_PULL_UP, "VDD", "sel", 0.0, 1.0) < 1e-8
 
 
@@ -96,9 +96,10 @@ def test_select_current_matches_ngspice_at_tt(tmp_path, present):
 
 def test_every_corner_sums_its_stages(present):
     for name, found in present.items():
-        assert found.nw_settle == pytest.approx(found.selb + found.sel + found.nd + found.nw_slew, rel=1e-12)
-        assert found.pw_settle == pytest.approx(found.selb + found.sel + found.selp + found.pd + found.pw_slew,
-                                                rel=1e-12)
+        # the sink starts on RS and the source on selb, so the n side waits for no core stage
+        assert (found.n_core, found.sel, found.selp) == (0.0, 0.0, 0.0) and found.p_core == found.selb > 0
+        assert found.nw_settle == pytest.approx(found.nd + found.nw_slew, rel=1e-12)
+        assert found.pw_settle == pytest.approx(found.selb + found.pd + found.pw_slew, rel=1e-12)
         assert found.settle == max(found.nw_settle, found.pw_settle)
         record = found.record()
         assert set(record) == {"nw_settle_ns", "pw_settle_ns", "settle_ns", "stages_ns", "select_current_ua"}
@@ -106,7 +107,24 @@ def test_every_corner_sums_its_stages(present):
 
 
 def test_the_slow_corner_is_slower(present):
-    assert present["ss_cold"].sel > present["tt"].sel > present["ff_hot"].sel
+    assert present["ss_cold"].selb > present["tt"].selb > present["ff_hot"].selb
+    assert present["ss_cold"].nd > present["tt"].nd > present["ff_hot"].nd
+
+
+def test_a24_waits_for_the_core_on_both_sides():
+    found = wellsettle.predict(kit.corner("tt", LIMITS), sizes=A24)
+    assert min(found.selb, found.sel, found.selp) > 0
+    assert found.nw_settle == pytest.approx(found.selb + found.sel + found.nd + found.nw_slew, rel=1e-12)
+    assert found.pw_settle == pytest.approx(found.selb + found.sel + found.selp + found.pd + found.pw_slew, rel=1e-12)
+
+
+def test_an_unknown_gate_raises(row):
+    circuit = well_drivers()
+    devices = tuple(replace(device, gate="rbn") if device.name == "PSOURCE" else device for device in circuit.devices)
+    changed = wellsettle.Row(row.corner, row.table, ROW_TUB, cells.bitcell(), replace(circuit, devices=devices))
+    with pytest.raises(SettleError, match="PSOURCE by selp or selb") as error:
+        changed.predict()
+    _one_line(error)
 
 
 def test_a_stronger_output_speeds_its_own_well_only():
@@ -173,8 +191,8 @@ def test_unknown_device_raises():
 
 
 def test_broken_stack_raises(row):
-    with pytest.raises(SettleError, match="SAN has its source on sm, not on nx") as error:
-        row.stack(("NSINK", "SAN"), "VSS")
+    with pytest.raises(SettleError, match="SAN has its source on sm, not on nxs") as error:
+        row.stack(("NSINKB", "SAN"), "VSS")
     _one_line(error)
 
 
@@ -309,10 +327,15 @@ def test_report_form(search):
         for corner, figures in proposal["corners"].items():
             assert figures["settle_ns"] == max(figures["nw_settle_ns"], figures["pw_settle_ns"])
             assert figures["select_current_ua"] > 0
-    assert set(record["proposal"]["devices"]) == {"NSINK", "NCAS", "NDIODE", "NPUSH", "PSOURCE", "PSOURCEB",
-                                                  "PCAS", "PDIODE", "PPUSH"}
-    assert {"SAN", "SBN", "SLP", "SLPB", "STN"} <= set(record["proposal_with_core"]["devices"])
+    assert set(record["proposal"]["devices"]) == {"NSINK", "NSINKB", "NCAS", "NDIODE", "NPUSH", "PSOURCE",
+                                                  "PSOURCEB", "PCAS", "PDIODE", "PPUSH"}
+    # the present cell has no sel and no selp, so the core's groups are the NAND alone
+    assert set(record["proposal_with_core"]["devices"]) - set(record["proposal"]["devices"]) == {"SAN", "SBN"}
     assert record["proposal"]["devices"]["PSOURCEB"]["field"] == "p_source_w"
+    assert record["proposal"]["devices"]["NSINKB"]["field"] == "sink_w"
+    earlier = wellsettle.report(corners, search.tables, sizes=A24, steps=1)
+    assert {"SAN", "SBN", "SLP", "SLPB", "STN"} <= set(earlier["proposal_with_core"]["devices"])
+    assert "NSINKB" not in earlier["proposal"]["devices"]
 
 
 class _Corner:

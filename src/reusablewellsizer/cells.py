@@ -48,7 +48,8 @@ def row(sizes: BitcellSizes | None = None, cells: int = ROW_CELLS) -> Circuit:
     return Circuit(f"dlc_row{cells}", row_ports(cells), instances=placed)
 
 
-def row_with_drivers(sizes: BitcellSizes | None = None, cells: int = ROW_CELLS, drivers: Circuit | None = None) -> Circuit:
+def row_with_drivers(sizes: BitcellSizes | None = None, cells: int = ROW_CELLS,
+                     drivers: Circuit | None = None) -> Circuit:
     """The row and its well drivers (dlc_welldrv at the defaults unless drivers is given), the load of the
     stress and wells benches until the block exists. NW and PW are ports, so that a bench can add the
     tub's junctions and watch the wells."""

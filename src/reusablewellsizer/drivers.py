@@ -13,19 +13,20 @@ SOURCE_GATES = ("selp", "selb")
 @dataclass(frozen=True)
 class DriverSizes:
     """Widths and lengths in um of a row's well drivers and level shifters, the mirror-outputs topology of
-    the study Level shifters and well drivers at its chosen sizes (attempt a24). The names follow the
+    the study Level shifters and well drivers at its chosen sizes (attempt a25). The names follow the
     devices of `well_drivers`."""
 
     # core
     core_p_w: float = 2.0
     edge_p_w: float = 0.42
     delay_cap: float = 8.0
-    late_n_w: float = 0.42
+    # wide enough that late falls within a 20 ns access at ss and -40 C, so that the one-shot fires
+    late_n_w: float = 2.0
     select_p_w: float = 1.0
     select_p_l: float = 0.15
     select_p_kind: str = "pfet"
     select_n_w: float = 0.42
-    decode_n_w: float = 0.84
+    decode_n_w: float = 2.0
     start_p_w: float = 0.42
     start_n_w: float = 0.5
     # gate capacitors that damp the bumps which the RS edge couples onto sel, selb and retb
@@ -34,14 +35,14 @@ class DriverSizes:
     retb_cap_w: float = 2.0
     cap_l: float = 1.0
     # n side
-    sink_w: float = 1.0
+    sink_w: float = 2.0
     sink_l: float = 0.15
     # gate of the n-side select current: sel, or RS in series with rbn (NSINKB)
-    sink_gate: str = "sel"
+    sink_gate: str = "RS"
     # the cascode limits the select current and with it the diode's gate-source voltage
     cas_w: float = 1.0
     cas_l: float = 0.5
-    diode_w: float = 8.0
+    diode_w: float = 9.0
     diode_l: float = 0.18
     out_w: float = 20.0
     out_l: float = 0.18
@@ -70,7 +71,7 @@ class DriverSizes:
     p_source_l: float = 0.15
     p_source_kind: str = "pfet"
     # gate of the p-side select current: selp, or selb one gate after RS
-    source_gate: str = "selp"
+    source_gate: str = "selb"
     p_cas_w: float = 12.0
     p_cas_l: float = 0.5
     p_cas_kind: str = "pfet_lvt"
@@ -88,6 +89,10 @@ class DriverSizes:
     p_clear_cas_kind: str = "nfet_lvt"
     n_clear_cas_kind: str = "pfet"
     n_clear_cas_l: float = 0.15
+
+
+# the cell before a25, whose select currents start from sel and selp
+A24 = DriverSizes(late_n_w=0.42, decode_n_w=0.84, sink_w=1.0, sink_gate="sel", diode_w=8.0, source_gate="selp")
 
 
 def _device(name, kind, drain, gate, source, body, width, length=0.15):

@@ -28,6 +28,8 @@ NAND = ("SBN", "SAN")
 SELECT_PULL_UP = ("SLPB", "SLP")
 START = ("STN",)
 SINK = ("NSINK", "NCAS")
+# the sink gated by RS, with rbn in series
+SINK_ON_RS = ("NSINKB", "NSINK", "NCAS")
 SOURCE = ("PSOURCEB", "PSOURCE", "PCAS")
 N_DIODE, N_OUTPUT = "NDIODE", "NPUSH"
 P_DIODE, P_OUTPUT = "PDIODE", "PPUSH"
@@ -65,8 +67,10 @@ class Prediction:
     """Predicted settling of a selected row's wells at one corner, times in s and currents in A.
 
     The delays are the stages before a well moves, each to within BAND of its swing: selb, sel and selp
-    in the core, nd and pd the mirror gates. select_current is what the sink and the source draw while
-    the row stays selected.
+    in the core, nd and pd the mirror gates. n_core and p_core are the core's share before each side's
+    select current starts, which depends on the gates of NSINK and PSOURCE: selb and sel, or none for a
+    sink on RS, and selb, sel and selp, or selb alone for a source on selb. select_current is what the
+    sink and the source draw while the row stays selected.
     """
 
     corner: str
@@ -78,14 +82,16 @@ class Prediction:
     nw_slew: float
     pw_slew: float
     select_current: float
+    n_core: float
+    p_core: float
 
     @property
     def nw_settle(self):
-        return self.selb + self.sel + self.nd + self.nw_slew
+        return self.n_core + self.nd + self.nw_slew
 
     @property
     def pw_settle(self):
-        return self.selb + self.sel + self.selp + self.pd + self.pw_slew
+        return self.p_core + self.pd + self.pw_slew
 
     @property
     def settle(self):
@@ -95,7 +101,8 @@ class Prediction:
         return {"nw_settle_ns": round(self.nw_settle * 1e9, 4), "pw_settle_ns": round(self.pw_settle * 1e9, 4),
                 "settle_ns": round(self.settle * 1e9, 4),
                 "stages_ns": {name: round(getattr(self, name) * 1e9, 4)
-                              for name in ("selb", "sel", "selp", "nd", "pd", "nw_slew", "pw_slew")},
+                              for name in ("selb", "sel", "selp", "n_core", "p_core", "nd", "pd", "nw_slew",
+                                           "pw_slew")},
                 "select_current_ua": round(self.select_current * 1e6, 4)}
 
 
@@ -436,11 +443,16 @@ class Row:
 
     def predict(self) -> Prediction:
         vdd, vnwell, vpwell = self.rails.vdd, self.rails.vnwell, self.rails.vpwell
+        present = {device.name for device in self.circuit.devices}
         selb = self.core(NAND, "VSS", "selb", vdd, 0.0)
-        sel = self.core(SELECT_PULL_UP, "VDD", "sel", 0.0, vdd)
-        selp = self.core(START, "VSS", "selp", vdd, 0.0)
+        sel = self.core(SELECT_PULL_UP, "VDD", "sel", 0.0, vdd) if set(SELECT_PULL_UP) <= present else 0.0
+        selp = self.core(START, "VSS", "selp", vdd, 0.0) if set(START) <= present else 0.0
+        n_core = {"sel": selb + sel, "RS": 0.0}.get(self.circuit.device("NSINK").gate)
+        p_core = {"selp": selb + sel + selp, "selb": selb}.get(self.circuit.device("PSOURCE").gate)
+        if n_core is None or p_core is None:
+            raise SettleError("NSINK must be gated by sel or RS and PSOURCE by selp or selb")
 
-        n_mirror = self.mirror(SINK, "VSS", N_DIODE, N_OUTPUT, vdd)
+        n_mirror = self.mirror(SINK_ON_RS if "NSINKB" in present else SINK, "VSS", N_DIODE, N_OUTPUT, vdd)
         p_mirror = self.mirror(SOURCE, "VDD", P_DIODE, P_OUTPUT, 0.0)
         nd = self.gate(n_mirror, "nd", vnwell)
         pd = self.gate(p_mirror, "pd", vpwell)
@@ -455,7 +467,7 @@ class Row:
         n_slew = self.well(n_mirror, "NW", vnwell, vdd, self.nwell, pwell_of)
         p_slew = self.well(p_mirror, "PW", vpwell, 0.0, self.pwell, nwell_of)
         select = n_mirror.branch(vdd)[0] + p_mirror.branch(0.0)[0]
-        return Prediction(self.corner.name, selb, sel, selp, nd, pd, n_slew, p_slew, select)
+        return Prediction(self.corner.name, selb, sel, selp, nd, pd, n_slew, p_slew, select, n_core, p_core)
 
 
 def resized(circuit, widths):
@@ -491,7 +503,7 @@ def predict(corner, table=None, junctions=None, bitcell=None, sizes=None, widths
 TARGET = 3.0e-9
 # width groups: the devices that take one width, and the field of DriverSizes that sets it
 GROUPS = {
-    "NSINK": (("NSINK",), "sink_w"),
+    "NSINK": (("NSINK", "NSINKB"), "sink_w"),
     "NCAS": (("NCAS",), "cas_w"),
     "NDIODE": (("NDIODE",), "diode_w"),
     "NPUSH": (("NPUSH",), "out_w"),
@@ -499,8 +511,8 @@ GROUPS = {
     "PCAS": (("PCAS",), "p_cas_w"),
     "PDIODE": (("PDIODE",), "p_diode_w"),
     "PPUSH": (("PPUSH",), "p_out_w"),
-    # the core's select path, whose NAND has no field of its own
-    "NAND": (("SAN", "SBN"), None),
+    # the core's select path
+    "NAND": (("SAN", "SBN"), "decode_n_w"),
     "SELECT": (("SLP", "SLPB"), "select_p_w"),
     "START": (("STN",), "start_n_w"),
 }
@@ -525,8 +537,13 @@ class Search:
         self.memos = {corner.name: {} for corner in self.corners}
         self.found = {}
 
+    def names(self, group):
+        """The devices of group that the drivers hold; a topology without some of them leaves them out."""
+        present = {device.name for device in self.circuit.devices}
+        return tuple(name for name in GROUPS[group][0] if name in present)
+
     def drawn(self, group):
-        names = GROUPS[group][0]
+        names = self.names(group)
         widths = {self.circuit.device(name).width for name in names}
         if len(widths) != 1:
             raise SettleError(f"the devices {', '.join(names)} of group {group} differ in width")
@@ -535,7 +552,7 @@ class Search:
     def ladder(self, group):
         """The widths that group may take: the drawn width times whole powers of RATIO, to 0.01 um, within
         the curves' widths of its kind and length at every corner."""
-        device = self.circuit.device(GROUPS[group][0][0])
+        device = self.circuit.device(self.names(group)[0])
         low, high = 0.0, math.inf
         for table in self.tables.values():
             widths = table.widths(device.kind, device.length)
@@ -550,7 +567,7 @@ class Search:
         return [device.width if step == 0 else width for step, width in zip(steps, widths)]
 
     def widths(self, state):
-        return {name: width for group, width in state.items() for name in GROUPS[group][0]}
+        return {name: width for group, width in state.items() for name in self.names(group)}
 
     def predict(self, state, corner):
         key = (corner.name, tuple(sorted(state.items())))
@@ -566,7 +583,7 @@ class Search:
     def cost(self, state):
         """Largest select current over the corners, then the total width."""
         return (max(self.predict(state, corner).select_current for corner in self.corners),
-                sum(len(GROUPS[group][0]) * width for group, width in state.items()))
+                sum(len(self.names(group)) * width for group, width in state.items()))
 
 
 def _moves(search, state, ladders):
@@ -627,12 +644,13 @@ def propose(search, groups, target=TARGET, steps=STEPS) -> dict:
 
 
 def _proposal(search, groups, target, steps) -> dict:
+    groups = tuple(group for group in groups if search.names(group))
     found = propose(search, groups, target, steps)
     state = found["state"]
     devices = {}
     for group in groups:
-        names, field = GROUPS[group]
-        for name in names:
+        field = GROUPS[group][1]
+        for name in search.names(group):
             device = search.circuit.device(name)
             devices[name] = {"kind": device.kind, "width": state[group], "length": device.length,
                              "drawn_width": device.width, "field": field}

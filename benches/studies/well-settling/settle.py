@@ -77,6 +77,14 @@ def row_netlist(sizes, resized):
     return cells.HEADER + circuit.netlist()
 
 
+def probes(netlist):
+    """The probes whose nets the drivers hold: sel and selp are left out of a topology without them."""
+    drivers = netlist[netlist.index(".subckt dlc_welldrv"):]
+    drivers = drivers[:drivers.index(".ends")]
+    nets = {word for line in drivers.splitlines() if line.startswith("X") for word in line.split()[1:5]}
+    return tuple(probe for probe in PROBES if not probe.startswith("xr.xdrv.") or probe[8:] in nets)
+
+
 def deck(corner, netlist):
     levels = wellsettle.rails(corner)
     vdd = levels.vdd
@@ -103,7 +111,7 @@ xr rs rbball vnwell vpwell {bitlines} wl vdd vss nw pw dlc_row8_drv
 set wr_vecnames
 set wr_singlescale
 tran {STEP:g} {STOP:g}
-wrdata wave.txt {' '.join(f'v({probe})' for probe in PROBES)}
+wrdata wave.txt {' '.join(f'v({probe})' for probe in probes(netlist))}
 .endc
 .end
 """
@@ -112,10 +120,12 @@ wrdata wave.txt {' '.join(f'v({probe})' for probe in PROBES)}
 def wave(path):
     lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
     header = lines[0]
-    if header != ["time", *(f"v({probe})" for probe in PROBES)]:
+    names = [word[2:-1] for word in header[1:]]
+    if header[:4] != ["time", "v(wl)", "v(nw)", "v(pw)"] or [name for name in PROBES if name in names] != names \
+            or header[1:] != [f"v({name})" for name in names]:
         raise ValueError(f"{path}: columns {header} are not time and the probes")
     columns = list(zip(*[[float(word) for word in line] for line in lines[1:]]))
-    return dict(zip(["time", *PROBES], columns))
+    return dict(zip(["time", *names], columns))
 
 
 def stage_times(data, levels):
@@ -125,7 +135,9 @@ def stage_times(data, levels):
     start = wellsettle.crossing(data["time"], data["wl"], vdd / 2, True)
     found = {}
     for name, level, rising in (("selb", 0.1 * vdd, False), ("sel", 0.9 * vdd, True), ("selp", 0.1 * vdd, False)):
-        moment = wellsettle.crossing(data["time"], data[f"xr.xdrv.{name}"], level, rising)
+        moment = None
+        if f"xr.xdrv.{name}" in data:
+            moment = wellsettle.crossing(data["time"], data[f"xr.xdrv.{name}"], level, rising)
         found[name] = None if moment is None else (moment - start) * 1e9
     return found
 
