@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from reusablewellsizer import kit, shifter, spice, wellsettle
-from reusablewellsizer.drivers import DriverSizes
+from reusablewellsizer.drivers import A24, DriverSizes
 from reusablewellsizer.layout import row_junctions
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -75,3 +75,25 @@ def test_prediction_matches_ngspice_at_tt(tmp_path):
     assert wellsettle.error_percent(predicted.settle, simulated["settle"]) <= 25
     assert wellsettle.error_percent(predicted.nw_settle, simulated["nw_settle"]) <= 25
     assert wellsettle.error_percent(predicted.pw_settle, simulated["pw_settle"]) <= 25
+
+
+def test_study_probes_only_the_nets_of_the_drivers():
+    study = _study()
+    present = study.probes(study.ROW.read_text())
+    assert "xr.xdrv.sel" not in present and "xr.xdrv.selp" not in present and "xr.xdrv.selb" in present
+    earlier = study.probes(study.row_netlist(A24, {}))
+    assert earlier == study.PROBES
+
+
+def test_study_reads_a_wave_without_sel(tmp_path):
+    study = _study()
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(wl) v(nw) v(pw) v(xr.xdrv.selb)\n 0 0 2 -1 1\n 1e-9 1 1 0 0\n")
+    assert set(study.wave(path)) == {"time", "wl", "nw", "pw", "xr.xdrv.selb"}
+    for header in (" time v(wl) v(nw) v(pw) v(xr.xdrv.other)", " time v(nw) v(wl) v(pw)",
+                   " time v(wl) v(nw) v(pw) v(xr.xdrv.nd) v(xr.xdrv.selb)"):
+        path.write_text(header + "\n" + " ".join(["0"] * len(header.split())) + "\n")
+        with pytest.raises(ValueError, match="are not time and the probes"):
+            study.wave(path)
+    assert study.cell(None, None) == "no node" and study.cell(None, 0.5) == "none / 0.50"
+    assert study.cell(0.25, 0.5) == "0.25 / 0.50"

@@ -196,13 +196,20 @@ def compare(corners, netlist, sizes, resized, folder, workers):
         sim = stage_times(data, levels)
         pred = {"selb": predicted.selb, "sel": predicted.selb + predicted.sel,
                 "selp": predicted.selb + predicted.sel + predicted.selp}
-        stages.append((corner.name, sim, {name: value * 1e9 for name, value in pred.items()}))
+        held = {name for name in pred if f"xr.xdrv.{name}" in data}
+        stages.append((corner.name, sim, {name: value * 1e9 for name, value in pred.items() if name in held}))
     print()
     print("| Corner | selb sim / pred (ns) | sel sim / pred (ns) | selp sim / pred (ns) |")
     print("|---|---|---|---|")
     for name, sim, pred in stages:
-        print(f"| {name} | " + " | ".join(f"{sim[stage]:.2f} / {pred[stage]:.2f}" if sim[stage] is not None
-                                           else f"none / {pred[stage]:.2f}" for stage in ("selb", "sel", "selp")) + " |")
+        print(f"| {name} | " + " | ".join(cell(sim[stage], pred.get(stage)) for stage in ("selb", "sel", "selp")) + " |")
+
+
+def cell(simulated, predicted):
+    """A stage's simulated and predicted times; a node that the drivers do not hold has neither."""
+    if predicted is None:
+        return "no node"
+    return f"{simulated:.2f} / {predicted:.2f}" if simulated is not None else f"none / {predicted:.2f}"
 
 
 if __name__ == "__main__":
