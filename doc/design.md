@@ -41,11 +41,11 @@ The row is 26.85 um by 6.45 um, and its tub has the junctions below (`wellsizer 
 
 The drivers and shifters of a row are the cell dlc_welldrv (cells/dlc_welldrv.spice, written by `wellsizer netlist` from reusablewellsizer.drivers), so far as a schematic. The cell has no layout yet.
 
-Each output device mirrors a diode-connected device in its own well's frame, so its drive is set by a core current and not by the pulse. While the row is selected, a core sink draws a current through a limiting cascode from a pfet diode whose source is NW, and a wide pfet mirror pulls NW to VDD. The p side is the mirror image, with a core pfet source and a low-threshold pfet cascode feeding an nfet diode on PW, mirrored by a wide nfet that pulls PW to VSS. The diode and its mirror sit in the row's own well, so their body follows their source. While the row is dormant, a weak long pfet with its gate at VDD holds NW at VNWELL, and on the p side the leakage of the one-shot's core source biases a diode that holds PW at VPWELL through its mirror. After every fall of the row to dormant, and at power-up, a one-shot core current drives mirrors that return both wells and clear the select diodes. The p side starts from selp, one inverter after the n side's sel, so that the p-well does not lead at select and couple the n-well past VNWELL. Gate capacitors on sel, selb and retb damp what the RS edge couples onto them. During a power-up a gate capacitor on each return mirror's diode node holds it near the core rail while the well rail ramps, so that the mirror follows the ramp before the core can run the one-shot. No gate of the p side sits on a rail. There is no latch.
+Each output device mirrors a diode-connected device in its own well's frame, so its drive is set by a core current and not by the pulse. While the row is selected, a core sink draws a current through a limiting cascode from a pfet diode whose source is NW, and a wide pfet mirror pulls NW to VDD. The p side is the mirror image, with a core pfet source and a low-threshold pfet cascode feeding an nfet diode on PW, mirrored by a wide nfet that pulls PW to VSS. The diode and its mirror sit in the row's own well, so their body follows their source. While the row is dormant, a weak long pfet with its gate at VDD holds NW at VNWELL, and on the p side the leakage of the one-shot's core source biases a diode that holds PW at VPWELL through its mirror. After every fall of the row to dormant, and at power-up, a one-shot core current drives mirrors that return both wells and clear the select diodes. The n-side sink starts on RS itself, with the decoded enable rbn in series, and the p-side source on selb, one NAND after RS, so that the p-well does not lead at select and couple the n-well past VNWELL. Gate capacitors on selb and retb damp what the RS edge couples onto them. During a power-up a gate capacitor on each return mirror's diode node holds it near the core rail while the well rail ramps, so that the mirror follows the ramp before the core can run the one-shot. No gate of the p side sits on a rail. There is no latch.
 
 The p-side cascodes PCAS and PRCAS and the n-side return mirror (NRDIODE, NPULL, NCLEAR) are the kit's low-threshold pfet (sky130_fd_pr__pfet_01v8_lvt, 0.35 um at the shortest), and PCLEARCAS and the p-side return mirror (PRDIODE, PPULL, PCLEAR) the low-threshold nfet (sky130_fd_pr__nfet_01v8_lvt). The plan names only sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8. The low-threshold devices have the same gate oxide and draw with one more implant layer, and with the standard devices in their place the p-well was not selected at ss and -40 C with VDD 0.8 V and a 2.0 V pulse, nor cleared at a 0.5 V pulse, and the return mirrors of standard devices did not follow the well rails during a power-up (study Level shifters and well drivers, Attempts).
 
-The shifter bench (study Level shifters and well drivers, Mirror-outputs topology) finds the cell switching both ways at all 30 points, within the dormant budget at every barred corner and within one well pulse of selected bias at every corner, so the topology is chosen under the first rule of the table below. Its peak oxide voltage at the nominal point is 1.031 to 1.045 V, within 1.05 V at every corner. It comes up dormant in the allowed power-up order at every corner but ss and -40 C, where the n-well lags VNWELL over the ramps of 0.1 and 1 us with up to 0.41 V of forward bias, so the rows powerup_forward and powerup_state stay on signoff/pending (study Level shifters and well drivers, Power-up of a24).
+The shifter bench (study Level shifters and well drivers, Mirror-outputs topology) finds the cell switching both ways at all 30 points, within the dormant budget at every barred corner and within one well pulse of selected bias at every corner, so the topology is chosen under the first rule of the table below. Its peak oxide voltage at the nominal point is 1.033 to 1.046 V, within 1.05 V at every corner (attempt a25). It comes up dormant in the allowed power-up order at every corner but ss and -40 C, where the n-well lags VNWELL over the ramps of 0.1 and 1 us with up to 0.41 V of forward bias, so the rows powerup_forward and powerup_state stay on signoff/pending (study Level shifters and well drivers, Power-up of a25).
 
 A row's well state follows the levels of RS and RBBALL alone. While RS is low or RBBALL is high, a DC path brings the row to its dormant state, whatever the power-up and whatever state any internal latch holds. While RS is high and RBBALL is low, the row stays selected for as long as RS stays high. No edge is needed to reach or hold either state.
 

@@ -84,7 +84,7 @@ The prediction lies 2 to 17 mV above the simulation for every device at every co
 | sizes | the `DriverSizes` of the prediction |
 | corners | per corner nw_settle_ns, pw_settle_ns, settle_ns (the larger), stages_ns and select_current_ua |
 | proposal | widths of NSINK, NCAS, NDIODE, NPUSH, PSOURCE, PSOURCEB, PCAS, PDIODE and PPUSH, with the same figures per corner, met and the corners missed |
-| proposal_with_core | the same with the core's select path (SAN, SBN, SLP, SLPB and STN) free as well |
+| proposal_with_core | the same with the core's select path (SAN, SBN, SLP, SLPB and STN, those that the drivers hold) free as well |
 
 ### Device curves
 
@@ -116,7 +116,7 @@ The wells move after the core's select path has switched and the mirror's gate n
 | NW slew | NW | NPUSH and NDIODE | VNWELL to VDD |
 | PW slew | PW | PPUSH and PDIODE | VPWELL to VSS |
 
-nw_settle_ns is selb + sel + nd + NW slew and pw_settle_ns is selb + sel + selp + pd + PW slew. A stack's current at a far-end voltage comes from solving each device's drain voltage in turn from the rail, with its gate and body at their selected levels and its body bias taken from the node below it. A well's current is the stack's current through the diode, at the well's own level, plus the output device's current at the diode's gate voltage and the well's distance from its rail. select_current_ua is the sink's and the source's current with NW at VDD and PW at VSS.
+nw_settle_ns is n_core + nd + NW slew and pw_settle_ns is p_core + pd + PW slew, where the core's share follows the gates of NSINK and PSOURCE: n_core is selb + sel for a sink on sel (a24) and nothing for a sink on RS with NSINKB on rbn in series (a25), and p_core is selb + sel + selp for a source on selp (a24) and selb for a source on selb (a25). A stage whose node the drivers do not hold is 0, and a device group of the proposals that the drivers do not hold is left out. A stack's current at a far-end voltage comes from solving each device's drain voltage in turn from the rail, with its gate and body at their selected levels and its body bias taken from the node below it. A well's current is the stack's current through the diode, at the well's own level, plus the output device's current at the diode's gate voltage and the well's distance from its rail. select_current_ua is the sink's and the source's current with NW at VDD and PW at VSS.
 
 A core node's load is every gate on it at its voltage to its source, and every drawn drain and source on it. The input's edge first kicks the node the wrong way by the overlap (half the gate's edge term) of every device that the input drives on the node, times VDD, over the node's load. A well's load is
 
@@ -138,7 +138,17 @@ Not modeled are the slope of a stage's input (each stage starts from its input's
 | ff_cold | 8.55 / 8.92 | 6.51 / 6.03 | 8.55 / 8.92 | 4.3 | 7.2 |
 | ff_hot | 6.08 / 6.49 | 2.35 / 2.64 | 6.08 / 6.49 | 6.9 | 12.0 |
 
-The drivers at the defaults of `DriverSizes` settle in 6.1 to 23.5 ns, above the 3.0 ns of well_settling at every corner. The core alone takes 1.5 to 10.5 ns before NSINK is fully on (sel at 90 %), simulated and predicted within 10 % of each other at every corner. The select current is predicted at 26.2 uA at tt, against 24.8 uA that ngspice draws from VDD with the drivers selected and unloaded (tests/test_wellsettle.py).
+The drivers of a24, then the defaults of `DriverSizes`, settle in 6.1 to 23.5 ns, above the 3.0 ns of well_settling at every corner. The core alone takes 1.5 to 10.5 ns before NSINK is fully on (sel at 90 %), simulated and predicted within 10 % of each other at every corner. The select current is predicted at 26.2 uA at tt, against 24.8 uA that ngspice draws from VDD with the drivers selected and unloaded (tests/test_wellsettle.py).
+
+With the drivers of a25 (commit 8e2383e), `settle.py --folder F --workers 4` at commit 0cf02e1 gave the figures below in ns. The n-well at ss and -40 C is predicted 30 % late, past the 25 % of sizer_settling_error for one well, while the larger of the two wells is within 13 % at every corner; `signoff run signoff/dlc8x8.toml --only spec -j 4` at 8e2383e gave sizer_settling_error 5.96 to 13.0 %.
+
+| Corner | NW simulated / predicted | PW simulated / predicted | settle simulated / predicted | Error of settle (%) | Larger error of one well (%) |
+|---|---|---|---|---|---|
+| tt | 4.09 / 4.45 | 2.07 / 1.95 | 4.09 / 4.45 | 8.9 | 8.9 |
+| ss_cold | 5.06 / 6.59 | 12.68 / 11.03 | 12.68 / 11.03 | 13.0 | 30.2 |
+| ss_hot | 5.12 / 5.48 | 1.71 / 1.84 | 5.12 / 5.48 | 7.1 | 7.4 |
+| ff_cold | 3.40 / 3.60 | 3.24 / 2.78 | 3.40 / 3.60 | 5.9 | 14.1 |
+| ff_hot | 3.01 / 3.38 | 1.02 / 1.19 | 3.01 / 3.38 | 12.3 | 17.1 |
 
 ### Proposals
 
@@ -167,3 +177,5 @@ The search moves one group of devices at a time by one step of a ladder of ratio
 | ff_hot | 2.64 / 2.94 | 54.4 | 1.52 / 1.70 | 52.0 |
 
 The select path alone cannot meet 3.0 ns. At the four corners other than ff and 100 C the core takes 2.6 to 10.3 ns before NSINK is fully on (predicted, sel at 90 %), which leaves at most 0.4 ns for the mirrors, so the proposal meets the target at ff and 100 C only. With the core free as well, the proposal meets 3.0 ns at four corners in both the prediction and ngspice. At ss and -40 C no single step within the curves' widths brought it closer, and it settles in 7.07 ns simulated: there the pfets of the select pull-up and of the p-side source have a threshold near VDD, and sel and selp take 2.8 and 3.0 ns in ngspice. With these widths the p-well's prediction is 24 and 26 % early at -40 C. In ngspice pd starts to rise only once selp is near VSS, while the n-well, falling at the same time, pulls the p-well down through their junction (to -1.33 V at ss and -40 C). Neither proposal has been run on the shifter, power-up or stress benches, and their dormant power and oxide voltage are not predicted.
+
+For a25, `make size` at 8e2383e proposes with the core NSINK and NSINKB 2.83, NCAS 1.41, NDIODE 2.25, NPUSH 14.14, PSOURCE and PSOURCEB 16.97, PCAS 4.24, PDIODE 0.5, PPUSH 3.54 and SAN and SBN 4.0 um, predicted to meet 3.0 ns at every corner (2.99 ns at ss and -40 C). In ngspice it settles in 1.85, 4.38, 2.29, 1.53 and 1.45 ns at tt, ss and -40 C, ss and 100 C, ff and -40 C and ff and 100 C, but puts 1.170 V across NDIODE and draws 1.06 of the dormant budget at ff and 100 C (attempt 7 of the study Word-line pulse of a row), neither of which the search sees.

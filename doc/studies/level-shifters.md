@@ -44,21 +44,19 @@ Every 30-point table below was made by `benches/studies/driver-topologies/points
 
 ## Mirror-outputs topology
 
-The cell carries this topology at the sizes of attempt a24, the defaults of `DriverSizes` in reusablewellsizer.drivers. `benches/studies/driver-topologies/mirror_outputs.py OUT --set NAME=VALUE` writes a variant with any size changed.
+The cell carries this topology at the sizes of attempt a25, the defaults of `DriverSizes` in reusablewellsizer.drivers. `benches/studies/driver-topologies/mirror_outputs.py OUT --set NAME=VALUE` writes a variant with any size changed, and `--row PATH` also writes dlc_row8_drv with it. In a25 the n-side sink starts on RS itself, with rbn in series, and the p-side source on selb, one NAND after RS, so neither waits for sel and selp, which a25 leaves out (study Word-line pulse of a row, Attempts at well settling). `A24` in reusablewellsizer.drivers holds the sizes and gates of a24.
 
 Every output device is the mirror of a diode in its own well's frame, so its drive is set by a core current and not by the pulse. The diode and the output device that pull a well towards the core rail sit in the row's own well (body NW or PW), so their source follows the well and a wide pulse does not raise their threshold. The selected level is held by a core current that flows for as long as the row is selected. The dormant level is held by a weak pfet on the n side and by a mirror biased by a core device's leakage on the p side, and is reached quickly through a one-shot core current after the row falls dormant. There is no latch, so both states are set by the levels of RS and RBBALL.
 
 | Device | Type | W/L (um) | Drain, gate, source, body | Role |
 |---|---|---|---|---|
-| SAP, SBP, SAN, SBN, RBP, RBN | core | 2.0, 2.0, 0.84, 0.84, 0.84, 0.42 over 0.15 | | NAND decode selb = not (RS and not RBBALL) |
-| SLP, SLPB, SLN | core | 1.0, 1.0, 0.42 over 0.15 | sel, selb | sel = not selb, with two pfets in series for leakage |
-| STP, STN | core | 0.42/0.15, 0.5/0.15 | selp, sel | selp = not sel, which starts the p side one gate after the n side |
-| CSEL, CSELB, CRETB | nfet | 1.5/1.0, 2.0/1.0, 2.0/1.0 | VSS, sel, selb or retb, VSS | gate capacitors that damp what the RS edge couples onto sel, selb and retb |
-| LP, LN, LC, HP, HN | core | 0.42/0.15, LC nfet 8/8 as a capacitor | late, hold | late charges slowly after RS falls, and hold = not late |
+| SAP, SBP, SAN, SBN, RBP, RBN | core | 2.0, 2.0, 2.0, 2.0, 0.84, 0.42 over 0.15 | | NAND decode selb = not (RS and not RBBALL), which starts the p side |
+| CSELB, CRETB | nfet | 2.0/1.0 each | VSS, selb or retb, VSS | gate capacitors that damp what the RS edge couples onto selb and retb |
+| LP, LN, LC, HP, HN | core | LN 2.0/0.15, the others 0.42/0.15, LC nfet 8/8 as a capacitor | late, hold | late falls within an access and charges slowly after RS falls, and hold = not late |
 | RTP1, RTP2, RTN1, RTN2 | core | 2.0, 0.84, 0.84, 0.84 over 0.15 | retb | one-shot retb = not (selb and hold), low after each fall to dormant and at power-up |
-| NSINK | nfet | 1.0/0.15 | nx, sel, VSS, VSS | n-side select current |
+| NSINK, NSINKB | nfet | 2.0/0.15 each | nx, RS, nxs and nxs, rbn, VSS | n-side select current, started by RS itself |
 | NCAS | nfet | 1.0/0.5 | nd, VDD, nx, VSS | cascode that limits the select current |
-| NDIODE | pfet | 8.0/0.18 | nd, nd, NW, NW | diode in the row's n-well |
+| NDIODE | pfet | 9.0/0.18 | nd, nd, NW, NW | diode in the row's n-well |
 | NPUSH | pfet | 20/0.18 | VDD, nd, NW, NW | pulls NW to VDD while selected |
 | NRESET | pfet | 0.42/8 | nd, VDD, NW, NW | returns nd to NW |
 | NHOLD | pfet | 0.42/16 | NW, VDD, VNWELL, VNWELL | holds NW at VNWELL while dormant |
@@ -67,7 +65,7 @@ Every output device is the mirror of a diode in its own well's frame, so its dri
 | NRRESET | pfet | 0.42/8 | nr, VDD, VNWELL, VNWELL | returns nr to VNWELL |
 | NRAMP | pfet | 7.0/7.0 | VDD, nr, VDD, VDD | gate capacitor that holds nr near VDD while VNWELL ramps at power-up, so that NPULL conducts |
 | NCLEAR, NCLEARCAS | pfet_lvt, pfet | 1.0/0.35, 1.0/0.15 | nd, nr and VDD, VNWELL | lift nd to NW during the one-shot |
-| PSOURCE, PSOURCEB | pfet | 6.0/0.15 each | px, selp, VDD, VDD | p-side select current |
+| PSOURCE, PSOURCEB | pfet | 6.0/0.15 each | px, selb, VDD, VDD | p-side select current |
 | PCAS | pfet_lvt | 12/0.5 | pd, VSS, px, VDD | cascode into the p domain |
 | PDIODE, PPUSH | nfet | 0.5/0.15, 20/0.15 | pd and VSS, pd, PW, PW | diode in the row's p-well and its mirror to VSS |
 | PRSOURCE, PRSOURCEB, PRCAS | pfet, pfet_lvt | 4.0/0.15, 4.0/0.15, 12/0.5 | pr, retb, VDD | one-shot current of the p side |
@@ -79,7 +77,7 @@ No gate of the p side sits on a rail, because at a 2.0 V pulse a device with its
 
 ### Attempts
 
-Attempts a1 to a9 were made with `mirror_outputs.py` as committed at c1a4c44 and its earlier states, and a10 to a22 with that generator at 9ef09d6, whose defaults were those of a9. Attempts a23 and a24 and the probes between them were made with `mirror_outputs.py` at 3cb24e5 and its uncommitted states before it. Only a9, a21, a22 and a24 can be written again from a commit (a9 from c1a4c44, a21 and a22 from `DriverSizes` at b5e9b67, a24 from `DriverSizes` at 3cb24e5). The size lists of the others are not kept. Each row is `points.py` over the 30 points unless it names a subset.
+Attempts a1 to a9 were made with `mirror_outputs.py` as committed at c1a4c44 and its earlier states, and a10 to a22 with that generator at 9ef09d6, whose defaults were those of a9. Attempts a23 and a24 and the probes between them were made with `mirror_outputs.py` at 3cb24e5 and its uncommitted states before it. Only a9, a21, a22 and a24 can be written again from a commit (a9 from c1a4c44, a21 and a22 from `DriverSizes` at b5e9b67, a24 from `DriverSizes` at 3cb24e5). a25 was made with `mirror_outputs.py` at c55fc29 and is the default of `DriverSizes` from commit 8e2383e, where `A24` writes a24 again. The size lists of the others are not kept. Each row is `points.py` over the 30 points unless it names a subset.
 
 | Attempt | Change | Points switched of 30 | Edges missed | Note |
 |---|---|---|---|---|
@@ -97,6 +95,7 @@ Attempts a1 to a9 were made with `mirror_outputs.py` as committed at c1a4c44 and
 | a23 | a21 with the start selp, the gate capacitors CSEL, CSELB and CRETB, low-threshold return mirrors with NRAMP 7/7 and PRCAP 3/3 um, NDIODE 8/0.18, NPUSH 20/0.18, return mirrors 0.35 um long, PSOURCE 6, PCAS and PRCAS 12/0.5 um | 30 | 0 | power-up dormant at four corners; at ss and -40 C the n-well lags over 0.1 and 1 us (extracted tile: forward bias 0.413 V, 2 wrong wells at each of these ramps) |
 | probes | a23 with NRSINK, NRGATE and NRCAS at 1.5, 2.0 and 3.0 um | subset | | PW dormant at ss, -40 C, VDD 0.8 V, 2.0 V pulse -1.845, -1.810 and -1.735 V against a band edge of -1.8 V |
 | a24 | a23 with NRSINK, NRGATE and NRCAS at 2.0 um and PRSOURCE and PRSOURCEB at 4.0 um | 30 | 0 | chosen; PW dormant -2.001 V at the same point |
+| a25 | a24 with NSINK on RS and NSINKB on rbn in series, both 2.0 um, PSOURCE and PSOURCEB on selb, sel and selp left out, LN 2.0, SAN and SBN 2.0 and NDIODE 9.0 um (attempt 6 of the study Word-line pulse of a row) | 30 | 0 | chosen; settles faster than a24 at every corner (3.02 to 12.68 ns against 4.29 to 20.06 ns) and returns after a 20 ns access at ss and -40 C |
 
 The changes from a21 to a23 answer the causes that the waveforms of a21's runs showed (those runs and the probes of single changes are not kept). The peak at NRESET and NHOLD came from the p-well leading at select and coupling the n-well above VNWELL, so the p side now starts from selp, one gate after sel. NDIODE peaked because its threshold at -40 C needs more gate-source voltage than the cascode's headroom left, and the shorter diode and NPUSH (0.18 um) and the wider diode lower it. The p-side cascode, low-threshold and 0.35 um long, leaked enough to pull px below VSS; at 12/0.5 um it does not. The RS edge coupled bumps onto sel and selb that opened NSINK for a moment after deselect, which the gate capacitors damp. For power-up, sizes alone did not bring the n-well up dormant: the return mirror must conduct before the core does, hence its low-threshold devices, and its gate must stay near VDD while VNWELL ramps. With NRAMP at 5/5 um the n-well left its band at the end of a ramp, at 6/6 um it kept 28 mV of margin, and 7/7 um was taken.
 
@@ -149,11 +148,74 @@ At ss and -40 C with VDD 0.8 V and a 2.0 V pulse NW selected is 0.900 V, the tig
 
 points switched both ways 30 of 30, edges missed 0 of 120, dormant power within budget at 4 of 4 barred corners, selected bias within one pulse at 5 of 5 corners. The dormant power is at most 0.66 of the budget (ff and 100 C) and the selected bias at most 0.86 of a well pulse (ff and 100 C). `signoff run signoff/dlc8x8.toml --only spec` at commit 3cb24e5, whose shifter bench takes C from eight extracted tiles, gave no edge missed at the 30 points, 0.655 for the dormant power and 0.862 for the selected bias.
 
+### Figures of a25
+
+`points.py --drivers cells/dlc_welldrv.spice --folder F --workers 4` at commit 8e2383e gave the following on the schematic tile.
+
+| Corner | VDD (V) | Pulse (V) | NW selected (V) | PW selected (V) | NW dormant (V) | PW dormant (V) | Edges missed | Peak oxide (V) | Device |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.8 | 0.5 | 0.776 | 0.001 | 1.302 | -0.500 | 0 | 0.834 | XNCAS |
+| tt | 0.8 | 1.0 | 0.776 | 0.001 | 1.800 | -1.000 | 0 | 1.024 | XNPULL |
+| tt | 0.8 | 2.0 | 0.789 | 0.001 | 2.800 | -2.000 | 0 | 2.012 | XNPULL |
+| tt | 1.0 | 0.5 | 0.967 | 0.002 | 1.503 | -0.500 | 0 | 1.032 | XRTP1 |
+| tt | 1.0 | 1.0 | 0.967 | 0.002 | 2.000 | -1.000 | 0 | 1.033 | XNPULL |
+| tt | 1.0 | 2.0 | 0.969 | 0.002 | 3.000 | -2.000 | 0 | 2.031 | XNPULL |
+| ss_cold | 0.8 | 0.5 | 0.782 | 0.000 | 1.300 | -0.498 | 0 | 0.920 | XNDIODE |
+| ss_cold | 0.8 | 1.0 | 0.783 | 0.000 | 1.800 | -1.000 | 0 | 1.152 | XPCLEARCAS |
+| ss_cold | 0.8 | 2.0 | 0.890 | 0.000 | 2.800 | -2.002 | 0 | 2.060 | XPCLEARCAS |
+| ss_cold | 1.0 | 0.5 | 0.977 | 0.001 | 1.497 | -0.500 | 0 | 1.042 | XNDIODE |
+| ss_cold | 1.0 | 1.0 | 0.977 | 0.001 | 2.000 | -1.000 | 0 | 1.045 | XNDIODE |
+| ss_cold | 1.0 | 2.0 | 0.984 | 0.001 | 3.000 | -2.000 | 0 | 2.022 | XPCAS |
+| ss_hot | 0.8 | 0.5 | 0.776 | 0.001 | 1.300 | -0.500 | 0 | 0.826 | XRTP1 |
+| ss_hot | 0.8 | 1.0 | 0.776 | 0.001 | 1.800 | -1.000 | 0 | 1.062 | XNRESET |
+| ss_hot | 0.8 | 2.0 | 0.782 | 0.001 | 2.799 | -2.000 | 0 | 2.175 | XNRESET |
+| ss_hot | 1.0 | 0.5 | 0.967 | 0.002 | 1.500 | -0.500 | 0 | 1.031 | XRTP1 |
+| ss_hot | 1.0 | 1.0 | 0.967 | 0.002 | 1.999 | -1.000 | 0 | 1.046 | XNRESET |
+| ss_hot | 1.0 | 2.0 | 0.969 | 0.002 | 2.999 | -2.000 | 0 | 2.148 | XNRESET |
+| ff_cold | 0.8 | 0.5 | 0.769 | 0.001 | 1.302 | -0.500 | 0 | 0.858 | XNDIODE |
+| ff_cold | 0.8 | 1.0 | 0.770 | 0.001 | 1.800 | -1.000 | 0 | 1.076 | XPCLEARCAS |
+| ff_cold | 0.8 | 2.0 | 0.816 | 0.001 | 2.800 | -2.000 | 0 | 2.042 | XPCLEARCAS |
+| ff_cold | 1.0 | 0.5 | 0.959 | 0.002 | 1.502 | -0.501 | 0 | 1.034 | XRTP1 |
+| ff_cold | 1.0 | 1.0 | 0.959 | 0.002 | 2.000 | -1.000 | 0 | 1.040 | XNPULL |
+| ff_cold | 1.0 | 2.0 | 0.963 | 0.002 | 3.000 | -2.000 | 0 | 2.037 | XNPULL |
+| ff_hot | 0.8 | 0.5 | 0.779 | 0.003 | 1.300 | -0.500 | 0 | 0.825 | XCSELB |
+| ff_hot | 0.8 | 1.0 | 0.787 | 0.003 | 1.800 | -1.000 | 0 | 1.064 | XNRESET |
+| ff_hot | 0.8 | 2.0 | 0.816 | 0.001 | 2.800 | -2.000 | 0 | 2.134 | XNRESET |
+| ff_hot | 1.0 | 0.5 | 0.961 | 0.004 | 1.500 | -0.500 | 0 | 1.025 | XCSELB |
+| ff_hot | 1.0 | 1.0 | 0.963 | 0.004 | 2.000 | -1.000 | 0 | 1.037 | XNPULL |
+| ff_hot | 1.0 | 2.0 | 0.971 | 0.003 | 3.000 | -2.000 | 0 | 2.106 | XNRESET |
+
+| Corner | Drivers dormant (pW) | Cells tied C (pW) | Budget (pW) | Over budget | Selected power (uW) | Pulse energy (fJ) | Selected bias ratio |
+|---|---|---|---|---|---|---|---|
+| tt | 17.52 | 300.9 | 100.3 | 0.1747 | 25.33 | 700.1 | 0.3618 |
+| ss_cold | 0.04299 | 0.4559 | -1.287 | 1e+12 | 5.367 | 797.9 | 0.06727 |
+| ss_hot | 996.5 | 5674 | 1891 | 0.5269 | 25.76 | 839.5 | 0.3068 |
+| ff_cold | 0.2774 | 10.87 | 3.623 | 0.07657 | 18.58 | 557.1 | 0.3335 |
+| ff_hot | 2.378e+04 | 1.162e+05 | 3.873e+04 | 0.614 | 50.46 | 579.6 | 0.8707 |
+
+points switched both ways 30 of 30, edges missed 0 of 120, dormant power within budget at 4 of 4 barred corners, selected bias within one pulse at 5 of 5 corners. The dormant power is at most 0.614 of the budget and the selected bias at most 0.871 of a well pulse, both at ff and 100 C. `signoff run signoff/dlc8x8.toml --only spec -j 4` at the same commit, with eight extracted tiles, gave no edge missed at the 30 points, 0.6136 for the dormant power and 0.8707 for the selected bias. At ss and -40 C with VDD 0.8 V and a 2.0 V pulse NW selected is 0.890 V, 10 mV below a24's. Every dormant level lies within 5 mV of its rail.
+
 ### Oxide voltage
 
 The peak oxide voltage at the nominal point (VDD 1.0 V, 1.0 V pulse) of a24 is 1.031 V at tt (NPULL), 1.045 V at ss and -40 C (NDIODE), 1.035 V at ss and 100 C (STN), 1.038 V at ff and -40 C (NPULL) and 1.035 V at ff and 100 C (NRESET), within 1.05 V at every corner but with only 5 mV to spare at ss and -40 C. A core device such as STN exceeds VDD because the RS edge, 0.1 ns in the bench, couples its nodes past the rails for a moment; the gate capacitors that damp this were sized on that edge, and a slower edge from a real word-line driver was not run. Away from the nominal point the peak exceeds 1.05 V at VDD 0.8 V with a 1.0 V pulse at ss and -40 C (1.093 V, PCLEARCAS), ss and 100 C (1.065 V, NRESET) and ff and 100 C (1.077 V, NRESET), because the domains then span 1.8 V and the devices whose gate sits on a core rail see VNWELL - VDD or more. At 0.5 V pulses the peak is at most 1.039 V. At 2.0 V pulses it is 2.01 to 2.19 V, in the devices with a gate on a rail of the other domain (NPULL, NRESET, PCAS, PCLEARCAS): the limit is stated at the nominal point only, and a 2.0 V pulse across any such gate is a matter for the stress bench, which is not built.
 
+The peak of a25 at the nominal point is 1.033 V at tt (NPULL), 1.045 V at ss and -40 C (NDIODE), 1.046 V at ss and 100 C (NRESET), 1.040 V at ff and -40 C (NPULL) and 1.037 V at ff and 100 C (NPULL), within 1.05 V at every corner, and on the row's stress bench 1.040 to 1.049 V (study Word-line pulse of a row). Away from the nominal point, at VDD 0.8 V with a 1.0 V pulse, it is higher than a24's: 1.152 V at ss and -40 C (PCLEARCAS), 1.062 V at ss and 100 C and 1.064 V at ff and 100 C (NRESET), and 1.076 V at ff and -40 C (PCLEARCAS), where a24 had 1.039 V. No limit applies there, but the figure is worse.
+
 For a21 the peak at the nominal point was 1.11 to 1.21 V, in NDIODE at tt and at -40 C, in NRESET at ss and 100 C and in PSOURCE at ff and 100 C. The causes and the changes that answer them are under Attempts above.
+
+### Power-up of a25
+
+`signoff run signoff/dlc8x8.toml --only spec -j 4` at commit 8e2383e, with eight extracted tiles on the wells, gave the following in the same form as for a24 below: peak oxide (V), peak forward bias (V) and wrong wells, summed over the two RBBALL levels for the allowed order and the larger of the two for the wrong orders.
+
+| Corner | 0.1 us | 1 us | 10 us | wells first, 1 us, RBBALL low | VDD first, 1 us, RBBALL low |
+|---|---|---|---|---|---|
+| tt | 1.008, 0.218, 0 | 1.006, 0.198, 0 | 1.000, 0.163, 0 | 2.000, 0.326, 0 | 1.001, 0.608, 1 |
+| ss, -40 C | 1.015, 0.412, 2 | 1.006, 0.337, 2 | 1.000, 0.275, 0 | 2.000, 0.453, 0 | 1.006, 0.710, 2 |
+| ss, 100 C | 1.010, 0.210, 0 | 1.000, 0.198, 0 | 1.000, 0.127, 0 | 2.000, 0.269, 0 | 1.001, 0.518, 1 |
+| ff, -40 C | 1.006, 0.226, 0 | 1.003, 0.221, 0 | 1.000, 0.198, 0 | 2.000, 0.329, 0 | 1.002, 0.652, 2 |
+| ff, 100 C | 1.004, 0.214, 0 | 1.001, 0.149, 0 | 1.000, 0.068, 0 | 2.000, 0.154, 0 | 1.001, 0.583, 1 |
+
+The rows powerup_oxide, powerup_forward and powerup_state read 1.0148 V, 0.4122 V and 4 wrong wells at ss and -40 C, as for a24 to the millivolt: the return mirrors and their ramp capacitors are those of a24, and a25 changes only the select path, LN and the decode's nfets, which RS keeps off while it is low. Against a24 the peak oxide voltage is 1 mV lower at ss and -40 C over 0.1 us and 1 mV higher at tt over 0.1 us. `benches/powerup_run.py --netlist cells/dlc6t_tile.spice --drivers D --vdd 1.0 --pulse 1.0` on the schematic tile at c55fc29, with D the a24 cell and the variant of attempt 6, gave at ss and -40 C over 0.1 us 0.405626 V and 0.405636 V of forward bias, 10 uV more for a25, with the same wrong wells. powerup_forward and powerup_state stay on signoff/pending.
 
 ### Power-up of a24
 
@@ -176,6 +238,8 @@ In the wrong orders, wells first puts the full VNWELL - VDD of 2.0 V across the 
 The power-up of a21 (commit b5e9b67, extracted tile) left the n-well wrong in every run of the allowed order, with up to 1.46 V of oxide voltage and up to 0.80 V of forward bias: nothing pulled NW up until VDD reached about 0.5 V, because NHOLD's gate drive during the ramp is only VDD, and at ff and 100 C the one-shot did not fire.
 
 ### Energy of the one-shot
+
+The figures below are those of a24. The script was not run on a25, whose one-shot is timed by LP as in a24 but now also fires after a 20 ns access at ss and -40 C.
 
 `benches/studies/driver-topologies/deselect_energy.py` integrates the rail power of each switch run over the microsecond after RS falls, less the power at the end of the run, and times the one-shot. On the folder of the a24 run above it gave the following at a 1.0 V pulse, against the pulse energy of the same point.
 
