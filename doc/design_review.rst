@@ -3,7 +3,7 @@ Design review
 
 Every finding of the plan's design review (Design review of the DLC row segment plan, R1 to R20) every case of the second review (S1 to S4, in the study Second review cases) and every finding of the driver study (D1 to D3, in the study Level shifters and well drivers) has a row below. A row gives the failing case, its severity, the fix or the reason for none, and the test or run of this project that covers it, with whether that test or run has been run. Where the part that a finding concerns is not built, the row says so, and the finding stays open on signoff/pending under the row of the figure that it concerns.
 
-The well drivers and level shifters of a row are being built as the cell dlc_welldrv, at schematic level only and with no layout yet, in the mirror-outputs topology (study Level shifters and well drivers). Their findings are covered by two benches on that schematic, the shifter bench (``benches/shifter_run.py``, rows shifter_switching, shifter_dormant_power and selected_bias) and the power-up bench (rows powerup_oxide, powerup_forward and powerup_state). The shifter bench's three rows and powerup_oxide are met (``signoff run signoff/dlc8x8.toml --only spec`` at commit 3cb24e5, attempt a24); powerup_forward and powerup_state stay on signoff/pending for ss and -40 C. On the row with its drivers (dlc_row8_drv, the drawn row tub's junctions on NW and PW) the stress bench meets oxide_stress on the schematic, and the wells bench times well_settling, which is missed at every corner, and the return of both wells (study Word-line pulse of a row).
+The well drivers and level shifters of a row are being built as the cell dlc_welldrv, at schematic level only and with no layout yet, in the mirror-outputs topology (study Level shifters and well drivers). Their findings are covered by two benches on that schematic, the shifter bench (``benches/shifter_run.py``, rows shifter_switching, shifter_dormant_power and selected_bias) and the power-up bench (rows powerup_oxide, powerup_forward and powerup_state). The shifter bench's three rows and powerup_oxide are met (``signoff run signoff/dlc8x8.toml --only spec`` at commit 3cb24e5, attempt a24); powerup_forward and powerup_state stay on signoff/pending for ss and -40 C. On the row with its drivers (dlc_row8_drv, the drawn row tub's junctions on NW and PW) the stress bench meets oxide_stress on the schematic, and the wells bench times well_settling, which is missed at every corner (3.02 to 12.68 ns with the drivers of attempt a25), and the return of both wells (study Word-line pulse of a row).
 
 Severity is one of three grades.
 
@@ -48,8 +48,8 @@ Findings of the design review
    * - R3
      - The two wells of a row move in opposite directions and share a junction of tens of femtofarads. With 100 ps of skew at tt the late driver's output device sees 1.08 V, and 1.13 V with 0.2 to 0.5 ns of skew and kit-level loads.
      - critical
-     - The p side starts from selp, one gate after sel starts the n side, so that the p-well does not lead (study Level shifters and well drivers). The stress bench prints each well's overshoot and the peak oxide voltage of every driver device while both wells move. The sizer does not yet hold the kick under 30 mV.
-     - The stress bench (``benches/stress_run.py``, row oxide_stress) at every corner, with its tests in ``tests/test_stress.py``. At commit cbcc069 the peak is 1.038 to 1.046 V, within 1.05 V, but NW dips up to 0.189 V below VDD on its return (ss and 100 C) and PW falls 0.178 V below VPWELL (ss and -40 C), far over 30 mV (study Word-line pulse of a row, Runs). The sizer test with deliberate skew is not built, and oxide_stress stays on signoff/pending for the drivers' layout.
+     - In the drivers of a25 the n side's sink starts on RS and the p side's source on selb, one NAND later, so that the p-well does not lead (study Level shifters and well drivers). The stress bench prints each well's overshoot and the peak oxide voltage of every driver device while both wells move. The sizer does not yet hold the kick under 30 mV.
+     - The stress bench (``benches/stress_run.py``, row oxide_stress) at every corner, with its tests in ``tests/test_stress.py``. With the drivers of a25 (``corners.py`` at commit 8e2383e) the peak is 1.040 to 1.049 V, within 1.05 V, but NW dips up to 0.190 V below VDD on its return (ss and 100 C) and PW falls 0.183 V below VPWELL (ss and -40 C), far over 30 mV (study Word-line pulse of a row, Attempts at well settling). The sizer test with deliberate skew is not built, and oxide_stress stays on signoff/pending for the drivers' layout.
      - Stress bench: yes, peak met on the schematic, overshoot over 30 mV. Skew test: no.
    * - R4
      - At a 0.5 V pulse at ss and -40 C a well needs microseconds, so the disturb test counts zero flips without a pulse reaching the cells. At 2.0 V on VDD = 0.8 V an unstacked output device sees 2.0 V across its oxide.
@@ -67,7 +67,7 @@ Findings of the design review
      - If RS leads WLEN, both wells are in band at the word-line edge and count as 0 for the nominal and the shrunk driver alike. A fast driver shrunk four times still settles well under 3 ns, and a device that drives toward the dormant level never shows in the settling.
      - major
      - The wells bench raises RS and WL together from one edge, the fault shrinks NPUSH, PPUSH, PSOURCE and PSOURCEB four times (NSINK, 1.0 um wide, would be 0.25 um, for which the kit has no model), and the sizer predicts the faulted settling. The drivers are never slowed to catch it.
-     - The fault entry driver_shrunk_4x (``tests/faults/driver_shrunk_4x.patch``) and ``tests/test_wellsettle.py::test_shrunk_drivers_predicted_slow_at_ss_cold``, which predicts the faulted drivers at 28.7 ns at ss and -40 C against 21.0 ns clean, so the fault is one that well_settling could catch. It cannot catch it yet, because the clean drivers miss 3 ns at every corner (pending row driver_shrunk_4x).
+     - The fault entry driver_shrunk_4x (``tests/faults/driver_shrunk_4x.patch``) and ``tests/test_wellsettle.py::test_shrunk_drivers_predicted_slow_at_ss_cold``, which predicts the faulted drivers of a25 at 19.1 ns at ss and -40 C against 11.0 ns clean, so the fault is one that well_settling could catch. The wells bench gave 4.52 to 20.06 ns under the patch against 3.02 to 12.68 ns clean (``corners.py`` at commit 0cf02e1). It cannot catch it yet, because the clean drivers miss 3 ns at every corner (pending row driver_shrunk_4x).
      - Entry: in every ``signoff run``, not caught while the clean drivers fail. Prediction: yes, in ``make test``.
    * - R7
      - At ss and -40 C a PMOS cascode with its gate at VDD pulls a node of the n-well domain no lower than VDD + 0.86 V, which leaves 0.14 V of swing at a 1.0 V pulse and none at 0.5 V.
@@ -173,8 +173,8 @@ Cases S1 to S3 were run on stand-in circuits of kit devices with ideal sources a
      - A 100 fF well returned through a 0.42/1 um PMOS took 4.78 us to reach its dormant band at ss and -40 C, and under a 10 ns pulse train it stayed at 0.992 V, so only the first pulse of a train reached the cells and the planned swing check would still pass.
      - critical
      - The wells bench also times the return of both wells to their dormant bands, and a disturb run fails unless both wells are back in their dormant bands before each new pulse.
-     - The wells bench (``benches/wells_run.py``) times the return of both wells after a 20 ns pulse at every corner (return_ns). At commit cbcc069 the wells return in 4.6 to 14.3 ns at four corners, and at ss and -40 C they do not return at all: the one-shot's delay node falls only to 0.52 V in 20 ns, so the one-shot never fires (study Word-line pulse of a row). No row bounds return_ns, and the disturb bench is not built (pending rows well_settling and disturb_flips). ``benches/studies/run.sh well-return`` ran the stand-in.
-     - Study: yes. Wells bench: yes, no return at ss and -40 C. Disturb bench: no.
+     - The wells bench (``benches/wells_run.py``) times the return of both wells after a 20 ns pulse at every corner (return_ns). With the drivers of a24 (commit cbcc069) the wells did not return at ss and -40 C, because the one-shot's delay node fell only to 0.52 V in 20 ns. In a25 LN is 2.0 um wide, the node falls within 4 ns, and the wells return in 4.7 to 25.3 ns at the five corners (``corners.py`` at commit 8e2383e, study Word-line pulse of a row). No row bounds return_ns, and the disturb bench is not built (pending rows well_settling and disturb_flips). ``benches/studies/run.sh well-return`` ran the stand-in.
+     - Study: yes. Wells bench: yes, the wells return at every corner with the drivers of a25. Disturb bench: no.
    * - S2
      - The cascoded stand-in flipped at no pulse from 0.5 to 2.0 V at ss and -40 C. The capacitor stand-in flipped at no pulse from 1.5 V on 0.8 V, nor at 2.0 V on 1.0 V, and a combined candidate failed from 1.0 V at ss and -40 C.
      - critical
@@ -212,9 +212,9 @@ The study Level shifters and well drivers found the cases below on the chosen dr
    * - D1
      - At the nominal point the mirror-outputs drivers reach 1.11 to 1.21 V of peak oxide voltage, in NDIODE as the sink pulls the diode node down before NW falls, in NRESET, which holds the full pulse while dormant and takes the overshoot of NW as PW leads at select, and in PSOURCE at ff and 100 C. No signed row catches it yet, because oxide_stress needs the stress bench.
      - critical
-     - Attempt a24 (commit 3cb24e5): the p side starts from selp, one gate after the n side; NDIODE and NPUSH are 0.18 um long and the diode 8 um wide; PCAS is 12/0.5 um; gate capacitors damp the RS edge's bumps on sel, selb and retb. The peak at the nominal point is 1.031 to 1.045 V, with 5 mV to spare at ss and -40 C (NDIODE). At VDD 0.8 V with a 1.0 V pulse it is still 1.065 to 1.093 V at three corners, and the capacitors were sized on the bench's 0.1 ns RS edge only.
-     - The shifter bench's peak_oxide_v, printed at every point by ``benches/studies/driver-topologies/points.py`` (study Level shifters and well drivers, Oxide voltage). oxide_stress and the stress bench are not built (pending rows oxide_stress and well_drivers).
-     - Study: yes, met at the nominal point at commit 3cb24e5. Row: no.
+     - Attempt a24 (commit 3cb24e5): the p side starts from selp, one gate after the n side; NDIODE and NPUSH are 0.18 um long and the diode 8 um wide; PCAS is 12/0.5 um; gate capacitors damp the RS edge's bumps on sel, selb and retb. The peak at the nominal point is 1.031 to 1.045 V, with 5 mV to spare at ss and -40 C (NDIODE). At VDD 0.8 V with a 1.0 V pulse it is still 1.065 to 1.093 V at three corners, and the capacitors were sized on the bench's 0.1 ns RS edge only. Attempt a25 (commit 8e2383e) starts the sink on RS and the source on selb and keeps 1.033 to 1.046 V at the nominal point, but at VDD 0.8 V with a 1.0 V pulse it reaches 1.062 to 1.152 V at four corners, where no row sets a bar.
+     - The shifter bench's peak_oxide_v, printed at every point by ``benches/studies/driver-topologies/points.py`` (study Level shifters and well drivers, Oxide voltage), and the stress bench (row oxide_stress, met on the schematic of dlc_row8_drv at 1.040 to 1.049 V with a25; the row stays pending for the drivers' layout).
+     - Study: yes, met at the nominal point at commits 3cb24e5 and 8e2383e. Stress bench: yes, met on the schematic. Points off the nominal one: over 1.05 V, no row.
    * - D2
      - The one-shot after each fall to dormant draws a current set only by the sizes of NRSINK and PRSOURCE, for 11 to 194 ns at VDD 1.0 V and over 900 ns at ss and -40 C with VDD 0.8 V. With the wells' return it takes 5.5 to 12.5 well pulses of energy per access at VDD 1.0 V and a 1.0 V pulse at attempt a24 (4.5 to 6.5 at a21). selected_bias covers only the 10 ns while RS is high.
      - major

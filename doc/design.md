@@ -47,7 +47,7 @@ The p-side cascodes PCAS and PRCAS and the n-side return mirror (NRDIODE, NPULL,
 
 The shifter bench (study Level shifters and well drivers, Mirror-outputs topology) finds the cell switching both ways at all 30 points, within the dormant budget at every barred corner and within one well pulse of selected bias at every corner, so the topology is chosen under the first rule of the table below. Its peak oxide voltage at the nominal point is 1.033 to 1.046 V, within 1.05 V at every corner (attempt a25). It comes up dormant in the allowed power-up order at every corner but ss and -40 C, where the n-well lags VNWELL over the ramps of 0.1 and 1 us with up to 0.41 V of forward bias, so the rows powerup_forward and powerup_state stay on signoff/pending (study Level shifters and well drivers, Power-up of a25).
 
-The cell dlc_row8_drv is the drawn row's schematic with its drivers, and the wells and stress benches drive one word-line pulse into it with the drawn row tub's junctions on NW and PW (study Word-line pulse of a row). Its peak oxide voltage during a pulse is 1.038 to 1.046 V, so oxide_stress is met on the schematic. Its wells settle in 4.3 to 20.1 ns, so well_settling is missed at every corner. The select core that turns the sink and the source on takes most of that time, as the sizer's settling prediction shows (Sizer core, Well settling).
+The cell dlc_row8_drv is the drawn row's schematic with its drivers, and the wells and stress benches drive one word-line pulse into it with the drawn row tub's junctions on NW and PW (study Word-line pulse of a row). With the drivers of a25 its peak oxide voltage during a pulse is 1.040 to 1.049 V, so oxide_stress is met on the schematic. Its wells settle in 3.02 to 12.68 ns, so well_settling is missed at every corner, and they return to their dormant bands within 25.3 ns of RS's fall at every corner. At ss and -40 C the n side's pfets are held back by the oxide limit on their gate drive, and the p side by its core pfets' drive of VDD at most (study Word-line pulse of a row, Attempts at well settling).
 
 A row's well state follows the levels of RS and RBBALL alone. While RS is low or RBBALL is high, a DC path brings the row to its dormant state, whatever the power-up and whatever state any internal latch holds. While RS is high and RBBALL is low, the row stays selected for as long as RS stays high. No edge is needed to reach or hold either state.
 
