@@ -42,16 +42,16 @@ The figures below come from `.ci/run` on a clean clone of commit ac375ed, run on
 | read_snm, mean - 3 sigma of 30 samples | met at all five corners | worst 211.5 mV at ss and -40 C (limit 80 mV) |
 | sizer_vth_shift_error | met at all five corners | worst 13.8 % at ff and -40 C (limit 25 %) |
 | faults dnw_enclosure_missing, pwell_strap_open | caught by drc and lvs | |
-| oxide_stress on the schematic row with its drivers (dlc_row8_drv, the drawn row tub's junctions) | met on the schematic, open for the drivers' layout (`signoff run signoff/dlc8x8.toml --only spec` at commit db1e260) | 1.038 to 1.046 V |
-| well_settling on the same schematic | open, missed at every corner by the same run (study Word-line pulse of a row) | 4.29 ns (ff and 100 C) to 20.06 ns, unsettled at the end of the 20 ns pulse (ss and -40 C) |
-| sizer_settling_error on the same schematic | met at four corners by the same run; open for the drivers' layout and for ss and -40 C, where PW does not settle within the pulse and the wells bench prints no error since commit cbcc069 | 3.7 to 10.1 % |
+| oxide_stress on the schematic row with its drivers (dlc_row8_drv, the drawn row tub's junctions, drivers of attempt a25) | met on the schematic, open for the drivers' layout (`signoff run signoff/dlc8x8.toml --only spec` at commit e892208) | 1.040 to 1.049 V |
+| well_settling on the same schematic | open, missed at every corner by the same run after nine attempts (study Word-line pulse of a row, Attempts at well settling) | 3.02 ns (ff and 100 C) to 12.68 ns (ss and -40 C) |
+| sizer_settling_error on the same schematic | met at the five corners by the same run, open for the drivers' layout | 5.96 to 13.0 % |
 | split_speedup, leakage_ratio, disturb_flips, pattern_errors | open, not built | |
-| the project's own rows shifter_switching, shifter_dormant_power, selected_bias (Design notes) | met by the schematic mirror-outputs drivers of cells/dlc_welldrv.spice (`signoff run signoff/dlc8x8.toml --only spec` at commit 3cb24e5, attempt a24, study Level shifters and well drivers) | all 30 points switched; dormant power at most 0.655 of the budget at the four barred corners; selected bias at most 0.862 of a well pulse |
-| the project's own row powerup_oxide (Design notes) | met by the same drivers and run | peak oxide at most 1.016 V (ss and -40 C, 0.1 us ramp) |
+| the project's own rows shifter_switching, shifter_dormant_power, selected_bias (Design notes) | met by the schematic mirror-outputs drivers of cells/dlc_welldrv.spice (`signoff run signoff/dlc8x8.toml --only spec` at commit e892208, attempt a25, study Level shifters and well drivers) | all 30 points switched; dormant power at most 0.614 of the budget at the four barred corners; selected bias at most 0.871 of a well pulse |
+| the project's own row powerup_oxide (Design notes) | met by the same drivers and run | peak oxide at most 1.015 V (ss and -40 C) |
 | the project's own rows powerup_forward, powerup_state (Design notes) | open, unmet at ss and -40 C by the same drivers and run | the n-well lags VNWELL after VDD reaches 0.8 V over ramps of 0.1 and 1 us at ss and -40 C, forward bias up to 0.412 V; met at the other four corners |
 | the project's own row standby_ratio (Design notes) | open, not built | |
 | fault driver_gate_on_nwell_rail | caught by the stress bench (`signoff run signoff/dlc8x8.toml --only faults` at commit 023b220) | peak 3.0 V in XPPULL |
-| fault driver_shrunk_4x | open: it cannot be caught while the clean drivers miss well_settling | the sizer predicts the shrunk drivers at 28.7 ns at ss and -40 C |
+| fault driver_shrunk_4x | open: it cannot be caught while the clean drivers miss well_settling | the sizer predicts the shrunk drivers of a25 at 19.1 ns at ss and -40 C, against 11.0 ns clean |
 | the tile's own rows at the skewed sections and 0.8 V (signoff/dlc6t_skew.toml) | met but for read_snm_every_sample, open (one of 300 samples at sf and -40 C reads 0.6 mV) | least read 140.1 mV at sf and -40 C and 0.8 V, least write 22.1 mV less 3 sigma at fs and 100 C and 0.8 V |
 | stretch rows | not measured | |
 
