@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from reusablewellsizer import shifter
+from reusablewellsizer import drivers, shifter
 
 FOLDER = Path(__file__).resolve().parents[1] / "benches" / "studies" / "driver-topologies"
 
@@ -89,14 +89,14 @@ def test_only_refuses_unknown_points(only):
 
 
 def test_mirror_outputs_sets_sizes_of_each_type():
-    sizes = mirror.changed(["out_w=12", "hold_stack=2", "p_cas_kind=pfet", "p_cas_l=0.15"])
+    sizes = drivers.sizes_with(["out_w=12", "hold_stack=2", "p_cas_kind=pfet", "p_cas_l=0.15"])
     assert (sizes.out_w, sizes.hold_stack, sizes.p_cas_kind, sizes.p_cas_l) == (12.0, 2, "pfet", 0.15)
 
 
 @pytest.mark.parametrize("settings", [["nosize=1"], ["out_w"], ["out_w=wide"], ["hold_stack=1.5"]])
 def test_mirror_outputs_refuses_garbled_sizes(settings):
     with pytest.raises(ValueError):
-        mirror.changed(settings)
+        drivers.sizes_with(settings)
 
 
 def test_current_mode_netlist_parses():

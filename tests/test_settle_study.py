@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from reusablewellsizer import kit, shifter, spice, wellsettle
+from reusablewellsizer import drivers, kit, shifter, spice, wellsettle
 from reusablewellsizer.drivers import A24, DriverSizes
 from reusablewellsizer.layout import row_junctions
 
@@ -36,7 +36,7 @@ def test_study_deck_follows_the_definition():
 def test_study_refuses_bad_sizes():
     study = _study()
     with pytest.raises(ValueError, match="sets no size"):
-        study.changed(["nothing=1"])
+        drivers.sizes_with(["nothing=1"])
     with pytest.raises(ValueError, match="gives no width"):
         study.widths(["NPUSH=wide"])
     with pytest.raises(ValueError, match="gives no width"):

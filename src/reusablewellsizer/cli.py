@@ -20,15 +20,20 @@ def _layout(args):
     return 0
 
 
+def _chosen(corners, names, error):
+    """The corners named in the comma-separated names, or all of them."""
+    if not names:
+        return corners
+    wanted = set(names.split(","))
+    if unknown := wanted - {corner.name for corner in corners}:
+        raise error(f"no corner named {', '.join(sorted(unknown))}")
+    return [corner for corner in corners if corner.name in wanted]
+
+
 def _calibrate(args):
     from . import calibrate
 
-    corners = calibrate.calibration_corners(args.limits)
-    if args.corner:
-        wanted = set(args.corner.split(","))
-        if unknown := wanted - {corner.name for corner in corners}:
-            raise calibrate.CalibrationError(f"no corner named {', '.join(sorted(unknown))}")
-        corners = [corner for corner in corners if corner.name in wanted]
+    corners = _chosen(calibrate.calibration_corners(args.limits), args.corner, calibrate.CalibrationError)
     for path in calibrate.calibrate(args.out, args.work, corners, workers=args.workers,
                                     cache=None if args.no_cache else args.cache):
         print(path)
@@ -38,12 +43,7 @@ def _calibrate(args):
 def _curves(args):
     from . import curves, kit
 
-    corners = kit.corners(args.limits)
-    if args.corner:
-        wanted = set(args.corner.split(","))
-        if unknown := wanted - {corner.name for corner in corners}:
-            raise curves.CurvesError(f"no corner named {', '.join(sorted(unknown))}")
-        corners = [corner for corner in corners if corner.name in wanted]
+    corners = _chosen(kit.corners(args.limits), args.corner, curves.CurvesError)
     for path in curves.calibrate(args.out, args.work, corners, workers=args.workers,
                                  cache=None if args.no_cache else args.cache):
         print(path)

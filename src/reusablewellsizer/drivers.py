@@ -1,4 +1,4 @@
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, fields
 
 from .circuit import Circuit, Device
 
@@ -219,3 +219,16 @@ def well_drivers(sizes: DriverSizes | None = None) -> Circuit:
 
 def sizes_table(sizes: DriverSizes | None = None) -> dict:
     return asdict(sizes or DriverSizes())
+
+
+def sizes_with(settings) -> DriverSizes:
+    """DriverSizes with each NAME=VALUE of settings in place of its default."""
+    kinds = {field.name: field.type for field in fields(DriverSizes)}
+    changes = {}
+    for item in settings:
+        name, equals, value = item.partition("=")
+        if not equals or name not in kinds:
+            raise ValueError(f"{item!r} sets no size of DriverSizes")
+        kind = kinds[name]
+        changes[name] = int(value) if kind in (int, "int") else value if kind in (str, "str") else float(value)
+    return DriverSizes(**changes)

@@ -5,26 +5,13 @@ Level shifters and well drivers. --row also writes dlc_row8_drv with these drive
 study Word-line pulse of a row."""
 import argparse
 import sys
-from dataclasses import asdict, fields
+from dataclasses import asdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[3] / "src"))
 
 from reusablewellsizer import cells  # noqa: E402
-from reusablewellsizer.drivers import DriverSizes, well_drivers  # noqa: E402
-
-
-def changed(settings: list) -> DriverSizes:
-    """DriverSizes with each NAME=VALUE of settings in place of its default."""
-    kinds = {field.name: field.type for field in fields(DriverSizes)}
-    changes = {}
-    for item in settings:
-        name, equals, value = item.partition("=")
-        if not equals or name not in kinds:
-            raise ValueError(f"{item!r} sets no size of DriverSizes")
-        kind = kinds[name]
-        changes[name] = int(value) if kind in (int, "int") else value if kind in (str, "str") else float(value)
-    return DriverSizes(**changes)
+from reusablewellsizer.drivers import DriverSizes, sizes_with, well_drivers  # noqa: E402
 
 
 def main():
@@ -35,7 +22,7 @@ def main():
                         help="a size of DriverSizes other than its default")
     arguments = parser.parse_args()
     try:
-        sizes = changed(arguments.set)
+        sizes = sizes_with(arguments.set)
         circuit = well_drivers(sizes)
     except ValueError as error:
         parser.error(str(error))

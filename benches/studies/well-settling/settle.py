@@ -14,7 +14,6 @@ import argparse
 import json
 import os
 import sys
-from dataclasses import fields
 from pathlib import Path
 
 project = Path(__file__).resolve().parents[3]
@@ -22,7 +21,7 @@ sys.path.insert(0, str(project / "src"))
 
 from reusablewellsizer import cells, kit, shifter, spice, wellsettle  # noqa: E402
 from reusablewellsizer.circuit import Circuit, Instance  # noqa: E402
-from reusablewellsizer.drivers import PORTS, DriverSizes, well_drivers  # noqa: E402
+from reusablewellsizer.drivers import PORTS, sizes_with, well_drivers  # noqa: E402
 from reusablewellsizer.layout import row_junctions  # noqa: E402
 
 ROW = project / "cells" / "dlc_row8_drv.spice"
@@ -31,18 +30,6 @@ EDGE = 0.1e-9
 STOP = 60e-9
 STEP = 5e-12
 PROBES = ("wl", "nw", "pw", "xr.xdrv.selb", "xr.xdrv.sel", "xr.xdrv.selp", "xr.xdrv.nd", "xr.xdrv.pd")
-
-
-def changed(settings) -> DriverSizes:
-    kinds = {field.name: field.type for field in fields(DriverSizes)}
-    changes = {}
-    for item in settings:
-        name, equals, value = item.partition("=")
-        if not equals or name not in kinds:
-            raise ValueError(f"{item!r} sets no size of DriverSizes")
-        kind = kinds[name]
-        changes[name] = int(value) if kind in (int, "int") else value if kind in (str, "str") else float(value)
-    return DriverSizes(**changes)
 
 
 def widths(settings) -> dict:
@@ -155,7 +142,7 @@ def main():
     parser.add_argument("--workers", type=int, default=2)
     arguments = parser.parse_args()
     try:
-        sizes = changed(arguments.set)
+        sizes = sizes_with(arguments.set)
         resized = widths(arguments.width)
         if arguments.proposal:
             resized.update(proposal(arguments.wells, arguments.proposal))
