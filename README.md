@@ -33,7 +33,7 @@ make test     # pytest, the build, and signoff run of signoff/dlc8x8.toml and si
 
 ## Where the block stands
 
-The figures below come from `.ci/run` on a clean clone of commit ac375ed, run on 2026-12-24 with an empty HOME on two CPUs (`taskset -c 0,1`), where a row names no other run. On a clean clone of commit cfe4c7a, `.ci/run` ended with SIGNOFF OPEN for both `signoff/dlc8x8.toml` and `signoff/dlc6t_skew.toml`, with every open item on signoff/pending.
+The figures below come from `.ci/run` on a clean clone of commit ac375ed, run on 2026-12-24 with an empty HOME on two CPUs (`taskset -c 0,1`), where a row names no other run. On a clean clone of commit ea4e980, `.ci/run` ended with SIGNOFF OPEN for both `signoff/dlc8x8.toml` and `signoff/dlc6t_skew.toml`, with every open item on signoff/pending, and its spec figures of the rows on dlc_row8_drv and of the shifter and power-up benches equal those of the rows below that name commit e892208.
 
 | Row or check | Status | Figure |
 |---|---|---|
@@ -50,7 +50,7 @@ The figures below come from `.ci/run` on a clean clone of commit ac375ed, run on
 | the project's own row powerup_oxide (Design notes) | met by the same drivers and run | peak oxide at most 1.015 V (ss and -40 C) |
 | the project's own rows powerup_forward, powerup_state (Design notes) | open, unmet at ss and -40 C by the same drivers and run | the n-well lags VNWELL after VDD reaches 0.8 V over ramps of 0.1 and 1 us at ss and -40 C, forward bias up to 0.412 V; met at the other four corners |
 | the project's own row standby_ratio (Design notes) | open, not built | |
-| fault driver_gate_on_nwell_rail | caught by the stress bench (`signoff run signoff/dlc8x8.toml --only faults` at commit 023b220) | peak 3.0 V in XPPULL |
+| fault driver_gate_on_nwell_rail | caught by the stress bench (`.ci/run` on a clean clone of commit ea4e980) | 3.0 V on oxide_stress/schematic at every corner |
 | fault driver_shrunk_4x | open: it cannot be caught while the clean drivers miss well_settling | the sizer predicts the shrunk drivers of a25 at 19.1 ns at ss and -40 C, against 11.0 ns clean |
 | the tile's own rows at the skewed sections and 0.8 V (signoff/dlc6t_skew.toml) | met but for read_snm_every_sample, open (one of 300 samples at sf and -40 C reads 0.6 mV) | least read 140.1 mV at sf and -40 C and 0.8 V, least write 22.1 mV less 3 sigma at fs and 100 C and 0.8 V |
 | stretch rows | not measured | |
@@ -82,6 +82,7 @@ signoff/pending lists what is not met or not built, and CI prints it after every
 | 2026-12-24 | 74f806c | two CPUs (`taskset -c 0,1`) | 18 min 55 s, with the set-up of build/venv | spec checks 301 s (dlc8x8, with 39 shifter and 5 power-up runs of 10 ngspice runs each) and 650 s (dlc6t_skew) |
 | 2026-12-24 | c1a4c44 | two CPUs (`taskset -c 0,1`), while ngspice runs held the machine's other six | 13 min 13 s, with the set-up of build/venv | spec checks 198 s (dlc8x8) and 472 s (dlc6t_skew) |
 | 2026-12-25 | 1e18c9b | two CPUs (`taskset -c 0,1`), while other runs held up to four of the machine's other six | 12 min 58 s, with the set-up of build/venv | spec check 218 s (dlc8x8) |
+| 2026-12-25 | ea4e980 | two CPUs (`taskset -c 0,1`), with no other run on the machine | 19 min 2 s, with the set-up of build/venv | spec checks 308 s (dlc8x8, with the wells and stress benches) and 565 s (dlc6t_skew); faults 38 s |
 
 The budget is 45 minutes on two CPUs, with 60 minutes allowed.
 
