@@ -55,8 +55,8 @@ BSIM4 gives a junction whose device has neither area nor perimeter a saturation 
 
 | Run | Command | Netlist | Pull-down, access, pull-up W/L (um) | Date |
 |---|---|---|---|---|
-| A | `benches/studies/leakage/run.py --out /tmp/leakage-final-a` | cells/dlc6t.spice of commit cd5fd27, no junction areas | 0.955/0.15, 0.735/0.15, 0.42/0.15 | 2026-12-24 |
-| B | `benches/studies/leakage/run.py /tmp/final/dlc6t_tile_extracted.spice --out /tmp/leakage-final-b` | Magic extraction of dlc6t_tile with junction areas, written to build/signoff/dlc8x8.sim.snm/netlists/dlc6t_tile.spice by `signoff sim signoff/dlc8x8.toml snm` on commit cd5fd27 and run from a copy | 0.955/0.15, 0.735/0.15, 0.42/0.15 | 2026-12-24 |
+| A | `benches/studies/leakage/run.py --out DIR` | cells/dlc6t.spice of commit cd5fd27, no junction areas | 0.955/0.15, 0.735/0.15, 0.42/0.15 | 2026-12-24 |
+| B | `benches/studies/leakage/run.py FILE --out DIR` | Magic extraction of dlc6t_tile with junction areas, written to build/signoff/dlc8x8.sim.snm/netlists/dlc6t_tile.spice by `signoff sim signoff/dlc8x8.toml snm` on commit cd5fd27 and run from a copy | 0.955/0.15, 0.735/0.15, 0.42/0.15 | 2026-12-24 |
 
 Both ran on ngspice 45. Figures without a run letter below are from run A.
 
@@ -70,7 +70,7 @@ Both ran on ngspice 45. Figures without a run letter below are from run A.
 | ff, -40 C | 0.2183 | 0.1993 | 1.095 | 1.082 | 0.722 | 0.1351 |
 | ff, 100 C | 2805 | 153.8 | 18.24 | 5.782 | 3.854 | 1737 |
 
-"R for 1.5" is the reverse-biased power at which the 8-row ratio would reach 1.5 with the same T. At the earlier sizes of commit 4c66400 (1.02/0.15, 0.68/0.15 and 0.42/0.15 um) the schematic netlist gave 6.000, 0.303, 7.083, 1.082 and 5.782 (`benches/studies/leakage/run.py FILE --out /tmp/leakage-final-c`, FILE written out with `git show 4c66400:cells/dlc6t.spice`), so the resize moved no ratio by more than 0.04%.
+"R for 1.5" is the reverse-biased power at which the 8-row ratio would reach 1.5 with the same T. At the earlier sizes of commit 4c66400 (1.02/0.15, 0.68/0.15 and 0.42/0.15 um) the schematic netlist gave 6.000, 0.303, 7.083, 1.082 and 5.782 (`benches/studies/leakage/run.py FILE --out DIR`, FILE written out with `git show 4c66400:cells/dlc6t.spice`), so the resize moved no ratio by more than 0.04%.
 
 Share of each source in the total. VSS sits at 0 V and draws no power, and nor does PW in the tied state.
 

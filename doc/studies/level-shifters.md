@@ -26,7 +26,7 @@ The p-well junction is the kit's model without series resistance (parasitics/sky
 
 The earlier pulse energy, the rail energy over 50 ns after each edge less the steady power, came out negative wherever the shifter's own bias took longer than 50 ns to settle, so it was replaced. At tt, VDD 1.0 V and a 1.0 V pulse the bench's charges are 294.7 fC and 90.2 fC and its energy 679.6 fJ, against 294.9 fC, 90.3 fC and 680.0 fJ from `physics.well_charge` of the same junctions (the p-well junction lies between both wells and moves by twice the pulse), in test_bench_charges_match_junctions. Where a well does not return, the charge that its driver supplies while the other well moves across the p-well junction still enters, so the ratio is taken over the part of the pulse that happened; such a point fails shifter_switching.
 
-The eight-cell figure C was compared with a second simulation. The study Standby leakage of the bitcell (`benches/studies/leakage/run.py --out /tmp/leak-now` on the schematic at commit 1b953e6) gives 37.56 pW per tied cell at tt, and eight of them are 300.5 pW, against 300.9 pW from the bench on the same schematic. `tests/test_shifter.py` also checks the energy on a synthetic waveform (268 fJ by hand), a charge just above and just below zero in each well, the budget at four hand cases, and every count and peak at the limit and in both orders.
+The eight-cell figure C was compared with a second simulation. The study Standby leakage of the bitcell (`benches/studies/leakage/run.py --out DIR` on the schematic at commit 1b953e6) gives 37.56 pW per tied cell at tt, and eight of them are 300.5 pW, against 300.9 pW from the bench on the same schematic. `tests/test_shifter.py` also checks the energy on a synthetic waveform (268 fJ by hand), a charge just above and just below zero in each well, the budget at four hand cases, and every count and peak at the limit and in both orders.
 
 ## Runs
 
