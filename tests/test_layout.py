@@ -80,12 +80,9 @@ def test_tub_shapes(written):
     assert min(dnwell.bbox().width(), dnwell.bbox().height()) * grid >= rule("dnwell.1")
 
 
-def test_junctions_equal_the_drawn_shapes(written):
-    _, _, read = written
-    junctions = layout.tub_junctions()
+def _assert_junctions_drawn(junctions, read):
     dnwell, nwell = region(read, "dnwell"), region(read, "nwell")
-    ring = next(iter(nwell.each()))
-    outline = db.Region(db.Polygon(list(ring.each_point_hull())))
+    outline = db.Region(db.Polygon(list(next(iter(nwell.each())).each_point_hull())))
     hole = dnwell - nwell
     assert junctions.pwell_dnwell_area == pytest.approx(um2(hole.area()), abs=1e-6)
     assert junctions.pwell_dnwell_perimeter == pytest.approx(hole.perimeter() * 1e-3, abs=1e-6)
@@ -93,6 +90,11 @@ def test_junctions_equal_the_drawn_shapes(written):
     assert junctions.dnwell_substrate_perimeter == pytest.approx(dnwell.perimeter() * 1e-3, abs=1e-6)
     assert junctions.nwell_substrate_area == pytest.approx(um2((nwell - dnwell).area()), abs=1e-6)
     assert junctions.nwell_substrate_perimeter == pytest.approx(outline.perimeter() * 1e-3, abs=1e-6)
+
+
+def test_junctions_equal_the_drawn_shapes(written):
+    _, _, read = written
+    _assert_junctions_drawn(layout.tub_junctions(), read)
 
 
 def test_every_device_drawn_once(written):
@@ -281,16 +283,7 @@ def test_row_junctions_by_hand():
 
 
 def test_row_junctions_equal_the_drawn_shapes(row_read):
-    junctions = layout.row_junctions()
-    dnwell, nwell = region(row_read, "dnwell"), region(row_read, "nwell")
-    outline = db.Region(db.Polygon(list(next(iter(nwell.each())).each_point_hull())))
-    hole = dnwell - nwell
-    assert junctions.pwell_dnwell_area == pytest.approx(um2(hole.area()), abs=1e-6)
-    assert junctions.pwell_dnwell_perimeter == pytest.approx(hole.perimeter() * 1e-3, abs=1e-6)
-    assert junctions.dnwell_substrate_area == pytest.approx(um2(dnwell.area()), abs=1e-6)
-    assert junctions.dnwell_substrate_perimeter == pytest.approx(dnwell.perimeter() * 1e-3, abs=1e-6)
-    assert junctions.nwell_substrate_area == pytest.approx(um2((nwell - dnwell).area()), abs=1e-6)
-    assert junctions.nwell_substrate_perimeter == pytest.approx(outline.perimeter() * 1e-3, abs=1e-6)
+    _assert_junctions_drawn(layout.row_junctions(), row_read)
 
 
 @pytest.mark.parametrize("count", [0, -1, 2.5, 8.0, "8", True, None])

@@ -29,7 +29,7 @@ class DriverSizes:
     decode_n_w: float = 2.0
     start_p_w: float = 0.42
     start_n_w: float = 0.5
-    # gate capacitors that damp the bumps which the RS edge couples onto sel, selb and retb
+    # gate capacitors that damp the bumps which the RS edge couples onto sel (where the core has it), selb and retb
     sel_cap_w: float = 1.5
     selb_cap_w: float = 2.0
     retb_cap_w: float = 2.0

@@ -265,3 +265,26 @@ def supplies(arguments, environment=None) -> tuple[float, float]:
 def netlist_text(arguments) -> tuple[str, str]:
     """The model header and the netlist."""
     return Path(arguments.header).read_text(), Path(arguments.netlist).read_text()
+
+
+def run(prog, description, argv, measure, prediction=None) -> int:
+    """The main of a row bench: measure(arguments) reads what the bench needs besides the wave, before
+    anything is simulated, and returns the function that gives the figures and notes of a wave."""
+    arguments = bench_arguments(prog, description, argv, prediction)
+    if arguments is None:
+        return 2
+    try:
+        vdd, pulse = supplies(arguments)
+        figures_of = measure(arguments)
+        header, netlist = netlist_text(arguments)
+        from .layout import row_junctions
+
+        found, notes = figures_of(simulate(arguments.folder, header, netlist, vdd, pulse, row_junctions()))
+    except (ShifterError, spice.SpiceError, OSError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    for note in notes:
+        print(note, file=sys.stderr)
+    return 0

@@ -1,7 +1,6 @@
 import sys
 
-from . import spice
-from .row_bench import Waveform, bench_arguments, netlist_text, simulate, supplies
+from .row_bench import Waveform, run
 from .shifter import ShifterError, peak_oxide_at
 
 # each well with the rail above and the rail below its range
@@ -40,24 +39,8 @@ def figures(wave: Waveform) -> tuple[dict, list[str]]:
 
 
 def main(argv=None) -> int:
-    arguments = bench_arguments("stress", "Peak oxide voltage of a row's well drivers and the wells' overshoot "
-                                "over one word-line pulse.", argv)
-    if arguments is None:
-        return 2
-    try:
-        vdd, pulse = supplies(arguments)
-        header, netlist = netlist_text(arguments)
-        from .layout import row_junctions
-
-        found, notes = figures(simulate(arguments.folder, header, netlist, vdd, pulse, row_junctions()))
-    except (ShifterError, spice.SpiceError, OSError, KeyError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    for note in notes:
-        print(note, file=sys.stderr)
-    return 0
+    return run("stress", "Peak oxide voltage of a row's well drivers and the wells' overshoot over one word-line "
+               "pulse.", argv, lambda arguments: figures)
 
 
 if __name__ == "__main__":

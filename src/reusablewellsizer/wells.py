@@ -3,8 +3,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import spice
-from .row_bench import BAND, Waveform, bench_arguments, netlist_text, simulate, supplies
+from .row_bench import BAND, Waveform, run
 from .shifter import ShifterError
 
 PREDICTION = Path("build/sizing/wells.json")
@@ -140,26 +139,12 @@ def figures(wave: Waveform, predicted: float) -> tuple[dict, list[str]]:
 
 
 def main(argv=None) -> int:
-    arguments = bench_arguments("wells", "Settling and return times of a row's wells over one word-line pulse, "
-                                "against the sizer's prediction.", argv, prediction=PREDICTION)
-    if arguments is None:
-        return 2
-    try:
-        vdd, pulse = supplies(arguments)
+    def measure(arguments):
         predicted = read_prediction(arguments.prediction, arguments.corner)
-        header, netlist = netlist_text(arguments)
-        from .layout import row_junctions
+        return lambda wave: figures(wave, predicted)
 
-        wave = simulate(arguments.folder, header, netlist, vdd, pulse, row_junctions())
-        found, notes = figures(wave, predicted)
-    except (ShifterError, spice.SpiceError, OSError, KeyError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    for note in notes:
-        print(note, file=sys.stderr)
-    return 0
+    return run("wells", "Settling and return times of a row's wells over one word-line pulse, against the "
+               "sizer's prediction.", argv, measure, prediction=PREDICTION)
 
 
 if __name__ == "__main__":
