@@ -1,9 +1,9 @@
 Design review
 =============
 
-Every finding of the plan's design review (Design review of the DLC row segment plan, R1 to R20) every case of the second review (S1 to S4, in the study Second review cases) and every finding of the driver study (D1 to D3, in the study Level shifters and well drivers) has a row below. A row gives the failing case, its severity, the fix or the reason for none, and the test or run of this project that covers it, with whether that test or run has been run. Where the part that a finding concerns is not built, the row says so, and the finding stays open on signoff/pending under the row of the figure that it concerns.
+Every finding of the plan's design review (Design review of the DLC row segment plan, R1 to R20) every case of the second review (S1 to S4, in the study Second review cases), every finding of the driver study (D1 to D3, in the study Level shifters and well drivers) and the review of the documents (W1) has a row below. A row gives the failing case, its severity, the fix or the reason for none, and the test or run of this project that covers it, with whether that test or run has been run. Where the part that a finding concerns is not built, the row says so, and the finding stays open on signoff/pending under the row of the figure that it concerns.
 
-The well drivers and level shifters of a row are being built as the cell dlc_welldrv, at schematic level only and with no layout yet, in the mirror-outputs topology (study Level shifters and well drivers). Their findings are covered by two benches on that schematic, the shifter bench (``benches/shifter_run.py``, rows shifter_switching, shifter_dormant_power and selected_bias) and the power-up bench (rows powerup_oxide, powerup_forward and powerup_state). The shifter bench's three rows and powerup_oxide are met (``signoff run signoff/dlc8x8.toml --only spec`` at commit 3cb24e5, attempt a24); powerup_forward and powerup_state stay on signoff/pending for ss and -40 C. On the row with its drivers (dlc_row8_drv, the drawn row tub's junctions on NW and PW) the stress bench meets oxide_stress on the schematic, and the wells bench times well_settling, which is missed at every corner (3.02 to 12.68 ns with the drivers of attempt a25), and the return of both wells (study Word-line pulse of a row).
+The well drivers and level shifters of a row are being built as the cell dlc_welldrv, at schematic level only and with no layout yet, in the mirror-outputs topology (study Level shifters and well drivers). Their findings are covered by two benches on that schematic, the shifter bench (``benches/shifter_run.py``, rows shifter_switching, shifter_dormant_power and selected_bias) and the power-up bench (rows powerup_oxide, powerup_forward and powerup_state). The shifter bench's three rows and powerup_oxide are met (``signoff run signoff/dlc8x8.toml --only spec`` at commit e892208, attempt a25), and powerup_forward and powerup_state stay on signoff/pending for ss and -40 C. On the row with its drivers (dlc_row8_drv, the drawn row tub's junctions on NW and PW) the stress bench meets oxide_stress on the schematic, and the wells bench times well_settling, which is missed at every corner (3.02 to 12.68 ns with the drivers of attempt a25), and the return of both wells (study Word-line pulse of a row).
 
 Severity is one of three grades.
 
@@ -227,3 +227,23 @@ The study Level shifters and well drivers found the cases below on the chosen dr
      - None: the low-threshold devices are kept and the departure from the plan is stated in the Design notes (Well drivers and level shifters). They share the standard devices' gate oxide, so the oxide limit is unchanged, and the layout must draw their implant layer. ``reusablewellsizer.circuit`` refuses a low-threshold pfet shorter than 0.35 um.
      - ``tests/test_circuit.py::test_low_threshold_kinds`` and ``test_shorter_than_the_kit_raises``; the shifter bench at the 30 points.
      - Tests: in ``make test``. Bench: yes.
+
+Findings of the review of the documents
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 22 28 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+     - Run
+   * - W1
+     - Six statements claimed more than holds: oxide_stress with fast word-line falls, split_speedup, power-up after power-down, selected_bias's load, 2.0 V pulses, access at VDD 0.8 V.
+     - critical
+     - Their conditions are written into the README, Design notes and signoff/pending.
+     - None.
+     - No.

@@ -10,7 +10,7 @@ The package has one command, `wellsizer`. Its drawn cells are `dlc6t_tile`, the 
 | `wellsizer curves` | drain-current curves and charges of the well drivers' devices per corner, into data/curves |
 | `wellsizer size` | the bitcell's sizes, the estimates per corner, the threshold-shift prediction and the wells' settling prediction with two proposals of driver widths (wells.json), into build/sizing |
 | `wellsizer netlist --out DIR` | SPICE subcircuit of every cell, from the same circuit description as the layout |
-| `wellsizer layout --out DIR` | GDS of every cell |
+| `wellsizer layout --out DIR` | GDS of every cell. dlc6t.gds is the bare bitcell for the tile and the row, without tub, taps or port labels |
 | `wellsizer snm [FOLDER] [--vdd V]` | read SNM from the two forced-node sweeps of the snm testbench |
 | `wellsizer write [FOLDER] [--vdd V]` | write trip voltage from the two bitline sweeps of the write testbench |
 
@@ -42,13 +42,14 @@ The figures below come from `.ci/run` on a clean clone of commit ac375ed, run on
 | read_snm, mean - 3 sigma of 30 samples | met at all five corners | worst 211.5 mV at ss and -40 C (limit 80 mV) |
 | sizer_vth_shift_error | met at all five corners | worst 13.8 % at ff and -40 C (limit 25 %) |
 | faults dnw_enclosure_missing, pwell_strap_open | caught by drc and lvs | |
-| oxide_stress on the schematic row with its drivers (dlc_row8_drv, the drawn row tub's junctions, drivers of attempt a25) | met on the schematic, open for the drivers' layout (`signoff run signoff/dlc8x8.toml --only spec` at commit e892208) | 1.040 to 1.049 V |
+| oxide_stress on the schematic row with its drivers (dlc_row8_drv, the drawn row tub's junctions, drivers of attempt a25) | met on the schematic, open for the drivers' layout (`signoff run signoff/dlc8x8.toml --only spec` at commit e892208). Row oxide_stress assumes RS and WL inputs that stay within the rails and a word line that falls in 1 ns or more. With the drawn row's extraction a word-line fall of 0.1 ns, as in the stress bench, takes NPULL over 1.05 V at ff and -40 C, and an overshoot of RS adds to SAP, SAN, LP and LN. | 1.040 to 1.049 V |
 | well_settling on the same schematic | open, missed at every corner by the same run after nine attempts (study Word-line pulse of a row, Attempts at well settling) | 3.02 ns (ff and 100 C) to 12.68 ns (ss and -40 C) |
 | sizer_settling_error on the same schematic | met at the five corners by the same run, open for the drivers' layout | 5.96 to 13.0 % |
-| split_speedup, leakage_ratio, disturb_flips, pattern_errors | open, not built | |
-| the project's own rows shifter_switching, shifter_dormant_power, selected_bias (Design notes) | met by the schematic mirror-outputs drivers of cells/dlc_welldrv.spice (`signoff run signoff/dlc8x8.toml --only spec` at commit e892208, attempt a25, study Level shifters and well drivers) | all 30 points switched; dormant power at most 0.614 of the budget at the four barred corners; selected bias at most 0.871 of a well pulse |
-| the project's own row powerup_oxide (Design notes) | met by the same drivers and run | peak oxide at most 1.015 V (ss and -40 C) |
-| the project's own rows powerup_forward, powerup_state (Design notes) | open, unmet at ss and -40 C by the same drivers and run | the n-well lags VNWELL after VDD reaches 0.8 V over ramps of 0.1 and 1 us at ss and -40 C, forward bias up to 0.412 V; met at the other four corners |
+| split_speedup | open, the read bench not built. The drivers as built already miss it: with RS and WL rising together the wells settle in 3.02 to 12.68 ns (row well_settling above), long after an eight-row bitline has split by 100 mV, so the split is the same as with the wells reverse-biased. | |
+| leakage_ratio, disturb_flips, pattern_errors | open, not built | |
+| the project's own rows shifter_switching, shifter_dormant_power, selected_bias (Design notes) | met by the schematic mirror-outputs drivers of cells/dlc_welldrv.spice (`signoff run signoff/dlc8x8.toml --only spec` at commit e892208, attempt a25, study Level shifters and well drivers). At VDD 0.8 V the wells select far more slowly than at 1.0 V, at ss and -40 C for much of the shifter bench's 1 us hold, so an access there must wait for them and for their return before the row is accessed again. A 20 ns access reads with the wells reverse-biased and fails at -40 C. | all 30 points switched; dormant power at most 0.614 of the budget at the four barred corners; selected bias at most 0.871 of a well pulse against the pulse energy of eight tiles' tub junctions, which are larger than the drawn row's. Against the drawn row's own well pulse the selected bias exceeds one pulse at ff and 100 C. |
+| the project's own row powerup_oxide (Design notes) | met by the same drivers and run, for a power-up from discharged nodes. After a power-down with the rails ramped together, the peak oxide voltage at ss and -40 C exceeds 1.05 V. | peak oxide at most 1.015 V (ss and -40 C) |
+| the project's own rows powerup_forward, powerup_state (Design notes) | open, unmet at ss and -40 C by the same drivers and run | the n-well lags VNWELL after VDD reaches 0.8 V over ramps of 0.1 and 1 us at ss and -40 C, forward bias up to 0.412 V; met at the other four corners. These hold for a power-up from discharged nodes. A power-down with the rails ramped together, and a power-up 0.5 to 50 us after it, fails powerup_state and powerup_forward at tt as well, because LC keeps its charge and the one-shot does not fire. |
 | the project's own row standby_ratio (Design notes) | open, not built | |
 | fault driver_gate_on_nwell_rail | caught by the stress bench (`.ci/run` on a clean clone of commit ea4e980) | 3.0 V on oxide_stress/schematic at every corner |
 | fault driver_shrunk_4x | open: it cannot be caught while the clean drivers miss well_settling | the sizer predicts the shrunk drivers of a25 at 19.1 ns at ss and -40 C, against 11.0 ns clean |

@@ -45,17 +45,17 @@ Each output device mirrors a diode-connected device in its own well's frame, so 
 
 The p-side cascodes PCAS and PRCAS and the n-side return mirror (NRDIODE, NPULL, NCLEAR) are the kit's low-threshold pfet (sky130_fd_pr__pfet_01v8_lvt, 0.35 um at the shortest), and PCLEARCAS and the p-side return mirror (PRDIODE, PPULL, PCLEAR) the low-threshold nfet (sky130_fd_pr__nfet_01v8_lvt). The plan names only sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8. The low-threshold devices have the same gate oxide and draw with one more implant layer, and with the standard devices in their place the p-well was not selected at ss and -40 C with VDD 0.8 V and a 2.0 V pulse, nor cleared at a 0.5 V pulse, and the return mirrors of standard devices did not follow the well rails during a power-up (study Level shifters and well drivers, Attempts).
 
-The shifter bench (study Level shifters and well drivers, Mirror-outputs topology) finds the cell switching both ways at all 30 points, within the dormant budget at every barred corner and within one well pulse of selected bias at every corner, so the topology is chosen under the first rule of the table below. Its peak oxide voltage at the nominal point is 1.033 to 1.046 V, within 1.05 V at every corner (attempt a25). It comes up dormant in the allowed power-up order at every corner but ss and -40 C, where the n-well lags VNWELL over the ramps of 0.1 and 1 us with up to 0.41 V of forward bias, so the rows powerup_forward and powerup_state stay on signoff/pending (study Level shifters and well drivers, Power-up of a25).
+The shifter bench (study Level shifters and well drivers, Mirror-outputs topology) finds the cell switching both ways at all 30 points, within the dormant budget at every barred corner and within one well pulse of selected bias at every corner, so the topology is chosen under the first rule of the table below. Its peak oxide voltage at the nominal point is 1.033 to 1.046 V, within 1.05 V at every corner (attempt a25). At 2.0 V pulses the peak is 2.012 to 2.175 V (study Level shifters and well drivers, Oxide voltage), so row 1's limit is met at the nominal rails only, and a disturb test at 2.0 V pulses overstresses these devices. It comes up dormant in the allowed power-up order at every corner but ss and -40 C, where the n-well lags VNWELL over the ramps of 0.1 and 1 us with up to 0.41 V of forward bias, so the rows powerup_forward and powerup_state stay on signoff/pending (study Level shifters and well drivers, Power-up of a25).
 
-The cell dlc_row8_drv is the drawn row's schematic with its drivers, and the wells and stress benches drive one word-line pulse into it with the drawn row tub's junctions on NW and PW (study Word-line pulse of a row). With the drivers of a25 its peak oxide voltage during a pulse is 1.040 to 1.049 V, so oxide_stress is met on the schematic. Its wells settle in 3.02 to 12.68 ns, so well_settling is missed at every corner, and they return to their dormant bands within 25.3 ns of RS's fall at every corner. At ss and -40 C the n side's pfets are held back by the oxide limit on their gate drive, and the p side by its core pfets' drive of VDD at most (study Word-line pulse of a row, Attempts at well settling).
+The cell dlc_row8_drv is the drawn row's schematic with its drivers, and the wells and stress benches drive one word-line pulse into it with the drawn row tub's junctions on NW and PW (study Word-line pulse of a row). With the drivers of a25 its peak oxide voltage during a pulse is 1.040 to 1.049 V, so oxide_stress is met on the schematic. Row oxide_stress assumes RS and WL inputs that stay within the rails and a word line that falls in 1 ns or more. With the drawn row's extraction a word-line fall of 0.1 ns, as in the stress bench, takes NPULL over 1.05 V at ff and -40 C, and an overshoot of RS adds to SAP, SAN, LP and LN. Its wells settle in 3.02 to 12.68 ns, so well_settling is missed at every corner, and they return to their dormant bands within 25.3 ns of RS's fall at every corner. At ss and -40 C the n side's pfets are held back by the oxide limit on their gate drive, and the p side by its core pfets' drive of VDD at most (study Word-line pulse of a row, Attempts at well settling).
 
-A row's well state follows the levels of RS and RBBALL alone. While RS is low or RBBALL is high, a DC path brings the row to its dormant state, whatever the power-up and whatever state any internal latch holds. While RS is high and RBBALL is low, the row stays selected for as long as RS stays high. No edge is needed to reach or hold either state.
+A row's well state follows the levels of RS and RBBALL alone. While RS is low or RBBALL is high, a DC path brings the row to its dormant state, whatever state any internal latch holds. While RS is high and RBBALL is low, the row stays selected for as long as RS stays high. No edge is needed to reach or hold either state. These hold for a power-up from discharged nodes. A power-down with the rails ramped together, and a power-up 0.5 to 50 us after it, fails powerup_state and powerup_forward at tt as well, because LC keeps its charge and the one-shot does not fire. At VDD 0.8 V the wells select far more slowly than at 1.0 V, at ss and -40 C for much of the shifter bench's 1 us hold, so an access there must wait for them and for their return before the row is accessed again. A 20 ns access reads with the wells reverse-biased and fails at -40 C.
 
 In the dormant state the drivers and shifters carry no standing bias current, because seven of the eight rows are dormant at any time and every row is dormant in sleep. The static power that a dormant row's drivers and shifters draw from all rails is held to a budget at each corner. The budget is the smaller of C/3 and C(2/3 - 1/r), less the periphery's share, where C is the static power of the row's eight cells with their wells tied to the rails and r is the array's reduction under reverse bias at that corner. At ss and -40 C the budget is a few femtowatts, close to the gmin floor, so the figure is reported there without a bar.
 
 The selected row may draw a bias current while RS is high, since only one row is selected and only for the length of an access. The energy that its drivers and shifters draw over a 10 ns access, beyond the charge that moves the wells, must not exceed one well pulse of the row (row selected_bias), and the datasheet states it.
 
-The well rails must track VDD through a power-up. At every instant VNWELL lies between VDD - 0.3 V and VDD + 1.05 V, and VPWELL between VSS - 1.05 V and VSS + 0.3 V. Past the 0.3 V bound the cells' PMOS sources and the driver tubs' junctions forward-bias, and past the 1.05 V bound a driver domain is wider than VDD while its inputs are still at 0 V, so its devices are overstressed. The datasheet states this order. Every row must be in its dormant state once VDD has reached 0.8 V. The power-up bench ramps the allowed order and the two wrong ones (well rails first, VDD first).
+The well rails must track VDD through a power-up. At every instant VNWELL lies between VDD - 0.3 V and VDD + 1.05 V, and VPWELL between VSS - 1.05 V and VSS + 0.3 V. Past the 0.3 V bound the cells' PMOS sources and the driver tubs' junctions forward-bias, and past the 1.05 V bound a driver domain is wider than VDD while its inputs are still at 0 V, so its devices are overstressed. The datasheet states this order. Every row must be in its dormant state once VDD has reached 0.8 V. The power-up bench ramps the allowed order and the two wrong ones (well rails first, VDD first), always from discharged nodes, so it does not run a power-up that follows a power-down.
 
 The runs of the study Second review cases add the rules below.
 
@@ -76,13 +76,13 @@ The runs of the study Second review cases add the rules below.
 
 ## The project's own rows
 
-Besides the specification's rows, signoff/dlc8x8.toml holds the rows below, which the specification does not name and the plan requires. The shifter bench (benches/shifter_run.py, reusablewellsizer.shifter) judges the first three on the row's well load. The power-up bench (benches/powerup_run.py, reusablewellsizer.powerup) judges the next three. The standby bench is not built. Every row that fails stands on signoff/pending.
+Besides the specification's rows, signoff/dlc8x8.toml holds the rows below, which the specification does not name and the plan requires. The shifter bench (benches/shifter_run.py, reusablewellsizer.shifter) judges the first three on the well load of eight tiles' tub junctions, which are larger than the drawn row's. The power-up bench (benches/powerup_run.py, reusablewellsizer.powerup) judges the next three. The standby bench is not built. Every row that fails stands on signoff/pending.
 
 | Row | Figure | Bound | Bench | Corners and points |
 |---|---|---|---|---|
 | shifter_switching | well edges of a row's drivers, both directions, that end outside 10% of the span around their target | 0 | shifter | five corners, VDD 0.8 and 1.0 V, pulses 0.5, 1.0 and 2.0 V |
 | shifter_dormant_power | a dormant row's driver and shifter power from every rail, over the smaller of C/3 and C(2/3 - 1/r) | at most 1 | shifter | every corner but ss and -40 C, where it is printed without a bar |
-| selected_bias | energy of the selected row's drivers and shifters while RS is high for 10 ns, beyond moving the wells, over one well pulse of the row | at most 1 | shifter | five corners |
+| selected_bias | energy of the selected row's drivers and shifters while RS is high for 10 ns, beyond moving the wells, over one well pulse, which is the charge that flows into the well load as both wells return, times VNWELL and \|VPWELL\|. The bench takes it against the pulse energy of eight tiles' tub junctions, which are larger than the drawn row's. Against the drawn row's own well pulse the selected bias exceeds one pulse at ff and 100 C | at most 1 | shifter | five corners |
 | powerup_oxide | peak \|VGS\| and \|VGD\| of every driver and shifter device in the allowed supply order | 1.05 V | powerup | five corners |
 | powerup_forward | peak forward bias of every tub and well junction in the allowed supply order | 0.3 V | powerup | five corners |
 | powerup_state | wells not at the level that RS and RBBALL set once VDD has reached 0.8 V, from both states of every latch | 0 | powerup | five corners |

@@ -1,6 +1,6 @@
 # Level shifters and well drivers
 
-The cell dlc_welldrv holds a row's n-well and p-well drivers with their level shifters. Its netlist, cells/dlc_welldrv.spice, is written by `wellsizer netlist` from reusablewellsizer.drivers, at the default sizes of `DriverSizes`. This study records five topologies on the shifter bench at its 30 points, with their power-up and the reach of a 0.5 V pulse. The cell carries the mirror-outputs topology at the sizes of attempt a24. It switches both ways at all 30 points, meets the dormant power budget at every barred corner and the row's selected_bias at every corner, and its peak oxide voltage at the nominal point is 1.031 to 1.045 V, within the limit of 1.05 V at every corner. It comes up dormant in the allowed power-up order at four corners, with the oxide within 1.05 V and the forward bias within 0.3 V at all five. At ss and -40 C the n-well lags VNWELL over the ramps of 0.1 and 1 us, and the forward bias reaches 0.41 V, so the rows powerup_forward and powerup_state stay on signoff/pending with the stress row, whose bench is not built.
+The cell dlc_welldrv holds a row's n-well and p-well drivers with their level shifters. Its netlist, cells/dlc_welldrv.spice, is written by `wellsizer netlist` from reusablewellsizer.drivers, at the default sizes of `DriverSizes`. This study records five topologies on the shifter bench at its 30 points, with their power-up and the reach of a 0.5 V pulse. The cell carries the mirror-outputs topology at the sizes of attempt a25. It switches both ways at all 30 points, meets the dormant power budget at every barred corner and the row's selected_bias at every corner on the bench's load, and its peak oxide voltage at the nominal point is 1.033 to 1.046 V, within the limit of 1.05 V at every corner. From discharged nodes it comes up dormant in the allowed power-up order at four corners, with the oxide within 1.05 V at all five. At ss and -40 C the n-well lags VNWELL over the ramps of 0.1 and 1 us, and the forward bias reaches 0.41 V, so the rows powerup_forward and powerup_state stay on signoff/pending.
 
 ## Bench
 
@@ -8,11 +8,11 @@ The cell dlc_welldrv holds a row's n-well and p-well drivers with their level sh
 
 | Deck | What it gives |
 |---|---|
-| switch | RS rises at 5 ns, falls after a hold of 1 us and stays low for 1 us, with RBBALL low. NW and PW drive the row's well load through 0 V sources that measure its currents. Every driver net is written out. |
+| switch | RS rises at 5 ns, falls after a hold of 1 us and stays low for 1 us, with RBBALL low. NW and PW drive the well load through 0 V sources that measure its currents. Every driver net is written out. |
 | dormant, selected | operating point of the drivers alone with RS low and high, and the power from VDD, VNWELL and VPWELL |
 | tied, reverse | operating point of eight dlc6t_tile netlists (the extracted tile under signoff) in standby, WL low, both bitlines at VDD, Q low, wells tied or at VDD + pulse and -pulse |
 
-The well load is the kit's three tub diodes with the areas and perimeters of `reusablewellsizer.layout.tub_junctions` times eight: p-well to deep n-well 78.8 um2 and 101.8 um, deep n-well to substrate 231.0 um2 and 172.4 um, n-well to substrate 74.1 um2 and 198.0 um. The cells' own source and drain junctions are not in it.
+The well load is the kit's three tub diodes with the areas and perimeters of `reusablewellsizer.layout.tub_junctions` times eight: p-well to deep n-well 78.8 um2 and 101.8 um, deep n-well to substrate 231.0 um2 and 172.4 um, n-well to substrate 74.1 um2 and 198.0 um. The cells' own source and drain junctions are not in it. This load is larger than the drawn row tub's (Design notes, Bitcell and row tub), so pulse_energy_fj and selected_bias_ratio below are those of eight tiles and not of the drawn row.
 
 The p-well junction is the kit's model without series resistance (parasitics/sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor.model.spice), with the capacitance factors of the combined corner. The combined models' subcircuit of the same junction carries a series resistance that ngspice-45 turns into a conductance of about 1e11 S at this area, and the error currents that result stand for a resistor from the p-well to ground: in a test deck with the p-well fed through 1 kohm from -0.5 V it read -0.4965 V, 3.5 uA of error, against -0.5000 V with the no-resistor model (`tests/test_shifter.py`, test_pwell_load_holds_through_a_resistor). The n-well's two junctions have their anode on VSS, held by a source, and keep the combined models. Every figure of attempt 1 in an earlier version of this study was taken with the combined subcircuit, and the tables below were all run again on the present bench.
 
@@ -197,9 +197,9 @@ points switched both ways 30 of 30, edges missed 0 of 120, dormant power within 
 
 ### Oxide voltage
 
-The peak oxide voltage at the nominal point (VDD 1.0 V, 1.0 V pulse) of a24 is 1.031 V at tt (NPULL), 1.045 V at ss and -40 C (NDIODE), 1.035 V at ss and 100 C (STN), 1.038 V at ff and -40 C (NPULL) and 1.035 V at ff and 100 C (NRESET), within 1.05 V at every corner but with only 5 mV to spare at ss and -40 C. A core device such as STN exceeds VDD because the RS edge, 0.1 ns in the bench, couples its nodes past the rails for a moment; the gate capacitors that damp this were sized on that edge, and a slower edge from a real word-line driver was not run. Away from the nominal point the peak exceeds 1.05 V at VDD 0.8 V with a 1.0 V pulse at ss and -40 C (1.093 V, PCLEARCAS), ss and 100 C (1.065 V, NRESET) and ff and 100 C (1.077 V, NRESET), because the domains then span 1.8 V and the devices whose gate sits on a core rail see VNWELL - VDD or more. At 0.5 V pulses the peak is at most 1.039 V. At 2.0 V pulses it is 2.01 to 2.19 V, in the devices with a gate on a rail of the other domain (NPULL, NRESET, PCAS, PCLEARCAS): the limit is stated at the nominal point only, and a 2.0 V pulse across any such gate is a matter for the stress bench, which is not built.
+The peak oxide voltage at the nominal point (VDD 1.0 V, 1.0 V pulse) of a24 is 1.031 V at tt (NPULL), 1.045 V at ss and -40 C (NDIODE), 1.035 V at ss and 100 C (STN), 1.038 V at ff and -40 C (NPULL) and 1.035 V at ff and 100 C (NRESET), within 1.05 V at every corner but with only 5 mV to spare at ss and -40 C. A core device such as STN exceeds VDD because the RS edge, 0.1 ns in the bench, couples its nodes past the rails for a moment; the gate capacitors that damp this were sized on that edge, and a slower edge from a real word-line driver was not run. Away from the nominal point the peak exceeds 1.05 V at VDD 0.8 V with a 1.0 V pulse at ss and -40 C (1.093 V, PCLEARCAS), ss and 100 C (1.065 V, NRESET) and ff and 100 C (1.077 V, NRESET), because the domains then span 1.8 V and the devices whose gate sits on a core rail see VNWELL - VDD or more. At 0.5 V pulses the peak is at most 1.039 V. At 2.0 V pulses it is 2.01 to 2.19 V, in the devices with a gate on a rail of the other domain (NPULL, NRESET, PCAS, PCLEARCAS).
 
-The peak of a25 at the nominal point is 1.033 V at tt (NPULL), 1.045 V at ss and -40 C (NDIODE), 1.046 V at ss and 100 C (NRESET), 1.040 V at ff and -40 C (NPULL) and 1.037 V at ff and 100 C (NPULL), within 1.05 V at every corner, and on the row's stress bench 1.040 to 1.049 V (study Word-line pulse of a row). Away from the nominal point, at VDD 0.8 V with a 1.0 V pulse, it is higher than a24's: 1.152 V at ss and -40 C (PCLEARCAS), 1.062 V at ss and 100 C and 1.064 V at ff and 100 C (NRESET), and 1.076 V at ff and -40 C (PCLEARCAS), where a24 had 1.039 V. No limit applies there, but the figure is worse.
+The peak of a25 at the nominal point is 1.033 V at tt (NPULL), 1.045 V at ss and -40 C (NDIODE), 1.046 V at ss and 100 C (NRESET), 1.040 V at ff and -40 C (NPULL) and 1.037 V at ff and 100 C (NPULL), within 1.05 V at every corner, and on the row's stress bench 1.040 to 1.049 V (study Word-line pulse of a row). Away from the nominal point, at VDD 0.8 V with a 1.0 V pulse, it is higher than a24's: 1.152 V at ss and -40 C (PCLEARCAS), 1.062 V at ss and 100 C and 1.064 V at ff and 100 C (NRESET), and 1.076 V at ff and -40 C (PCLEARCAS), where a24 had 1.039 V. No limit applies there, but the figure is worse. At 2.0 V pulses the peak is 2.012 to 2.175 V (Figures of a25 above, 2.175 V in NRESET at ss and 100 C with VDD 0.8 V), in the same four devices as for a24, whose gates sit on a rail of the other domain. Row 1's limit is therefore met at the nominal rails only, and a disturb test at 2.0 V pulses overstresses these devices. The stress bench runs the corners' nominal rails only (VDD 1.0 V, VNWELL 2.0 V, VPWELL -1.0 V).
 
 For a21 the peak at the nominal point was 1.11 to 1.21 V, in NDIODE at tt and at -40 C, in NRESET at ss and 100 C and in PSOURCE at ff and 100 C. The causes and the changes that answer them are under Attempts above.
 
