@@ -45,7 +45,7 @@ Each output device mirrors a diode-connected device in its own well's frame, so 
 
 The p-side cascodes PCAS and PRCAS and the n-side return mirror (NRDIODE, NPULL, NCLEAR) are the kit's low-threshold pfet (sky130_fd_pr__pfet_01v8_lvt, 0.35 um at the shortest), and PCLEARCAS and the p-side return mirror (PRDIODE, PPULL, PCLEAR) the low-threshold nfet (sky130_fd_pr__nfet_01v8_lvt). The plan names only sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8. The low-threshold devices have the same gate oxide and draw with one more implant layer, and with the standard devices in their place the p-well was not selected at ss and -40 C with VDD 0.8 V and a 2.0 V pulse, nor cleared at a 0.5 V pulse, and the return mirrors of standard devices did not follow the well rails during a power-up (study Level shifters and well drivers, Attempts).
 
-The shifter bench (study Level shifters and well drivers, Mirror-outputs topology) finds the cell switching both ways at all 30 points, within the dormant budget at every barred corner and within one well pulse of selected bias at every corner, so the topology is chosen under the first rule of the table below. Its peak oxide voltage at the nominal point is 1.033 to 1.046 V, within 1.05 V at every corner (attempt a25). At 2.0 V pulses the peak is 2.012 to 2.175 V (study Level shifters and well drivers, Oxide voltage), so row 1's limit is met at the nominal rails only, and a disturb test at 2.0 V pulses overstresses these devices. It comes up dormant in the allowed power-up order at every corner but ss and -40 C, where the n-well lags VNWELL over the ramps of 0.1 and 1 us with up to 0.41 V of forward bias, so the rows powerup_forward and powerup_state stay on signoff/pending (study Level shifters and well drivers, Power-up of a25).
+The shifter bench (study Level shifters and well drivers, Mirror-outputs topology) finds the cell switching both ways at all 30 points, within the dormant budget at every barred corner and within one well pulse of selected bias at every corner on its load of eight tiles' tub junctions, so the topology is chosen under the first rule of the table below. Its peak oxide voltage at the nominal point is 1.033 to 1.046 V, within 1.05 V at every corner (attempt a25). At 2.0 V pulses the peak is 2.012 to 2.175 V (study Level shifters and well drivers, Oxide voltage), so row 1's limit is met at the nominal rails only, and a disturb test at 2.0 V pulses overstresses these devices. It comes up dormant in the allowed power-up order at every corner but ss and -40 C, where the n-well lags VNWELL over the ramps of 0.1 and 1 us with up to 0.41 V of forward bias, so the rows powerup_forward and powerup_state stay on signoff/pending (study Level shifters and well drivers, Power-up of a25).
 
 The cell dlc_row8_drv is the drawn row's schematic with its drivers, and the wells and stress benches drive one word-line pulse into it with the drawn row tub's junctions on NW and PW (study Word-line pulse of a row). With the drivers of a25 its peak oxide voltage during a pulse is 1.040 to 1.049 V, so oxide_stress is met on the schematic. Row oxide_stress assumes RS and WL inputs that stay within the rails and a word line that falls in 1 ns or more. With the drawn row's extraction a word-line fall of 0.1 ns, as in the stress bench, takes NPULL over 1.05 V at ff and -40 C, and an overshoot of RS adds to SAP, SAN, LP and LN. Its wells settle in 3.02 to 12.68 ns, so well_settling is missed at every corner, and they return to their dormant bands within 25.3 ns of RS's fall at every corner. At ss and -40 C the n side's pfets are held back by the oxide limit on their gate drive, and the p side by its core pfets' drive of VDD at most (study Word-line pulse of a row, Attempts at well settling).
 
