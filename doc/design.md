@@ -47,7 +47,7 @@ The p-side cascodes PCAS and PRCAS and the n-side return mirror (NRDIODE, NPULL,
 
 The shifter bench (study Level shifters and well drivers, Mirror-outputs topology) finds the cell switching both ways at all 30 points, within the dormant budget at every barred corner and within one well pulse of selected bias at every corner on its load of eight tiles' tub junctions, so the topology is chosen under the first rule of the table below. Its peak oxide voltage at the nominal point is 1.033 to 1.046 V, within 1.05 V at every corner (attempt a25). At 2.0 V pulses the peak is 2.012 to 2.175 V (study Level shifters and well drivers, Oxide voltage), so row 1's limit is met at the nominal rails only, and a disturb test at 2.0 V pulses overstresses these devices. It comes up dormant in the allowed power-up order at every corner but ss and -40 C, where the n-well lags VNWELL over the ramps of 0.1 and 1 us with up to 0.41 V of forward bias, so the rows powerup_forward and powerup_state stay on signoff/pending (study Level shifters and well drivers, Power-up of a25).
 
-The cell dlc_row8_drv is the drawn row's schematic with its drivers, and the wells and stress benches drive one word-line pulse into it with the drawn row tub's junctions on NW and PW (study Word-line pulse of a row). With the drivers of a25 its peak oxide voltage during a pulse is 1.040 to 1.049 V, so oxide_stress is met on the schematic. Row oxide_stress assumes RS and WL inputs that stay within the rails and a word line that falls in 1 ns or more. With the drawn row's extraction a word-line fall of 0.1 ns, as in the stress bench, takes NPULL over 1.05 V at ff and -40 C, and an overshoot of RS adds to SAP, SAN, LP and LN. Its wells settle in 3.02 to 12.68 ns, so well_settling is missed at every corner, and they return to their dormant bands within 25.3 ns of RS's fall at every corner. At ss and -40 C the n side's pfets are held back by the oxide limit on their gate drive, and the p side by its core pfets' drive of VDD at most (study Word-line pulse of a row, Attempts at well settling).
+The cell dlc_row8_drv is the drawn row's schematic with its drivers, and the wells and stress benches drive one word-line pulse into it with the drawn row tub's junctions on NW and PW (study Word-line pulse of a row). With the drivers of a25 its peak oxide voltage during a pulse is 1.040 to 1.049 V, so oxide_stress is met on the schematic. Its wells settle in 3.02 to 12.68 ns, so well_settling is missed at every corner, and they return to their dormant bands within 25.3 ns of RS's fall at every corner. At ss and -40 C the n side's pfets are held back by the oxide limit on their gate drive, and the p side by its core pfets' drive of VDD at most (study Word-line pulse of a row, Attempts at well settling). Row oxide_stress assumes RS and WL inputs that stay within the rails and a word line that falls in 1 ns or more. With the drawn row's extraction a word-line fall of 0.1 ns, as in the stress bench, takes NPULL over 1.05 V at ff and -40 C, and an overshoot of RS adds to SAP, SAN, LP and LN.
 
 A row's well state follows the levels of RS and RBBALL alone. While RS is low or RBBALL is high, a DC path brings the row to its dormant state, whatever state any internal latch holds. While RS is high and RBBALL is low, the row stays selected for as long as RS stays high. No edge is needed to reach or hold either state. These hold for a power-up from discharged nodes. A power-down with the rails ramped together, and a power-up 0.5 to 50 us after it, fails powerup_state and powerup_forward at tt as well, because LC keeps its charge and the one-shot does not fire. At VDD 0.8 V the wells select far more slowly than at 1.0 V, at ss and -40 C for much of the shifter bench's 1 us hold, so an access there must wait for them and for their return before the row is accessed again. A 20 ns access reads with the wells reverse-biased and fails at -40 C.
 
@@ -76,7 +76,7 @@ The runs of the study Second review cases add the rules below.
 
 ## The project's own rows
 
-Besides the specification's rows, signoff/dlc8x8.toml holds the rows below, which the specification does not name and the plan requires. The shifter bench (benches/shifter_run.py, reusablewellsizer.shifter) judges the first three on the well load of eight tiles' tub junctions, which are larger than the drawn row's. The power-up bench (benches/powerup_run.py, reusablewellsizer.powerup) judges the next three. The standby bench is not built. Every row that fails stands on signoff/pending.
+Besides the specification's rows, signoff/dlc8x8.toml holds the rows below, which the specification does not name and the plan requires. The shifter bench (benches/shifter_run.py, reusablewellsizer.shifter) judges the first three on the well load of eight tiles' tub junctions. The power-up bench (benches/powerup_run.py, reusablewellsizer.powerup) judges the next three. The standby bench is not built. Every row that fails stands on signoff/pending.
 
 | Row | Figure | Bound | Bench | Corners and points |
 |---|---|---|---|---|
